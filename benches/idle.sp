@@ -1,0 +1,44 @@
+idle: power of the whole channel from AVDD, DVDD and PVDD at zero input (row idle_power)
+* The whole channel on transistors in the bench of channel.inc, input at 0 V differential (0.9 V common
+* mode, 50 ohm per side). Start-up from a supply ramp (0.5 us) with EN low, so the integrators start
+* from their resets (design-review finding I); EN rises at 1 us and the bridge switches from about
+* 1.6 us; the run ends at 17 us. meas/idle.py averages each supply's power over 40 samples (10 us) from
+* 5 us after switching starts and prints power_mw with its parts, the code range and the X1, X2 peaks.
+.param ten=1u
+.include channel.inc
+
+VSP VINP_SRC 0 0.9
+VSN VINN_SRC 0 0.9
+RSP VINP_SRC VINP 50
+RSN VINN_SRC VINN 50
+
+.save v(outp) v(outn) v(xdut.xlf.x1p) v(xdut.xlf.x1n) v(xdut.x2p) v(xdut.x2n) v(avdd) v(dvdd) v(pvdd_reg)
+.save i(vavdd) i(vdvdd) i(vpvdd)
+.save v(xdut.clkc) v(xdut.dq0) v(xdut.dq1) v(xdut.dq2) v(xdut.dq3) v(xdut.dq4) v(xdut.dq5) v(xdut.dq6) v(xdut.dq7)
+.tran 0.5n 17u 0 2n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let vbr = v(outp) - v(outn)
+let x1 = v(xdut.xlf.x1p) - v(xdut.xlf.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+let clkc = v(xdut.clkc)
+let v_avdd = v(avdd)
+let v_dvdd = v(dvdd)
+let v_pvdd = v(pvdd_reg)
+let i_avdd = i(vavdd)
+let i_dvdd = i(vdvdd)
+let i_pvdd = i(vpvdd)
+let dq0 = v(xdut.dq0)
+let dq1 = v(xdut.dq1)
+let dq2 = v(xdut.dq2)
+let dq3 = v(xdut.dq3)
+let dq4 = v(xdut.dq4)
+let dq5 = v(xdut.dq5)
+let dq6 = v(xdut.dq6)
+let dq7 = v(xdut.dq7)
+wrdata idle.txt vbr x1 x2 clkc dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 v_avdd i_avdd v_dvdd i_dvdd v_pvdd i_pvdd
+.endc
+.end

@@ -1,0 +1,96 @@
+"""dcgain: closed-loop DC gain of the channel against the resistor ratio of 3 (row dc_gain).
+
+For each DC input the bridge's differential voltage Vbr = V(OUTP) - V(OUTN) is averaged over a window
+of 40 whole samples (strobe edge to strobe edge) that starts 5 us after the input settled and the
+bridge began to switch. The first integrator obeys C1 dX1/dt = Vin/Rin - Vbr/Rfb1 (differential), so
+over the window mean(Vbr) = (Rfb1/Rin) Vin - Rfb1 C1 dX1/Tw: the mean is corrected by + Rfb1 C1 dX1/Tw,
+with dX1 taken between two strobes of the same sample parity, so the carrier ripple drops out.
+gain_err_pct = 100 (corrected mean / Vin / 3 - 1), Vin at the 50 ohm sources. Also printed: the code
+range at the strobes and the X1 and X2 peaks in the windows (design-review findings B and C).
+"""
+
+import numpy as np
+
+from .common import MeasureError, figure, main, read_wrdata, run_dir
+from .signal import crossings, sample_window, segments, value_at, window_mean
+
+RATIO = 3.0          # Rfb1/Rin, the gain the resistors set
+RFB1 = 60e3          # ohm, nominal: the correction is a small term, so its own spread is second order
+C1 = 30e-12          # F per side, nominal
+SETTLE = 5e-6        # s, after the input step and after switching starts
+SAMPLES = 40         # samples in the averaging window
+DECIDE = 14e-9       # s after the strobe edge when the comparators' decisions are read (capture at 15.6 ns)
+
+
+def switching_start(t, vbr, threshold=1.0):
+    """First time the bridge's differential voltage leaves zero by more than threshold volts."""
+    idx = np.nonzero(np.abs(vbr) > threshold)[0]
+    if idx.size == 0:
+        raise MeasureError("the bridge never switched")
+    return float(t[idx[0]])
+
+
+def corrected_mean(t, vbr, x1, t0, t1, rfb1=RFB1, c1=C1):
+    """mean(Vbr) over [t0, t1] plus Rfb1 C1 (X1(t1) - X1(t0)) / (t1 - t0)."""
+    dx1 = float(value_at(t, x1, t1)[0] - value_at(t, x1, t0)[0])
+    return window_mean(t, vbr, t0, t1) + rfb1 * c1 * dx1 / (t1 - t0)
+
+
+def gain_error_pct(vbr_corrected, vin, ratio=RATIO):
+    """100 (Vbr / Vin / ratio - 1)."""
+    if vin == 0:
+        raise MeasureError("a DC gain needs a non-zero input")
+    return 100.0 * (vbr_corrected / vin / ratio - 1.0)
+
+
+def codes_at(t, bits, strobes, level, decide=DECIDE):
+    """Thermometer count of the comparator outputs read `decide` after each strobe edge."""
+    when = np.asarray(strobes) + decide
+    when = when[when <= t[-1]]
+    return np.sum([value_at(t, b, when) > level for b in bits], axis=0)
+
+
+def measure_dc(data, settle=SETTLE, samples=SAMPLES, min_input=0.1):
+    """Figures of each DC input segment, in the order of the run: list of dicts."""
+    t, vin, vbr, x1, x2, clkc = (data[k] for k in ("scale", "vin", "vbr", "x1", "x2", "clkc"))
+    bits = [data[f"dq{i}"] for i in range(8)]
+    level = 0.5 * float(np.max(clkc))
+    if level < 0.3:
+        raise MeasureError("the strobe never rose")
+    strobes = crossings(t, clkc, level, rising=True)
+    start = switching_start(t, vbr)
+    found = []
+    for seg_start, seg_end, value in segments(t, vin):
+        if abs(value) < min_input:
+            continue
+        t0, t1 = sample_window(strobes, max(seg_start, start) + settle, samples)
+        if t1 > seg_end:
+            raise MeasureError(f"the window {t0*1e6:.2f}..{t1*1e6:.2f} us outruns the input segment ending {seg_end*1e6:.2f} us")
+        vcorr = corrected_mean(t, vbr, x1, t0, t1)
+        inside = (t >= t0) & (t <= t1)
+        codes = codes_at(t, bits, strobes[(strobes >= t0) & (strobes < t1)], level)
+        found.append({"vin": value, "bridge": window_mean(t, vbr, t0, t1), "corrected": vcorr,
+                      "err_pct": gain_error_pct(vcorr, value), "x1_peak": float(np.max(np.abs(x1[inside]))),
+                      "x2_peak": float(np.max(np.abs(x2[inside]))), "code_min": int(codes.min()), "code_max": int(codes.max())})
+    if not found:
+        raise MeasureError("no DC input segment of the run was long and large enough")
+    return found
+
+
+def run():
+    names = ["vin", "vbr", "x1", "x2", "clkc"] + [f"dq{i}" for i in range(8)]
+    data = read_wrdata(run_dir() / "dcgain.txt", names)
+    found = measure_dc(data)
+    for seg in found:
+        print(f"input {seg['vin']:+.3f} V: bridge mean {seg['bridge']:+.5f} V, corrected {seg['corrected']:+.5f} V, "
+              f"codes {seg['code_min']}..{seg['code_max']}, X1 peak {seg['x1_peak']:.3f} V, X2 peak {seg['x2_peak']:.3f} V")
+    for seg in found:
+        figure("gain_err_pct", seg["err_pct"])
+    figure("x1_peak_v", max(seg["x1_peak"] for seg in found))
+    figure("x2_peak_v", max(seg["x2_peak"] for seg in found))
+    figure("code_min", min(seg["code_min"] for seg in found))
+    figure("code_max", max(seg["code_max"] for seg in found))
+
+
+if __name__ == "__main__":
+    main(run)

@@ -1,0 +1,56 @@
+"""eff: efficiency from PVDD to the load at a DC input giving 100 mW (stretch row efficiency).
+
+Over a window of 40 whole samples, 10 us after the bridge began to switch (the LC filter's decay,
+2Q/w0 = 1.6 us, six times over):
+  p_load  = mean((V(FP) - V(FN))^2) / 32 ohm
+  p_pvdd  = -mean(V * I) of the PVDD regulator (package and board inside)
+  p_bridge_out = mean(V(OUTP) I(LFP) + V(OUTN) I(LFN)), the power leaving the bridge nodes
+  loss_esr = 1.04 ohm * mean(I(LFP)^2 + I(LFN)^2), the inductors' series resistance
+  loss_bridge = p_pvdd - p_bridge_out (switches, gate drive, shifters, package), and the rest of the
+  filter's loss = p_bridge_out - p_load - loss_esr (close to zero: L and C store, they do not burn).
+eff_pct = 100 p_load / p_pvdd.
+"""
+
+import numpy as np
+
+from .common import MeasureError, figure, main, read_wrdata, run_dir
+from .dcgain import switching_start
+from .idle import strobe_edges, supply_power
+from .signal import sample_window, window_mean
+
+SETTLE = 10e-6
+SAMPLES = 40
+R_LOAD = 32.0
+R_ESR = 1.04
+
+
+def measure_eff(data, settle=SETTLE, samples=SAMPLES):
+    t = data["scale"]
+    strobes, _ = strobe_edges(t, data["clkc"])
+    t0, t1 = sample_window(strobes, switching_start(t, data["vbr"]) + settle, samples)
+    vload = data["vfp"] - data["vfn"]
+    p_load = window_mean(t, vload ** 2, t0, t1) / R_LOAD
+    p_pvdd = supply_power(t, data["v_pvdd"], data["i_pvdd"], t0, t1)
+    if p_pvdd <= 0 or p_load <= 0:
+        raise MeasureError(f"no power flows: PVDD {p_pvdd:.4g} W, load {p_load:.4g} W")
+    p_out = window_mean(t, data["voutp"] * data["ilp"] + data["voutn"] * data["iln"], t0, t1)
+    loss_esr = R_ESR * window_mean(t, data["ilp"] ** 2 + data["iln"] ** 2, t0, t1)
+    return {"eff_pct": 100.0 * p_load / p_pvdd, "p_load": p_load, "p_pvdd": p_pvdd, "loss_bridge": p_pvdd - p_out,
+            "loss_esr": loss_esr, "loss_filter_rest": p_out - p_load - loss_esr,
+            "v_load": window_mean(t, vload, t0, t1), "window": (t0, t1)}
+
+
+def run():
+    names = ["vbr", "clkc", "vfp", "vfn", "voutp", "voutn", "ilp", "iln", "v_pvdd", "i_pvdd"]
+    found = measure_eff(read_wrdata(run_dir() / "eff.txt", names))
+    print(f"window {found['window'][0]*1e6:.3f}..{found['window'][1]*1e6:.3f} us, load {found['v_load']:.4f} V DC")
+    figure("eff_pct", found["eff_pct"])
+    figure("p_load_mw", 1e3 * found["p_load"])
+    figure("p_pvdd_mw", 1e3 * found["p_pvdd"])
+    figure("loss_bridge_mw", 1e3 * found["loss_bridge"])
+    figure("loss_esr_mw", 1e3 * found["loss_esr"])
+    figure("loss_filter_rest_mw", 1e3 * found["loss_filter_rest"])
+
+
+if __name__ == "__main__":
+    main(run)

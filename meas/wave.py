@@ -1,0 +1,48 @@
+"""wave: the datasheet's waveform plot from a dcgain run: bridge nodes and load (make wave).
+
+Usage: python3 -m meas.wave RUN_FOLDER OUT.png
+Top: OUTP and OUTN over 1.5 us at +0.5 V input (double-sided pulses, merged across sample boundaries,
+so the carrier is at 2 MHz). Bottom: the load voltage over the whole run (+0.5 V, then -0.5 V input).
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .common import MeasureError, main, read_wrdata
+
+
+def plot(folder, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    data = read_wrdata(Path(folder) / "wave.txt", ["voutp", "voutn", "vload"])
+    t = data["scale"]
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5.5), dpi=90)
+    zoom = (t >= 12e-6) & (t <= 13.5e-6)
+    top.plot(t[zoom] * 1e6, data["voutp"][zoom], label="OUTP")
+    top.plot(t[zoom] * 1e6, data["voutn"][zoom], label="OUTN", alpha=0.8)
+    for edge in np.arange(12.0, 13.5, 0.25):
+        top.axvline(edge, color="0.85", lw=0.6, zorder=0)
+    top.set_xlabel("time (us); grey lines 250 ns apart (not aligned to the samples)")
+    top.set_ylabel("bridge node (V)")
+    top.set_title("squarewave-driver at typical, +0.5 V in: double-sided PWM, 2 MHz carrier (schematic)")
+    top.legend(loc="upper right", fontsize=8)
+    bottom.plot(t * 1e6, data["vload"], color="C2")
+    bottom.set_xlabel("time (us): EN at 1 us, input steps from +0.5 V to -0.5 V at 17 us")
+    bottom.set_ylabel("load, 32 ohm (V)")
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"wrote {out}")
+
+
+def run():
+    if len(sys.argv) != 3:
+        raise MeasureError("usage: python3 -m meas.wave RUN_FOLDER OUT.png")
+    plot(sys.argv[1], sys.argv[2])
+
+
+if __name__ == "__main__":
+    main(run)
