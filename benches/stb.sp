@@ -1,0 +1,202 @@
+stb: DM and CM loop gain (Middlebrook double injection) of OTA1 and OTA2 in their integrators, summing-node operating points, OTA1 gain at +-0.45 V swing
+* Prints pm1_deg, pm2_deg (differential-mode phase margins), cmpm1_deg, cmpm2_deg (common-mode
+* feedback phase margins), vsum1_v, vsum2_v (summing-node common mode of INT1 and INT2) and
+* a1_gain_lo_db, a1_gain_hi_db (OTA1 differential DC gain with its outputs at -0.45 V and +0.45 V
+* per side about VCM1, loaded by R12). Corner, models and supplies ({vdd}, {pvdd}) come from signoff.
+*
+* Operating point of the running channel: inputs at CM 0.9 V through 50 ohm a side; bridge nodes
+* at PVDD/2 through 1 ohm (the bridge's output resistance); VCM1 = AVDD/2 and VCM2 = 0.2727*PVDD
+* through 1 kohm; 10 uA bench sinks out of IB; resets open (RST low, RSTB high, each driven by a
+* kit buffer from a static rail). OTA2 carries the quantizer's input load.
+* A bench DC servo stands in for the rest of the loop, which in the channel holds X at its
+* centre: the bridge nodes move by +-5*X (Vbr = +10*X, the sign of the real loop) through a
+* 1 kohm * 1 F low-pass (corner 0.16 mHz), so it sets the DC point and is gone above 1 Hz.
+*
+* Loop-gain probe at each OTA output (between the output stage O and all its loads X, the OTA's
+* own common-mode sense among them, so that both the differential loop and the CMFB loop are
+* broken at one point): a voltage source
+* V (v(O) - v(X) = V) and a current source I into X. Run 1 (V = 1, I = 0) gives v1 = v(X); run 2
+* (V = 0, I = 1) gives i2 = i(V). Tv = -(1 + v1)/v1, Ti = -i2/(1 + i2),
+* T = (Tv*Ti - 1)/(Tv + Ti + 2) (exact for one loop; checked against a known single-pole loop).
+* Differential mode: P side +1, N side -1, v1 = (v(XP)-v(XN))/2, i2 = (i(VP)-i(VN))/2;
+* common mode: both +1, halves summed. Each run is its own copy of the circuit in one .ac.
+
+.include $ROOT/spice/loop_filter.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vbr_servo = 5
+
+* --- one OTA1 copy: INT1 network, OTA1, probe (ac magnitudes vp vn ip in) ---------------------------
+.subckt stb_int1 AVDD params: vp=0 vn=0 ip=0 in=0
+* input at CM 0.9 V through 50 ohm a side
+VIP VIPS 0 dc 0.9
+RIP VIPS VINP 50
+VIN VINS 0 dc 0.9
+RIN VINS VINN 50
+* bridge nodes at PVDD/2 through 1 ohm, moved by the DC servo
+VBC BC 0 dc {pvdd/2}
+EBP BPS BC XF 0 {vbr_servo}
+EBN BNS BC XF 0 {-vbr_servo}
+RBP BPS OUTP 1
+RBN BNS OUTN 1
+EXD XD 0 XP XN 1
+RXD XD XF 1k
+CXD XF 0 1
+* VCM1 = AVDD/2 through 1 kohm, IB sink 10 uA
+VVCM VCMS 0 dc {vdd/2}
+RVCM VCMS VCM 1k
+IIB IB 0 10u
+* resets open
+XBR 0 0 0 AVDD AVDD RST sky130_fd_sc_hd__buf_1
+XBRB AVDD 0 0 AVDD AVDD RSTB sky130_fd_sc_hd__buf_1
+XNET VINP VINN OUTP OUTN SP SN XP XN RST RSTB AVDD 0 lf_int1
+* the cell ota split at its output (ota = ota_core + ota_cmsense, as in spice/ota.spice): the probe
+* sits between the core's output stage and every load, its own CM sense included
+XOTA SP SN OP ON S VCM IB AVDD 0 ota_core
+XSNS XP XN S 0 ota_cmsense
+VPP OP XP dc 0 ac {vp}
+VPN ON XN dc 0 ac {vn}
+IPP 0 XP dc 0 ac {ip}
+IPN 0 XN dc 0 ac {in}
+.ends stb_int1
+
+* --- one OTA2 copy: INT2 network, OTA2, quantizer load, probe ---------------------------------------
+.subckt stb_int2 AVDD params: vp=0 vn=0 ip=0 in=0
+VIP VIPS 0 dc 0.9
+RIP VIPS VINP 50
+VIN VINS 0 dc 0.9
+RIN VINS VINN 50
+* X1 (OTA1's outputs) at VCM1 through 100 ohm, a stand-in for OTA1's closed-loop output
+VX1 X1S 0 dc {vdd/2}
+RX1P X1S X1P 100
+RX1N X1S X1N 100
+VBC BC 0 dc {pvdd/2}
+EBP BPS BC XF 0 {vbr_servo}
+EBN BNS BC XF 0 {-vbr_servo}
+RBP BPS OUTP 1
+RBN BNS OUTN 1
+EXD XD 0 XP XN 1
+RXD XD XF 1k
+CXD XF 0 1
+* VCM2 = 0.2727*PVDD (ladder centre) through 1 kohm
+VVCM VCMS 0 dc {0.2727*pvdd}
+RVCM VCMS VCM 1k
+IIB IB 0 10u
+XBR 0 0 0 AVDD AVDD RST sky130_fd_sc_hd__buf_1
+XBRB AVDD 0 0 AVDD AVDD RSTB sky130_fd_sc_hd__buf_1
+XNET X1P X1N VINP VINN OUTP OUTN SP SN XP XN RST RSTB AVDD 0 lf_int2
+* the cell ota split at its output (ota = ota_core + ota_cmsense, as in spice/ota.spice): the probe
+* sits between the core's output stage and every load, its own CM sense included
+XOTA SP SN OP ON S VCM IB AVDD 0 ota_core
+XSNS XP XN S 0 ota_cmsense
+VPP OP XP dc 0 ac {vp}
+VPN ON XN dc 0 ac {vn}
+IPP 0 XP dc 0 ac {ip}
+IPN 0 XN dc 0 ac {in}
+* quantizer input load a side: 8 comparators x 10 fF signal-pair gate, plus about as much again
+* for the StrongARM kickback averaged by the tap decoupling, plus 50 fF of route: 0.21 pF
+CQP XP 0 210f
+CQN XN 0 210f
+.ends stb_int2
+
+* --- OTA1 alone, outputs held at VCM1 -+ sw by a DC servo, loaded by R12 to INT2's summing node ----
+* the servo (1 MH inductors) closes only at DC and only in differential mode: the inputs sit at
+* 0.25 V common mode, INP = 0.25 + (OUTN - OUTP)/2 + sw and INN = 0.25 - (OUTN - OUTP)/2 - sw,
+* so OUTP - OUTN = 2*sw; the output common mode is the OTA's own (VCM1). At 10 Hz the inputs
+* follow the bench ac source through 1 F. By symmetry the lo and hi copies agree without mismatch.
+.subckt gain_ota1 AVDD params: sw=0
+VVCM VCMS 0 dc {vdd/2}
+RVCM VCMS VCM 1k
+IIB IB 0 10u
+XOTA INP INN OUTP OUTN VCM IB AVDD 0 ota
+VCMI CMI 0 dc 0.25
+EDP DPX CMI OUTN OUTP 0.5
+VSP DPX DP dc {-sw}
+LDP DP INP 1e6
+EDN DNX CMI OUTP OUTN 0.5
+VSN DNX DN dc {sw}
+LDN DN INN 1e6
+VAC ACP 0 dc 0 ac 0.5
+EAC ACN 0 ACP 0 -1
+CAP ACP INP 1
+CAN ACN INN 1
+* R12 of INT2 (kit resistor) to INT2's summing node, a bench source at 0.25 V
+VSUM2 SUM2 0 dc 0.25
+XR12P OUTP SUM2 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
+XR12N OUTN SUM2 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
+.ends gain_ota1
+
+VDD AVDD 0 dc {vdd}
+
+XD1V AVDD stb_int1 vp=1 vn=-1
+XD1I AVDD stb_int1 ip=1 in=-1
+XC1V AVDD stb_int1 vp=1 vn=1
+XC1I AVDD stb_int1 ip=1 in=1
+XD2V AVDD stb_int2 vp=1 vn=-1
+XD2I AVDD stb_int2 ip=1 in=-1
+XC2V AVDD stb_int2 vp=1 vn=1
+XC2I AVDD stb_int2 ip=1 in=1
+XGLO AVDD gain_ota1 sw=-0.45
+XGHI AVDD gain_ota1 sw=0.45
+
+
+.control
+op
+let vsum1_v = (v(xd1v.sp) + v(xd1v.sn))/2
+let vsum2_v = (v(xd2v.sp) + v(xd2v.sn))/2
+print vsum1_v vsum2_v
+let iota_ua = -1e6*i(vdd)/10
+echo "op: X1P X1N $&v(xd1v.xp) $&v(xd1v.xn) V; X2P X2N $&v(xd2v.xp) $&v(xd2v.xn) V; AVDD current per OTA (bench total over 10 copies) $&iota_ua uA"
+ac dec 50 1 1e9
+* differential and common mode of each OTA: v1 from the voltage runs, i2 from the current runs
+let v1d1 = (v(xd1v.xp) - v(xd1v.xn))/2
+let i2d1 = (i(v.xd1i.vpp) - i(v.xd1i.vpn))/2
+let v1c1 = (v(xc1v.xp) + v(xc1v.xn))/2
+let i2c1 = (i(v.xc1i.vpp) + i(v.xc1i.vpn))/2
+let v1d2 = (v(xd2v.xp) - v(xd2v.xn))/2
+let i2d2 = (i(v.xd2i.vpp) - i(v.xd2i.vpn))/2
+let v1c2 = (v(xc2v.xp) + v(xc2v.xn))/2
+let i2c2 = (i(v.xc2i.vpp) + i(v.xc2i.vpn))/2
+let tvd1 = -(1 + v1d1)/v1d1
+let tid1 = -i2d1/(1 + i2d1)
+let td1 = (tvd1*tid1 - 1)/(tvd1 + tid1 + 2)
+let tvc1 = -(1 + v1c1)/v1c1
+let tic1 = -i2c1/(1 + i2c1)
+let tc1 = (tvc1*tic1 - 1)/(tvc1 + tic1 + 2)
+let tvd2 = -(1 + v1d2)/v1d2
+let tid2 = -i2d2/(1 + i2d2)
+let td2 = (tvd2*tid2 - 1)/(tvd2 + tid2 + 2)
+let tvc2 = -(1 + v1c2)/v1c2
+let tic2 = -i2c2/(1 + i2c2)
+let tc2 = (tvc2*tic2 - 1)/(tvc2 + tic2 + 2)
+let td1db = db(td1)
+let tc1db = db(tc1)
+let td2db = db(td2)
+let tc2db = db(tc2)
+let td1ph = cph(td1)*180/pi
+let tc1ph = cph(tc1)*180/pi
+let td2ph = cph(td2)*180/pi
+let tc2ph = cph(tc2)*180/pi
+* the last downward 0 dB crossing is the loop's unity-gain frequency
+meas ac ugf1_hz when td1db=0 fall=last
+meas ac ugfcm1_hz when tc1db=0 fall=last
+meas ac ugf2_hz when td2db=0 fall=last
+meas ac ugfcm2_hz when tc2db=0 fall=last
+meas ac ph_d1 find td1ph at=ugf1_hz
+meas ac ph_c1 find tc1ph at=ugfcm1_hz
+meas ac ph_d2 find td2ph at=ugf2_hz
+meas ac ph_c2 find tc2ph at=ugfcm2_hz
+let pm1_deg = 180 + ph_d1
+let cmpm1_deg = 180 + ph_c1
+let pm2_deg = 180 + ph_d2
+let cmpm2_deg = 180 + ph_c2
+print pm1_deg cmpm1_deg pm2_deg cmpm2_deg
+* OTA1 differential gain at 10 Hz with its outputs at -0.45 V and +0.45 V a side
+let alo = v(xglo.outp) - v(xglo.outn)
+let ahi = v(xghi.outp) - v(xghi.outn)
+let alodb = db(alo)
+let ahidb = db(ahi)
+meas ac a1_gain_lo_db find alodb at=10
+meas ac a1_gain_hi_db find ahidb at=10
+.endc
+.end
