@@ -11,6 +11,10 @@
 * logic, which is RTL through d_cosim with Verilator: it is entered and left through XSPICE bridges,
 * each behind a kit standard cell (receiver) or in front of one (driver), with set delays.
 
+* The parents it places (leaf cells come from the sign-off configuration's [library]):
+.include loop_filter.spice
+.include quantizer.spice
+
 .subckt classd VINP VINN CLK EN IBIAS AVDD DVDD AVSS PVDD PVSS OUTP OUTN
 
 * ---- bias: IBIAS mirrored to the two OTAs' IB pins (each OTA holds a PMOS diode there) ----------
