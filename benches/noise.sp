@@ -36,10 +36,10 @@ XBRB AVDD 0 0 AVDD AVDD RSTB sky130_fd_sc_hd__buf_1
 
 XNET VINP VINN OUTP OUTN SP1 SN1 X1P X1N RST RSTB AVDD 0 lf_int1
 XOTA1 SP1 SN1 X1P X1N VCM1 IB1 AVDD 0 ota
-* X1 route to INT2's R12 (as in loop_filter), and R12 itself to INT2's summing node at 0.25 V
+* X1 route to INT2's R12 (as in loop_filter), and R12 itself to INT2's summing node at lf_vsum (0.5 V)
 Cw_X1P X1P 0 20f
 Cw_X1N X1N 0 20f
-VS2 S2 0 dc 0.25
+VS2 S2 0 dc {lf_vsum}
 R12P X1P S2 {lf_r12} noisy=0
 R12N X1N S2 {lf_r12} noisy=0
 

@@ -101,7 +101,7 @@ CQN XN 0 210f
 
 * --- OTA1 alone, outputs held at VCM1 -+ sw by a DC servo, loaded by R12 to INT2's summing node ----
 * the servo (1 MH inductors) closes only at DC and only in differential mode: the inputs sit at
-* 0.25 V common mode, INP = 0.25 + (OUTN - OUTP)/2 + sw and INN = 0.25 - (OUTN - OUTP)/2 - sw,
+* lf_vsum (0.5 V) common mode, INP = 0.5 + (OUTN - OUTP)/2 + sw and INN = 0.5 - (OUTN - OUTP)/2 - sw,
 * so OUTP - OUTN = 2*sw; the output common mode is the OTA's own (VCM1). At 10 Hz the inputs
 * follow the bench ac source through 1 F. By symmetry the lo and hi copies agree without mismatch.
 .subckt gain_ota1 AVDD params: sw=0
@@ -109,7 +109,7 @@ VVCM VCMS 0 dc {vdd/2}
 RVCM VCMS VCM 1k
 IIB IB 0 10u
 XOTA INP INN OUTP OUTN VCM IB AVDD 0 ota
-VCMI CMI 0 dc 0.25
+VCMI CMI 0 dc {lf_vsum}
 EDP DPX CMI OUTN OUTP 0.5
 VSP DPX DP dc {-sw}
 LDP DP INP 1e6
@@ -120,8 +120,8 @@ VAC ACP 0 dc 0 ac 0.5
 EAC ACN 0 ACP 0 -1
 CAP ACP INP 1
 CAN ACN INN 1
-* R12 of INT2 (kit resistor) to INT2's summing node, a bench source at 0.25 V
-VSUM2 SUM2 0 dc 0.25
+* R12 of INT2 (kit resistor) to INT2's summing node, a bench source at lf_vsum (0.5 V)
+VSUM2 SUM2 0 dc {lf_vsum}
 XR12P OUTP SUM2 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
 XR12N OUTN SUM2 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
 .ends gain_ota1

@@ -10,7 +10,7 @@
 *   dX2/dt = X1/(R12 C2) + Vin/(Rff C2) - Vbr/(Rfb2 C2)
 * Each integrator's caps go from OTA OUTP to INN and OUTN to INP; VINP shares INT1's summing
 * node INP1 with the feedback from OUTN (design-review finding A).
-* Operating point: summing nodes near 0.25 V (see lf_vsum), X1 at VCM1, X2 at VCM2.
+* Operating point: summing nodes near 0.5 V (see lf_vsum), X1 at VCM1, X2 at VCM2.
 * The helper subcircuits lf_int1 and lf_int2 hold each integrator's kit resistors, capacitors
 * and reset switches without its OTA, so that the stb and noise benches can break the loop at
 * the OTA output with the very same network.
@@ -18,35 +18,49 @@
 * --- values: the sampled-data loop design (model/loop_design.py) sets R12, Rfb2, Rff, C1, C2 ----
 * input and feedback resistors of INT1: one unit geometry, Rin = 1 unit, Rfb1 = 3 units in series
 .param lf_rin = 20k
-* INT2: Rff = 1 unit, Rfb2 = 3 units of the same geometry in series (Rff = Rfb2/3 holds over corners)
-.param lf_rff = 50k
-.param lf_r12 = 38k
+* INT2: Rff = 1 unit (70 k), Rfb2 = 3 units of the same geometry in series (210 k; Rff = Rfb2/3
+* holds over corners); R12 = 2 units of Rin's geometry in series (40 k)
+.param lf_rff = 70k
+.param lf_r12 = {2*lf_rin}
 * integrating capacitors, pF per side (MIM 2 fF/um2, drawn 100 um wide)
 .param lf_c1_pf = 30
-.param lf_c2_pf = 10
+.param lf_c2_pf = 20
 * res_high_po at w = 1.41 um: R = 221 ohm (both heads) + 230.31 ohm/um * (l + 0.247 um),
 * from a typical-corner .op of two lengths (85.6 um: 19.99 k, 2.7 um: 0.900 k); l = (R-221)/230.31-0.247
 .param lf_w = 1.41
 .param lf_rhead = 221
 .param lf_rsh_um = 230.31
 * --- summing-node common mode (design-review findings C and D) ----------------------------------
-* sky130 pfet_01v8 |Vgs| is about 1.0 V (1.14 V at ss, -40 C): at AVDD 1.62 V the PMOS pair keeps
-* its tail saturated up to about 0.35 V, so both summing nodes are held near lf_vsum = 0.25 V.
+* The OTA's input pair is sky130_fd_pr__pfet_01v8_lvt (spice/ota.spice): |Vgs| 0.70 V in place at
+* tt and 0.83 V at ss, -40 C, so at AVDD 1.62 V its tail keeps 0.24 V (Vdsat 0.11 V) with inputs
+* at 0.55 V: both summing nodes are held near lf_vsum = 0.5 V.
 * Rcm from each summing node to AVSS, by KCL at the summing node with the OTA inputs drawing no
 * current: Rcm = Vsum / sum((Vsource - Vsum)/R), at input CM 0.9 V, bridge CM 1.65 V, X1 CM 0.9 V:
-*   Rcm1 = 0.25/(0.65/20k + 1.40/60k) = 4.48 k
-*   Rcm2 = 0.25/(0.65/38k + 0.65/50k + 1.40/150k) = 6.34 k
+*   Rcm1 = 0.5/(0.40/20k + 1.15/60k) = 12.8 k
+*   Rcm2 = 0.5/(0.40/40k + 0.40/70k + 1.15/210k) = 23.6 k
+* Noise gain of INT1 (the OTA1 input noise to the bridge): 1 + Rfb1/(Rin||Rcm1) = 8.7.
 * Spread: Vsum = sum(Vsource/R)/sum(1/R); INT1: input CM 0.8..1.0 V, PVDD 3.0..3.6 V gives
-* 0.22..0.28 V; unpowered (X1 at 0 V, inputs 1.0 V, both bridge nodes at 3.6 V): INT1 0.38 V,
-* INT2 0.21 V, both below 1 V. All ratios of one res_high_po width, so they hold over the res corners.
-.param lf_vsum = 0.25
+* 0.45..0.55 V; INT2 (X1 CM 0.81..0.99 V with AVDD): 0.45..0.55 V. Unpowered (X1 at 0 V, inputs
+* 1.0 V, both bridge nodes at 3.6 V): INT1 0.76 V, INT2 0.36 V, both below 1 V. All ratios of one
+* res_high_po width, so they hold over the res corners. Simulated (the stb bench's circuit at input
+* CM 0.8 and 1.0 V by PVDD 3.0 and 3.6 V, each corner): INT1 0.448..0.551 V, INT2 0.449..0.550 V;
+* unpowered (AVDD 0, /tmp deck at tt, -40..85 C; X1 then sits at 0.47..0.51 V on the OTA's
+* junctions): INT1 0.66..0.76 V, INT2 0.50..0.51 V.
+.param lf_vsum = 0.5
 .param lf_rcm1 = {lf_vsum/((0.9-lf_vsum)/lf_rin + (1.65-lf_vsum)/(3*lf_rin))}
 .param lf_rcm2 = {lf_vsum/((0.9-lf_vsum)/lf_r12 + (0.9-lf_vsum)/lf_rff + (1.65-lf_vsum)/(3*lf_rff))}
 
-* --- reset switch: one transmission gate across an integrating capacitor ---------------------------
-* Closed while RST is high (RSTB low). NMOS 4/0.15 (Ron about 1/(250u*27*0.4 V) = 0.4 kohm with its
-* source at the summing node, 0.25 V: Vgs 1.37 V at AVDD 1.62 V) discharges C1 with
-* tau = Ron*C1 = 12 ns, well under one 250 ns sample; PMOS 8/0.15 helps at the upper end.
+* --- reset switch: one transmission gate ------------------------------------------------------
+* Each integrator is reset differentially: one gate shorts its two OTA outputs (XP-XN), one its two
+* summing nodes (SP-SN). The charge difference of the two capacitors, (SN-XP) - (SP-XN), is then
+* zero, while each node's common mode stays where it runs: the outputs at VCM (the OTA's CMFB), the
+* summing nodes near 0.5 V (Rcm). Gates from each output to its own summing node (across each
+* capacitor) would tie the summing-node common mode to VCM, out of the input pair's range: the first
+* cut did so, and the OTAs latched with their outputs at AVDD (notes/reset-latch.md).
+* Closed while RST is high (RSTB low). NMOS 4/0.15: Ron about 1/(250u*27*(Vgs-Vt)), 0.25 kohm on the
+* summing nodes (0.3..0.55 V: Vgs 1.1 V or more at AVDD 1.62 V) and about 0.5 kohm on the outputs
+* (0.9 V, with the PMOS 8/0.15 in parallel); the capacitors' difference discharges with
+* tau = (Ron_out + Ron_sum)*C/2, under 20 ns against the reset's microseconds and one 250 ns sample.
 * Open: gate charge W*L*Cox about 5 fF against 10 pF or more, under 0.5 mV, common to both sides.
 .subckt lf_tg A B RST RSTB AVDD AVSS
 XMN A RST B AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -65,14 +79,14 @@ XRF1P3 FP2 SP AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rin-lf_rhead)/lf_rs
 XRF1N1 OUTP FN1 AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rin-lf_rhead)/lf_rsh_um-0.247}
 XRF1N2 FN1 FN2 AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rin-lf_rhead)/lf_rsh_um-0.247}
 XRF1N3 FN2 SN AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rin-lf_rhead)/lf_rsh_um-0.247}
-* Rcm1 (4.48 k, see above)
+* Rcm1 (12.8 k, see above)
 XRCMP SP AVSS AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rcm1-lf_rhead)/lf_rsh_um-0.247}
 XRCMN SN AVSS AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rcm1-lf_rhead)/lf_rsh_um-0.247}
 * C1: top plate (c0) on the summing node, bottom plate (met3, c1) on the OTA output
 XC1P SN XP sky130_fd_pr__cap_mim_m3_1 w=100 l={lf_c1_pf*5}
 XC1N SP XN sky130_fd_pr__cap_mim_m3_1 w=100 l={lf_c1_pf*5}
-XT1P XP SN RST RSTB AVDD AVSS lf_tg
-XT1N XN SP RST RSTB AVDD AVSS lf_tg
+XT1X XP XN RST RSTB AVDD AVSS lf_tg
+XT1S SP SN RST RSTB AVDD AVSS lf_tg
 * estimated bottom-plate load of C1: 15000 um2 of met3 at about 0.04 fF/um2 to substrate
 Cw_XP XP AVSS {lf_c1_pf*0.02e-12}
 Cw_XN XN AVSS {lf_c1_pf*0.02e-12}
@@ -83,10 +97,12 @@ Cw_SN SN AVSS 20f
 
 * --- INT2 network: R12, Rff, Rfb2, Rcm2, C2 and resets; SP/SN are OTA2's INP/INN ------------------
 .subckt lf_int2 X1P X1N VINP VINN OUTP OUTN SP SN XP XN RST RSTB AVDD AVSS
-* R12 from X1P to SP and X1N to SN
-XR12P X1P SP AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
-XR12N X1N SN AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
-* Rff: 1 unit (50 k) from VINP to SP and VINN to SN
+* R12: 2 Rin units in series (40 k), from X1P to SP and X1N to SN
+XR12P1 X1P HP AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rin-lf_rhead)/lf_rsh_um-0.247}
+XR12P2 HP SP AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rin-lf_rhead)/lf_rsh_um-0.247}
+XR12N1 X1N HN AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rin-lf_rhead)/lf_rsh_um-0.247}
+XR12N2 HN SN AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rin-lf_rhead)/lf_rsh_um-0.247}
+* Rff: 1 unit (70 k) from VINP to SP and VINN to SN
 XRFFP VINP SP AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rff-lf_rhead)/lf_rsh_um-0.247}
 XRFFN VINN SN AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rff-lf_rhead)/lf_rsh_um-0.247}
 * Rfb2: 3 units of Rff in series, OUTN to SP and OUTP to SN
@@ -96,15 +112,15 @@ XRF2P3 GP2 SP AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rff-lf_rhead)/lf_rs
 XRF2N1 OUTP GN1 AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rff-lf_rhead)/lf_rsh_um-0.247}
 XRF2N2 GN1 GN2 AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rff-lf_rhead)/lf_rsh_um-0.247}
 XRF2N3 GN2 SN AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rff-lf_rhead)/lf_rsh_um-0.247}
-* Rcm2 (6.34 k, see above)
+* Rcm2 (23.6 k, see above)
 XRCMP SP AVSS AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rcm2-lf_rhead)/lf_rsh_um-0.247}
 XRCMN SN AVSS AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rcm2-lf_rhead)/lf_rsh_um-0.247}
 * C2: top plate on the summing node, bottom plate on the OTA output
 XC2P SN XP sky130_fd_pr__cap_mim_m3_1 w=100 l={lf_c2_pf*5}
 XC2N SP XN sky130_fd_pr__cap_mim_m3_1 w=100 l={lf_c2_pf*5}
-XT2P XP SN RST RSTB AVDD AVSS lf_tg
-XT2N XN SP RST RSTB AVDD AVSS lf_tg
-* estimated bottom-plate load of C2: 5000 um2 of met3 at about 0.04 fF/um2 to substrate
+XT2X XP XN RST RSTB AVDD AVSS lf_tg
+XT2S SP SN RST RSTB AVDD AVSS lf_tg
+* estimated bottom-plate load of C2: 10000 um2 of met3 at about 0.04 fF/um2 to substrate
 Cw_XP XP AVSS {lf_c2_pf*0.02e-12}
 Cw_XN XN AVSS {lf_c2_pf*0.02e-12}
 * estimated wire load: summing nodes

@@ -1,22 +1,29 @@
 * ota: fully differential two-stage Miller OTA of the loop filter (one cell for OTA1 and OTA2).
-* PMOS input pair (own n-well tied to the tail; 500 um2 each against 1/f noise), long-channel NMOS
-* current-source loads, NMOS common-source second stages with PMOS current-source loads, Miller
-* capacitors with nulling resistors, continuous-time common-mode feedback: res_high_po sense
-* resistors (with MIM feed-forward caps) average the outputs onto S (cell ota_cmsense); an NMOS pair
-* compares S with VCM and steers a share of the input tail current. The CMFB current enters at
-* the tail, so its noise is common mode and the pair rejects it. Bias mirrored from IB: the cell
-* holds the diode-connected PMOS reference at IB; the top (or a bench) sinks 10 uA out of IB.
-* OUTP-OUTN rises with INP-INN.
+* Low-threshold PMOS input pair (sky130_fd_pr__pfet_01v8_lvt, n-well at AVDD; 1000 um2 each
+* against 1/f noise), long-channel NMOS current-source loads, NMOS common-source second stages
+* with PMOS current-source loads, Miller capacitors with nulling resistors, continuous-time
+* common-mode feedback: res_high_po sense resistors (with MIM feed-forward caps) average the outputs
+* onto S (cell ota_cmsense); an NMOS pair compares S with VCM and steers a share of the input tail
+* current. The CMFB current enters at the tail, so its noise is common mode and the pair rejects it.
+* Bias mirrored from IB: the cell holds the diode-connected PMOS reference at IB; the top (or a bench)
+* sinks 10 uA out of IB. OUTP-OUTN rises with INP-INN.
 * Ports of ota: INP INN OUTP OUTN VCM IB AVDD AVSS. ota = ota_core + ota_cmsense (the stb bench
 * places its loop-gain probe between the two, at the output).
-* Operating point (typical, AVDD 1.8 V, inputs at 0.25 V, VCM 0.9 V): IB 10 uA; bias diodes 2 x 10 uA;
-* input tail 100 uA fixed + 20 uA from the CMFB; first-stage loads 60 uA each; second stages 150 uA
-* a side; CMFB tail 20 uA: 470 uA from AVDD.
-* Input common mode: sky130 pfet_01v8 |Vgs| is about 1.0 V (1.14 V at ss, -40 C) at this current
-* density, so with a 1.62 V AVDD the pair keeps its tail in saturation only up to about 0.35 V:
-* the summing nodes are held near 0.25 V by Rcm (loop_filter.spice).
-* 1/f noise: input-referred flicker of a load is (gm3/gm1)^2 * Kf/(Cox W L f); at a fixed Vov this is
-* proportional to I3/L^2, so the loads are 16 um long (a first cut with 20/1 loads gave 306 uVrms).
+* Operating point (typical, AVDD 1.8 V, inputs at 0.5 V, VCM 0.9 V): IB 10 uA; bias diodes 2 x 10 uA;
+* input tail 150 uA fixed + 30 uA from the CMFB; first-stage loads 90 uA each; second stages 150 uA
+* a side; CMFB tail 20 uA: 530 uA from AVDD (the stb bench measures 516 / 521 / 524 uA a cell
+* at slow / typical / fast).
+* Input common mode: the LVT pair's |Vgs| in place (inputs 0.5 V, n-well at AVDD) is 0.83 V at ss,
+* -40 C, AVDD 1.62 V; 0.70 V at tt; 0.58 V at ff, 85 C, 1.98 V (stb bench .op); a regular pfet_01v8
+* needs about 1.0 V at tt and 1.14 V at ss with its well at its source. So with AVDD 1.62 V the tail
+* keeps 0.24 V or more (Vdsat 0.11 V) up to inputs of 0.55 V: the summing nodes sit near 0.5 V
+* (Rcm in loop_filter.spice). 1/f checked before the change (/tmp device .noise, one device at 60 uA,
+* well at source, input-referred at 100 Hz): pfet_01v8 500/1 62 / 54 / 66 nV/rtHz at tt / ss / ff,
+* LVT 500/1 42 / 40 / 42, LVT 500/2 28 (tt): the LVT device is no noisier, rather quieter.
+* 1/f noise of the loads, input-referred: (gm3/gm1)^2 * Kf/(Cox W3 L3 f). With the pair in weak
+* inversion (gm1 = I/(n Ut)) and gm3 = 2I/Vov3, W3 L3 = 2 I L3^2/(k' Vov3^2), this is
+* 2 k' Kf (n Ut)^2/(Cox I L3^2 f): it falls with the first-stage current I and with L3^2, whatever
+* Vov3. Their white noise, (8kT/3) gm3/gm1^2, falls as 1/(I Vov3). Hence 90 uA and L3 = 20 um.
 * Junction areas: finger width wf = W/nf, diffusion strips 0.29 um long, drain strips nf/2 and
 * source strips nf/2+1 (nf even): ad = nd*wf*0.29, as = ns*wf*0.29, pd = nd*2*(wf+0.29), ps likewise.
 .subckt ota_core INP INN OUTP OUTN S VCM IB AVDD AVSS
@@ -31,22 +38,27 @@ XMPN2 NB2 IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=
 * NMOS bias diode of the CMFB tail, 10 uA: W/L 10/1, inversion coefficient about 3, so the CMFB
 * tail (2 units) is saturated with the 0.19 V that VCM 0.81 V minus the pair's Vgs leaves at ss, -40 C.
 XMNB NB NB AVSS AVSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* NMOS bias diode of the first-stage loads, 10 uA: W/L 24/16 (Vov about 0.23 V), one sixth of XM3.
-XMNB2 NB2 NB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+* NMOS bias diode of the first-stage loads, 10 uA: W/L 30/20 (Vov about 0.23 V), one ninth of XM3.
+XMNB2 NB2 NB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2
 
 * --- input stage --------------------------------------------------------------------------------
-* fixed tail, 100 uA: 10 units of the reference (current ratio by W at equal L).
-XMPT TAIL IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
-* input pair, 60 uA each: W/L 500/1 = 500 um2 for 1/f noise (flicker PSD ~ 1/(W L)); inversion
-* coefficient about 1 gives gm about 0.9 mS (gm/Id 15): white noise 2*4kT*(2/3)/gm is about
-* 5 nV/rtHz differential, and GBW = gm1/(2 pi Cc) about 60 MHz with Cc 2.2 pF.
-* Body tied to the tail (own n-well), so no body effect raises |Vt|.
-XMP1 N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=500 l=1 nf=50 ad=72.5 as=75.4 pd=514 ps=535
-XMP2 N2 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=500 l=1 nf=50 ad=72.5 as=75.4 pd=514 ps=535
-* first-stage NMOS loads, 60 uA each: 6 units of XMNB2 (W 144 against 24, L 16); Vov about 0.23 V
-* against the 0.4 V (ff, 85 C) that the second-stage Vgs leaves across them; L 16 for 1/f (above).
-XM3 N1 NB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=144 l=16 nf=8 ad=20.9 as=26.1 pd=146 ps=183
-XM4 N2 NB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=144 l=16 nf=8 ad=20.9 as=26.1 pd=146 ps=183
+* fixed tail, 150 uA: 15 units of the reference (current ratio by W at equal L).
+XMPT TAIL IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=247 ps=268
+* input pair, 90 uA each, LVT: W/L 500/2 = 1000 um2 for 1/f noise (flicker PSD ~ 1/(W L); at equal
+* area L 2 gave 28 nV/rtHz at 100 Hz against 31 for 1000/1 in the device .noise); moderate
+* inversion, gm/Id about 14, gm1 about 1.24 mS at tt: white noise sqrt(2*(8kT/3)/gm1) is about
+* 4.2 nV/rtHz differential, and GBW = gm1/(2 pi Cc) about 60 MHz with Cc 3.3 pF.
+* n-well at AVDD, not at the tail: the body effect raises |Vt| most where the headroom is widest
+* (ff, 1.98 V: |Vgs| 0.58 V instead of 0.39 V), which keeps the pair's |Vds| at 0.43 V instead of
+* 0.25 V above the first-stage outputs (second-stage Vgs); with the well at the tail OTA1's gain
+* fell to 59 dB at fast, now 70 dB. At ss, 1.62 V it costs about 0.08 V of the tail's headroom.
+XMP1 N1 INP TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=500 l=2 nf=50 ad=72.5 as=75.4 pd=514 ps=535
+XMP2 N2 INN TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=500 l=2 nf=50 ad=72.5 as=75.4 pd=514 ps=535
+* first-stage NMOS loads, 90 uA each: 9 units of XMNB2 (W 270 against 30, L 20); Vdsat 0.21 V (tt)
+* to 0.25 V (ff) against the 0.63 V or more (ff, 85 C) that the second-stage Vgs leaves across
+* them; L 20 (the kit's longest bin) for 1/f (header).
+XM3 N1 NB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=270 l=20 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
+XM4 N2 NB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=270 l=20 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
 
 * --- second stage -------------------------------------------------------------------------------
 * NMOS common source, 150 uA: W/L 60/0.5, gm/Id about 16 gives gm6 about 2.4 mS, so the
@@ -60,10 +72,10 @@ XM7A OUTP IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 p
 XM7B OUTN IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=247 ps=268
 
 * --- Miller compensation ------------------------------------------------------------------------
-* Cc 2.2 pF (MIM 1110 um2 at 2 fF/um2): GBW = gm1/(2 pi Cc) about 60 MHz at typical, so that the
-* integrator loop (feedback factor C1/(C1+Cin) about 0.9) crosses near 50 MHz.
-XCCA ZA OUTP sky130_fd_pr__cap_mim_m3_1 w=30 l=37
-XCCB ZB OUTN sky130_fd_pr__cap_mim_m3_1 w=30 l=37
+* Cc 3.3 pF (MIM 1650 um2 at 2 fF/um2): GBW = gm1/(2 pi Cc) about 60 MHz at typical, so that the
+* integrator loop (feedback factor C/(C + Cin) below 1 with the LVT pair's gate) crosses near 50 MHz.
+XCCA ZA OUTP sky130_fd_pr__cap_mim_m3_1 w=30 l=55
+XCCB ZB OUTN sky130_fd_pr__cap_mim_m3_1 w=30 l=55
 * nulling resistor about 0.9 kohm = (1 + CL/Cc)/gm6: moves the right-half-plane zero gm6/Cc into
 * the left half plane near the output pole (res_high_po 221 ohm heads + 230.3 ohm/um at w 1.41).
 XRZA N1 ZA AVSS sky130_fd_pr__res_high_po w=1.41 l=2.7
@@ -79,10 +91,10 @@ XMCT TC NB AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.6
 * PMOS diode loads of the CMFB pair, 10 uA: same unit as the reference (16/1).
 XMPD1 DC1 DC1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
 XMPD2 DC2 DC2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
-* controlled tail, 2 x the sense-side current (20 uA at balance, 0..40 uA of range, +-17% of the
-* 120 uA the loads take): a rising output common mode raises S, XMC1's current and this tail
+* controlled tail, 3 x the sense-side current (30 uA at balance, 0..60 uA of range, +-17% of the
+* 180 uA the loads take): a rising output common mode raises S, XMC1's current and this tail
 * share; the extra current lifts N1 and N2, and the second stages pull the outputs down.
-XMTC TAIL DC1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2
+XMTC TAIL DC1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.2 ps=73.7
 
 * --- estimated wire loads -----------------------------------------------------------------------
 * estimated wire load: first-stage outputs (short routes to the Miller caps and second stage)
