@@ -13,7 +13,7 @@ RSP VINP_SRC VINP 50
 RSN VINN_SRC VINN 50
 
 .save v(outp) v(outn) v(fp) v(fn) v(fp_l) v(fn_l) v(pvdd_reg) i(vpvdd) v(xdut.clkc)
-.tran 0.5n 23u 0 2n
+.tran 0.5n 23u 0 5n
 
 .control
 run

@@ -15,7 +15,7 @@ RSN VINN_SRC VINN 50
 .save v(outp) v(outn) v(xdut.xlf.x1p) v(xdut.xlf.x1n) v(xdut.x2p) v(xdut.x2n) v(avdd) v(dvdd) v(pvdd_reg)
 .save i(vavdd) i(vdvdd) i(vpvdd)
 .save v(xdut.clkc) v(xdut.dq0) v(xdut.dq1) v(xdut.dq2) v(xdut.dq3) v(xdut.dq4) v(xdut.dq5) v(xdut.dq6) v(xdut.dq7)
-.tran 0.5n 17u 0 2n
+.tran 0.5n 17u 0 5n
 
 .control
 run
