@@ -1,0 +1,111 @@
+* half_bridge: one leg of the H-bridge on PVDD: input buffer, non-overlap (dead-time) generator,
+* tapered gate drivers and the output switches, a PMOS high side and an NMOS low side.
+* OUT follows IN: IN high turns the NMOS off, then (once its gate is sensed low) the PMOS on,
+* and OUT goes to PVDD; IN low turns the PMOS off, then (once its gate is sensed high) the NMOS on.
+* Ports, in order: IN OUT PVDD PVSS. Gate nets gp (PMOS switch) and gn (NMOS switch) are named for
+* benches (v(xhb.gp), v(xhb.gn)).
+*
+* Non-overlap: gp = NAND(IN, nlow) through two inverters, gn = NOR(IN, phn) through two inverters,
+* where nlow = NOT gn from a low-trip sense inverter (trips near Vthn, about 25% of PVDD) and
+* phn = NOT gp from a high-trip sense inverter (trips near PVDD - |Vthp|, about 75% of PVDD).
+* A switch turns on only after the other's gate has been seen off at its own gate, so the dead time
+* (10% gate drive to 10% gate drive) is the sense + gate + driver delay less the time the
+* turning-off gate takes from the sense trip to 10%; it tracks the corners because both are
+* delays of the same g5v0d10v5 devices. Target 1 to 3 ns at every corner; the pulse bench gave
+* 1.10 to 2.43 ns typical, 1.17 to 2.76 ns slow, 1.02 to 2.20 ns fast (both legs, every edge).
+*
+* Switches (Ron*W of the kit at Vgs = PVDD, Vds = 50 mV, L = 0.5 um, simulated in ngspice):
+*   PMOS  7.04 kohm*um tt 27 C 3.3 V; 6.68 ss -40 C 3.0 V; 7.12 ff 85 C 3.6 V
+*   NMOS  2.17 kohm*um tt;             1.93 ss;            2.35 ff
+* Ron <= 0.7 ohm typical with about 9% left for metal: W >= Ron*W / 0.64 ohm, so
+*   PMOS 11.0 mm: Ron 0.64 ohm tt, 0.61 ss, 0.65 ff;  NMOS 3.4 mm: 0.64 tt, 0.57 ss, 0.69 ff.
+* (ss at -40 C has the lower Ron: mobility rises in the cold more than Vth does.)
+* Unit finger: W/L 5/0.5 um, one gate finger; PMOS 2200 units, NMOS 680 units, written here as one
+* instance with m (the drawn array will be merged to one device per array).
+* Gate charge (simulated, source = drain = PVDD): 48.6 pC PMOS + 18.0 pC NMOS per cycle, 66.6 pC;
+* at the 2 MHz idle carrier 66.6 pC * 3.3 V * 2 MHz = 0.44 mW a leg before Miller and drivers.
+* Pulse bench, both legs with level shifters, filter and load at idle: PVDD 1.32 mW typical
+* (1.02 mW slow, 1.67 mW fast), against a budget of about 3.5 mW.
+*
+* Operating point (typical): static current zero apart from leakage; every node is at PVDD or
+* PVSS between edges. Junction areas: single fingers, 0.29 um diffusion beyond the gate each side,
+* ad = as = 0.29*W, pd = ps = 2*(W + 0.29) per finger (the unshared upper bound of the array).
+.subckt half_bridge IN OUT PVDD PVSS
+
+* --- input buffer: two minimum inverters, a light load for the level shifter (about 10 fF)
+* and a restored edge for both paths of the non-overlap generator
+XMI1P in1 IN PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI1N in1 IN PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second inverter drives the NAND and NOR inputs (4 gates, about 30 fF): fan-out 3
+XMI2P in2 in1 PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI2N in2 in1 PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* --- sense of the NMOS gate: nlow = NOT gn, trip near Vthn: NMOS 4/0.5 um against PMOS 0.42/2 um,
+* a current ratio of about 40 at equal drive, so nlow rises only once gn is within about 0.1 V of
+* Vthn. The weak PMOS also sets the dead time: it charges nlow (about 15 fF with the NAND input)
+* with about 30 uA, 3.3 V * 15 fF / 30 uA = 1.6 ns to full swing, about 0.8 ns to the NAND's trip;
+* with the NAND and two driver stages (about 0.5 ns) less the time gn takes from the sense trip to
+* 10% (about 0.3 ns) that gives about 1 to 2 ns (simulated: 1.1 to 2.6 ns over the three corners)
+XMS1P nlow gn PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1N nlow gn PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* --- sense of the PMOS gate: phn = NOT gp, trip near PVDD - |Vthp|: PMOS 4/0.5 um against NMOS
+* 0.42/2 um (the mirror image of the NMOS-gate sense; the weak NMOS sets that edge's dead time)
+XMS2P phn gp PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2N phn gp PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* --- PMOS path: pa = NAND(in2, nlow); series NMOS 4 um each (2 um effective) against PMOS 2 um each,
+* for equal drive (2.2 vs 7.0 kohm*um); drives the 48 um pre-driver (about 70 fF): fan-out 6
+XMA1 pa in2 PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA2 pa nlow PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA3 pa in2 pax PVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA4 pax nlow PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pre-driver pb = NOT pa: P/N 32/16 um (about 65 fF in), drives the 460 um final stage (about 0.6 pF):
+* fan-out 9; P/N 2:1 for equal edges (7.0 vs 2.2 kohm*um, less velocity saturation in the PMOS)
+XMB1 pb pa PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 pb pa PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* final PMOS-gate driver gp = NOT pb. Pull-up (switch off, and holding it off) PMOS 400 um, 18 ohm
+* from Ron*W: when the low side pulls OUT down at about 10 V/ns, the PMOS switch's Cgd (about 3 pF)
+* pushes about 30 mA into gp; 18 ohm keeps that kick near 0.1 V, under the 10% gate-drive line
+* (200 um let it reach 0.4 V and cross it). Pull-down (switch on) NMOS 60 um, 36 ohm on about 16 pF
+* (gate 14.7 pF + wire): tau 0.6 ns, a softer turn-on that also slows OUT's edge and the kick on gn.
+* Unit finger 5/0.5 um.
+XMC1 gp pb PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 m=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMC2 gp pb PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* --- NMOS path: na = NOR(in2, phn); series PMOS 4 um each against NMOS 1 um each (equal drive);
+* drives the 24 um pre-driver (about 35 fF): fan-out 3
+XMD1 nax in2 PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2 na phn nax PVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD3 na in2 PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD4 na phn PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pre-driver nb = NOT na: P/N 16/8 um, drives the 160 um final stage (about 0.2 pF): fan-out 6
+XME1 nb na PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XME2 nb na PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* final NMOS-gate driver gn = NOT nb. Pull-up (switch on) PMOS 60 um, 117 ohm, on about 6 pF
+* (gate 5.4 pF + wire): tau 0.7 ns, a soft turn-on; pull-down (switch off, and holding it off) NMOS
+* 100 um, 22 ohm: holds gn against the kick of a rising OUT through Cgd (about 1 pF at 10 V/ns,
+* 10 mA: 0.2 V at 50 um crossed the 10% line; 0.1 V at 100 um)
+XMF1 gn nb PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMF2 gn nb PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* --- output switches: unit finger W/L 5/0.5 um; sizes from Ron*W above
+* high side: PMOS 2200 units = 11.0 mm, Ron 0.64 ohm tt (0.61 ss, 0.65 ff)
+XMHS OUT gp PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 m=2200 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* low side: NMOS 680 units = 3.4 mm, Ron 0.64 ohm tt (0.57 ss, 0.69 ff)
+XMLS OUT gn PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 m=680 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* --- local decoupling PVDD to PVSS: the bond wires (1 nH each way) ring with the few pF the chip
+* has between its rails; without it the chip's PVDD bounced +-0.2 V at each edge (simulated). 30 pF
+* halves that (ring at 1/(2 pi sqrt(2 nH * 30 pF)) = 650 MHz, sqrt(2 nH / 30 pF) = 8 ohm against edge
+* currents of 20-30 mA). A g5v0d10v5 MOS capacitor (oxide rated for PVDD; 2.7 fF/um2 simulated from
+* the switch gate charge): 30 pF / 2.7 fF/um2 = 11,100 um2, 112 units of W/L 10/10 um. L = 10 um
+* leaves a series resistance as damping: each unit's channel (43 kohm*um at L = 10 um, 4.3 kohm)
+* seen from both ends is about R/12 = 360 ohm, 3 ohm over 112 units, against 8 ohm of the ring.
+XMDEC PVSS PVDD PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 m=112 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* estimated wire loads: gate straps across the finger arrays (PMOS array about 11 mm of gate in
+* rows; metal straps about 1 pF), NMOS array about 0.5 pF, output strap to the pad about 2 pF
+Cw_gp gp PVSS 1p
+Cw_gn gn PVSS 0.5p
+Cw_out OUT PVSS 2p
+.ends half_bridge
