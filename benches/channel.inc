@@ -5,6 +5,7 @@
 * buffer, IBIAS 10 uA into the IP, and per leg the LC filter (22 uH with 1.04 ohm, Q 20 at 150 kHz)
 * into 25.6 nF across the 32 ohm load. The deck that includes this gives the 50 ohm input sources
 * (nodes VINP_SRC, VINN_SRC into VINP, VINN) and .param ten (EN's rising time).
+.option klu
 .include $ROOT/spice/classd.spice
 
 * ---- supplies: AVDD and DVDD from {vdd}, PVDD from {pvdd}, all ramping in 0.5 us ------------------

@@ -77,10 +77,17 @@ def measure_dc(data, settle=SETTLE, samples=SAMPLES, min_input=0.1):
     return found
 
 
-def run():
-    names = ["vin", "vbr", "x1", "x2", "clkc"] + [f"dq{i}" for i in range(8)]
-    data = read_wrdata(run_dir() / "dcgain.txt", names)
-    found = measure_dc(data)
+NAMES = ["vin", "vbr", "x1", "x2", "clkc"] + [f"dq{i}" for i in range(8)]
+
+
+def measure_file(path):
+    """The figures of one run's wrdata file (one DC input)."""
+    return measure_dc(read_wrdata(path, NAMES))
+
+
+def report(runs):
+    """Print the figures of runs (each a list of segments), gain_err_pct in the runs' order."""
+    found = [seg for segs in runs for seg in segs]
     for seg in found:
         print(f"input {seg['vin']:+.3f} V: bridge mean {seg['bridge']:+.5f} V, corrected {seg['corrected']:+.5f} V, "
               f"codes {seg['code_min']}..{seg['code_max']}, X1 peak {seg['x1_peak']:.3f} V, X2 peak {seg['x2_peak']:.3f} V")
@@ -90,6 +97,10 @@ def run():
     figure("x2_peak_v", max(seg["x2_peak"] for seg in found))
     figure("code_min", min(seg["code_min"] for seg in found))
     figure("code_max", max(seg["code_max"] for seg in found))
+
+
+def run():
+    report([measure_file(run_dir() / "dcgain.txt")])
 
 
 if __name__ == "__main__":
