@@ -1,12 +1,12 @@
 dcgain: closed-loop DC gain of the whole channel at a DC differential input {vdiff} (row dc_gain)
 * The whole channel on transistors (classd, its PWM logic through d_cosim) in the bench of channel.inc.
 * The input sits at {vdiff} differential (common mode 0.9 V, 50 ohm per side) from the start, while the
-* supplies ramp and EN is low (integrators held in reset); EN rises at 1 us and the bridge switches from
-* about 1.6 us; the run ends at 17 us. benches/dcgain.py runs this deck twice, side by side, at
+* supplies ramp and EN is low (integrators held in reset); EN rises at 2 us and the bridge switches from
+* about 2.6 us; the run ends at 18 us. benches/dcgain.py runs this deck twice, side by side, at
 * vdiff = +0.5 V and -0.5 V, and meas/dcgain.py averages Vbr = OUTP - OUTN over 40 samples (10 us)
 * from 5 us after switching starts, corrects each mean for the first integrator's change of state, and
 * prints gain_err_pct for each polarity (+0.5 V first), with the code range and the X1, X2 peaks.
-.param ten=1u
+.param ten=2u
 .include channel.inc
 
 .param vdiff=0.5
@@ -18,7 +18,7 @@ RSN VINN_SRC VINN 50
 .save v(vinp_src) v(vinn_src) v(outp) v(outn) v(xdut.xlf.x1p) v(xdut.xlf.x1n) v(xdut.x2p) v(xdut.x2n)
 .save v(fp) v(fn)
 .save v(xdut.clkc) v(xdut.dq0) v(xdut.dq1) v(xdut.dq2) v(xdut.dq3) v(xdut.dq4) v(xdut.dq5) v(xdut.dq6) v(xdut.dq7)
-.tran 0.5n 17u 0 5n
+.tran 0.5n 18u 0 5n
 
 .control
 run

@@ -31,7 +31,7 @@ def plot(folder, out):
     top.set_title("squarewave-driver at typical, +0.5 V in: double-sided PWM, 2 MHz carrier (schematic)")
     top.legend(loc="upper right", fontsize=8)
     bottom.plot(t * 1e6, data["vload"], color="C2")
-    bottom.set_xlabel("time (us): EN at 1 us, input steps from +0.5 V to -0.5 V at 17 us")
+    bottom.set_xlabel("time (us): supplies ramp to 0.5 us, EN at 2 us, input +0.5 V throughout")
     bottom.set_ylabel("load, 32 ohm (V)")
     fig.tight_layout()
     fig.savefig(out)

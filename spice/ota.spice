@@ -9,10 +9,10 @@
 * sinks 10 uA out of IB. OUTP-OUTN rises with INP-INN.
 * Ports of ota: INP INN OUTP OUTN VCM IB AVDD AVSS. ota = ota_core + ota_cmsense (the stb bench
 * places its loop-gain probe between the two, at the output).
-* Operating point (typical, AVDD 1.8 V, inputs at 0.5 V, VCM 0.9 V): IB 10 uA; bias diodes 2 x 10 uA;
+* Operating point (typical, AVDD 1.8 V, inputs at 0.5 V, VCM 0.9 V): IB 10 uA; bias diodes 10 + 60 uA;
 * input tail 150 uA fixed + 30 uA from the CMFB; first-stage loads 90 uA each; second stages 150 uA
-* a side; CMFB tail 20 uA: 530 uA from AVDD (the stb bench measures 516 / 521 / 524 uA a cell
-* at slow / typical / fast).
+* a side; CMFB tail 20 uA: 580 uA from AVDD (the stb bench measured 516 / 521 / 524 uA a cell
+* at slow / typical / fast before the loads' bias diode went from 10 to 60 uA).
 * Input common mode: the LVT pair's |Vgs| in place (inputs 0.5 V, n-well at AVDD) is 0.83 V at ss,
 * -40 C, AVDD 1.62 V; 0.70 V at tt; 0.58 V at ff, 85 C, 1.98 V (stb bench .op); a regular pfet_01v8
 * needs about 1.0 V at tt and 1.14 V at ss with its well at its source. So with AVDD 1.62 V the tail
@@ -32,14 +32,18 @@
 * PMOS reference at IB, 10 uA: W/L 16/1, inversion coefficient about 6 (gm/Id about 15), Vdsat
 * about 0.12 V so the mirrored tail keeps saturation with 0.15 V across it at AVDD 1.62 V.
 XMPB IB IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
-* 10 uA into each NMOS bias diode: 1 unit of the reference.
+* 10 uA into the CMFB's NMOS bias diode: 1 unit of the reference.
 XMPN NB IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
-XMPN2 NB2 IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+* 60 uA into the loads' bias diode: 6 units. The loads' gates (2 x 270 x 20 um plus the diode's
+* 180 x 20 um, about 14400 um2, some 120 pF) start from 0 V with the supply ramp; at 10 uA they took
+* about 7 us to reach their 0.75 V, and the integrators came out of reset with OTAs not yet biased
+* (notes/ota-bias-startup.md). 60 uA brings that to about 1.5 us, for 50 uA more a cell.
+XMPN2 NB2 IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
 * NMOS bias diode of the CMFB tail, 10 uA: W/L 10/1, inversion coefficient about 3, so the CMFB
 * tail (2 units) is saturated with the 0.19 V that VCM 0.81 V minus the pair's Vgs leaves at ss, -40 C.
 XMNB NB NB AVSS AVSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* NMOS bias diode of the first-stage loads, 10 uA: W/L 30/20 (Vov about 0.23 V), one ninth of XM3.
-XMNB2 NB2 NB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2
+* NMOS bias diode of the first-stage loads, 60 uA: W/L 180/20 (Vov about 0.23 V), two thirds of XM3.
+XMNB2 NB2 NB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=180 l=20 nf=12 ad=26.1 as=30.45 pd=183.48 ps=214.06
 
 * --- input stage --------------------------------------------------------------------------------
 * fixed tail, 150 uA: 15 units of the reference (current ratio by W at equal L).
@@ -54,7 +58,7 @@ XMPT TAIL IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 p
 * fell to 59 dB at fast, now 70 dB. At ss, 1.62 V it costs about 0.08 V of the tail's headroom.
 XMP1 N1 INP TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=500 l=2 nf=50 ad=72.5 as=75.4 pd=514 ps=535
 XMP2 N2 INN TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=500 l=2 nf=50 ad=72.5 as=75.4 pd=514 ps=535
-* first-stage NMOS loads, 90 uA each: 9 units of XMNB2 (W 270 against 30, L 20); Vdsat 0.21 V (tt)
+* first-stage NMOS loads, 90 uA each: 1.5 times XMNB2 (W 270 against 180, L 20); Vdsat 0.21 V (tt)
 * to 0.25 V (ff) against the 0.63 V or more (ff, 85 C) that the second-stage Vgs leaves across
 * them; L 20 (the kit's longest bin) for 1/f (header).
 XM3 N1 NB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=270 l=20 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
