@@ -21,6 +21,7 @@
 * Tap Thevenin resistance 18.5 .. 25 kohm (x(53-x)/53 units, x = 11 .. 18).
 * Comparators: no static current (see comparator.spice).
 * Input: INP/INN reach the comparators as BP/BN through 4.24 kohm, with 2 pF on BP and on BN.
+* MIM in all: 8 x 0.5 pF taps, 1 pF on VCM2, 2 x 2 pF bus = 9 pF, 4500 um2.
 
 .subckt quantizer INP INN CLKC D0 D1 D2 D3 D4 D5 D6 D7 VCM2 PVDD AVDD AVSS
 
