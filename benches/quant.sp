@@ -87,9 +87,10 @@ Cw_d7 D7 0 10f
 * (tstart + 198 tper = 6.244 us);
 * the largest internal step is left at 10 ns (the edges set the step)
 .tran 1.953125n 6.245u 0 10n
-* a latch decision near balance needs the truncation error held tight: with the default trtol (7)
-* comparator 0 at the slow corner decided 1 with its input 60 mV below its taps (notes/quant-trtol.md)
-.option trtol=1
+* a latch decision near balance needs the truncation error held tighter than the default trtol (7):
+* with it comparator 0 at the slow corner decided 1 with its input 60 mV below its taps
+* (notes/quant-trtol.md); trtol 3 decides right there and costs nothing over the default
+.option trtol=3
 
 .control
 set wr_singlescale

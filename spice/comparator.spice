@@ -22,8 +22,12 @@
 * Matching (Pelgrom, the kit's mismatch model): nfet_01v8 sigma(Vth) = 3.356 mV*um/sqrt(W*L)
 * for one device, AVT = 4.75 mV*um for a pair's difference; pfet_01v8 8.28 mV*um for a pair.
 * The four input devices each refer their own Vth error 1:1 to the input, so the input offset
-* sigma is 2 * 3.356/sqrt(W*L) mV = 3.4 mV at W*L = 4 um2; the latch pairs, divided by the
-* input pair's integration gain (about 4), add about 1.5 mV rms: about 3.7 mV in all (target 6).
+* sigma is 2 * 3.356/sqrt(W*L) mV = 3.4 mV at W*L = 4 um2 near the centre; the latch pairs,
+* divided by the input pair's integration gain (taken as 4), were estimated at 1.5 mV rms.
+* Measured (quant bench, 20 samples, typical): sigma 4.3 mV (comparator 3) to 8.0 mV (comparator
+* 0), 6.2 mV pooled, over the 6 mV target: at the outer thresholds two of the four input devices
+* sit near Vt, so the two strong ones refer their Vth errors up to 2x, and the integration gain
+* is lower than taken (notes/quant-offset-sigma.md).
 *
 * Kickback: each input gate takes about 14 fC at the strobe (simulated, tt: the tail node floats
 * up to about 0.6 V in reset and falls to ground), the same for signal and reference gates; the

@@ -3,7 +3,8 @@
 The quantizer's ladder runs from PVDD to AVSS, so its thresholds should scale with PVDD. Recorded
 once, on the schematic (comparator and quantizer transistors, kit resistors and MIM capacitors), at
 the typical corner (tt, AVDD 1.8 V, 27 C) with PVDD at 3.0 and 3.6 V, against the typical run at 3.3 V.
-No mismatch (--samples 0).
+No mismatch (--samples 0). Recorded with the bench at commit fbc4947 (trtol 1); trtol 3, which the bench
+now uses, moved the typical trip points by less than 0.2 mV (side-by-side plain ngspice runs).
 
 Commands (from the project root), and what they printed:
 
