@@ -2,7 +2,7 @@ eff: efficiency from PVDD to the 32 ohm load at a DC input giving 100 mW (stretc
 * The whole channel on transistors in the bench of channel.inc. 100 mW in 32 ohm is 1.789 V at the
 * load, 1.905 V at the bridge (32/34.08 of it reaches the load), so the input is 0.635 V differential
 * (0.9 V common mode, 50 ohm per side), from the start. EN rises at 2 us, the bridge switches from about
-* 2.6 us, the run ends at 24 us. meas/eff.py averages over 40 samples from 10 us after switching starts
+* 2.6 us, the run ends at 15 us. meas/eff.py averages over 20 samples from 7 us after switching starts
 * (the filter settled) and prints eff_pct and the split of the losses.
 .param ten=2u
 .include channel.inc
@@ -13,7 +13,7 @@ RSP VINP_SRC VINP 50
 RSN VINN_SRC VINN 50
 
 .save v(outp) v(outn) v(fp) v(fn) v(fp_l) v(fn_l) v(pvdd_reg) i(vpvdd) v(xdut.clkc)
-.tran 0.5n 24u 0 5n
+.tran 0.5n 15u 0 5n
 
 .control
 run

@@ -1,7 +1,8 @@
 """eff: efficiency from PVDD to the load at a DC input giving 100 mW (stretch row efficiency).
 
-Over a window of 40 whole samples, 10 us after the bridge began to switch (the LC filter's decay,
-2Q/w0 = 1.6 us, six times over):
+Over a window of 20 whole samples (5 us, ten carrier periods), 7 us after the bridge began to switch
+(the LC filter's decay time 2Q/w0 = 1.6 us, more than four times over: the energy the filter still
+stores then changes by some nJ over the window, against 500 nJ delivered):
   p_load  = mean((V(FP) - V(FN))^2) / 32 ohm
   p_pvdd  = -mean(V * I) of the PVDD regulator (package and board inside)
   p_bridge_out = mean(V(OUTP) I(LFP) + V(OUTN) I(LFN)), the power leaving the bridge nodes
@@ -18,8 +19,8 @@ from .dcgain import switching_start
 from .idle import strobe_edges, supply_power
 from .signal import sample_window, window_mean
 
-SETTLE = 10e-6
-SAMPLES = 40
+SETTLE = 7e-6
+SAMPLES = 20
 R_LOAD = 32.0
 R_ESR = 1.04
 

@@ -1,7 +1,8 @@
 """idle: power of the channel at zero input (row idle_power), and its code range and X1, X2 peaks.
 
 Power of each supply is P = -mean(V * I) of its bench source over a window of 40 whole samples
-(strobe edge to strobe edge) that starts 5 us after the bridge began to switch; ngspice's source
+(strobe edge to strobe edge) that starts 3 us after the bridge began to switch (the supplies' and
+the decoupling's start-up is over by then; the idle codes settle within a few samples); ngspice's source
 current is positive into the source's + terminal, so a supply that delivers power has I < 0.
 power_mw = AVDD + DVDD + PVDD powers, in mW. PVDD is taken at the regulator, so the package and the
 board's decoupling (whose charge no longer changes once settled) are inside the figure.
@@ -13,7 +14,7 @@ from .common import MeasureError, figure, main, read_wrdata, run_dir
 from .dcgain import codes_at, switching_start
 from .signal import crossings, sample_window, window_mean
 
-SETTLE = 5e-6
+SETTLE = 3e-6
 SAMPLES = 40
 SUPPLIES = ("avdd", "dvdd", "pvdd")
 

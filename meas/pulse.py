@@ -13,25 +13,13 @@ Reads pulse.dat (wrdata of benches/pulse.sp) from the run folder and prints
 import numpy as np
 
 from meas.common import MeasureError, figure, main, read_wrdata, run_dir
+from meas.signal import crossings
 
 SLOT = 31.25e-9
 SAMPLE = 8 * SLOT
 VECTORS = ["pat_p", "pat_n", "out_p", "out_n", "pvdd_chip", "pvss_chip", "pvdd_nom", "i_pvdd",
            "gp_p", "gn_p", "gp_n", "gn_n",
            "ls_in_p", "ls_out_p", "ls_in_n", "ls_out_n"]
-
-
-def crossings(t, v, level, rising):
-    """Times where v crosses level upward (rising) or downward, by linear interpolation:
-    t_k + (level - v_k) * (t_k+1 - t_k) / (v_k+1 - v_k) for each k with v_k < level <= v_k+1
-    (rising) or v_k >= level > v_k+1 (falling)."""
-    v = np.asarray(v, dtype=float)
-    t = np.asarray(t, dtype=float)
-    if rising:
-        k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        k = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
 def high_pulses(t, v, level):

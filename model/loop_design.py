@@ -42,11 +42,14 @@ C1 = 30e-12               # F per side: X1 carrier ripple within +-0.35 V diff a
 C2 = 20e-12               # F per side: keeps INT2's resistors near 100 k (area, and the summing-node currents)
 TD = 12e-9                # s, clock edge to bridge edge: d_cosim, kit buffer, level shifter, non-overlap, driver
 T_CMP = 1.5e-9            # s, strobe edge to decision: kit strobe buffer and StrongARM at small overdrive
+T_BUS = 11e-9             # s, the quantizer's input bus (4.24 k, 2 pF a line, against kickback) lags X2 by
+                          # this time constant; taken as a pure delay, so the comparators see X2 as it was
+                          # T_BUS before the strobe (exact for X2's line pieces, to second order for parabolas)
 RC_CORNERS = {"RC-low (x0.76)": 0.76, "nominal": 1.0, "RC-high (x1.27)": 1.27}
 
 # ---- chosen by choose() below; spice/loop_filter.spice and rtl/pwm_gen.sv carry the same -------------
 R12 = 40e3                # ohm, two 20 k units
-RFB2 = 210e3              # ohm, three Rff units of 70 k in series
+RFB2 = 180e3              # ohm, three Rff units of 60 k in series
 RFF = RFB2 / 3            # ohm: cancels Rfb2's in-band current, so X1 carries no audio
 STROBE = 7.5              # strobe phase in slots: the falling clock edge in the middle of slot 7
 
@@ -72,7 +75,7 @@ class Loop:
         """Times within a sample (from its slot-0 clock edge) where something changes: the bridge
         edges (slot edges plus TD) and the strobe instant; sorted, with what happens at each."""
         events = [(j * TAU + self.td, "slot", j) for j in range(SLOTS)]
-        events.append((self.strobe * TAU + T_CMP, "strobe", None))
+        events.append((self.strobe * TAU + T_CMP - T_BUS, "strobe", None))
         return sorted(events, key=lambda e: e[0])
 
 
@@ -163,7 +166,7 @@ def pulse_response(loop, k=4, n_after=12):
         t0, t1 = slot * TAU + loop.td, (slot + 1) * TAU + loop.td
         h = []
         for n in range(n_after):
-            ts = n * T + loop.strobe * TAU + T_CMP   # strobes of sample 0, 1, ...
+            ts = n * T + loop.strobe * TAU + T_CMP - T_BUS   # strobes of sample 0, 1, ...
             # response of X2 to a pulse of height 2 PVDD on [t0, t1] in Vbr, at time ts
             h.append(_x2_of_pulse(loop, t0, t1, ts, 2 * PVDD))
         responses.append(h)
@@ -248,7 +251,7 @@ def report(file=sys.stdout, search=False):
           f"({'the values in use' if (r12, rfb2, strobe) == (R12, RFB2, STROBE) else 'DIFFERS from the values in use'})")
     p(f"  Rin = {RIN/1e3:g} k, Rfb1 = {RFB1/1e3:g} k, C1 = {C1*1e12:g} pF, R12 = {R12/1e3:g} k, "
       f"Rfb2 = {RFB2/1e3:g} k, Rff = {RFF/1e3:.4g} k, C2 = {C2*1e12:g} pF, strobe slot = {STROBE}, "
-      f"output delay = {TD*1e9:g} ns")
+      f"output delay = {TD*1e9:g} ns, quantizer input lag = {T_BUS*1e9:g} ns")
     c1n = (T * PVDD / (RFB1 * C1)) * (T / (R12 * C2)) / 0.5
     c2n = T * PVDD / (RFB2 * C2) / 0.5
     p(f"  normalised feedback coefficients (per sample, full scale 0.5 V): c1 = {c1n:.3f}, c2 = {c2n:.3f}")

@@ -18,9 +18,9 @@
 * --- values: the sampled-data loop design (model/loop_design.py) sets R12, Rfb2, Rff, C1, C2 ----
 * input and feedback resistors of INT1: one unit geometry, Rin = 1 unit, Rfb1 = 3 units in series
 .param lf_rin = 20k
-* INT2: Rff = 1 unit (70 k), Rfb2 = 3 units of the same geometry in series (210 k; Rff = Rfb2/3
+* INT2: Rff = 1 unit (60 k), Rfb2 = 3 units of the same geometry in series (180 k; Rff = Rfb2/3
 * holds over corners); R12 = 2 units of Rin's geometry in series (40 k)
-.param lf_rff = 70k
+.param lf_rff = 60k
 .param lf_r12 = {2*lf_rin}
 * integrating capacitors, pF per side (MIM 2 fF/um2, drawn 100 um wide)
 .param lf_c1_pf = 30
@@ -37,7 +37,7 @@
 * Rcm from each summing node to AVSS, by KCL at the summing node with the OTA inputs drawing no
 * current: Rcm = Vsum / sum((Vsource - Vsum)/R), at input CM 0.9 V, bridge CM 1.65 V, X1 CM 0.9 V:
 *   Rcm1 = 0.5/(0.40/20k + 1.15/60k) = 12.8 k
-*   Rcm2 = 0.5/(0.40/40k + 0.40/70k + 1.15/210k) = 23.6 k
+*   Rcm2 = 0.5/(0.40/40k + 0.40/60k + 1.15/180k) = 21.7 k
 * Noise gain of INT1 (the OTA1 input noise to the bridge): 1 + Rfb1/(Rin||Rcm1) = 8.7.
 * Spread: Vsum = sum(Vsource/R)/sum(1/R); INT1: input CM 0.8..1.0 V, PVDD 3.0..3.6 V gives
 * 0.45..0.55 V; INT2 (X1 CM 0.81..0.99 V with AVDD): 0.45..0.55 V. Unpowered (X1 at 0 V, inputs
@@ -102,7 +102,7 @@ XR12P1 X1P HP AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rin-lf_rhead)/lf_rs
 XR12P2 HP SP AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rin-lf_rhead)/lf_rsh_um-0.247}
 XR12N1 X1N HN AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rin-lf_rhead)/lf_rsh_um-0.247}
 XR12N2 HN SN AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rin-lf_rhead)/lf_rsh_um-0.247}
-* Rff: 1 unit (70 k) from VINP to SP and VINN to SN
+* Rff: 1 unit (60 k) from VINP to SP and VINN to SN
 XRFFP VINP SP AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rff-lf_rhead)/lf_rsh_um-0.247}
 XRFFN VINN SN AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rff-lf_rhead)/lf_rsh_um-0.247}
 * Rfb2: 3 units of Rff in series, OUTN to SP and OUTP to SN
