@@ -25,7 +25,7 @@ model:
 
 wave: $(SO)
 	signoff sim signoff/classd.toml dcgain --corner typical
-	$(PYTHON) -m meas.wave build/signoff/classd.sim.dcgain/spec/dcgain/typical docs/wave.png
+	$(PYTHON) -m meas.wave build/signoff/classd.sim.dcgain/spec/dcgain/typical/pos docs/wave.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

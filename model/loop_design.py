@@ -40,7 +40,8 @@ RFB1 = 60e3               # ohm, three units in series: gain Rfb1/Rin = 3
 # ---- fixed by the plan -------------------------------------------------------------------------------
 C1 = 30e-12               # F per side: X1 carrier ripple within +-0.35 V diff at the fast (RC x0.76) corner
 C2 = 20e-12               # F per side: keeps INT2's resistors near 100 k (area, and the summing-node currents)
-TD = 12e-9                # s, clock edge to bridge edge: d_cosim, kit buffer, level shifter, non-overlap, driver
+TD = 4e-9                 # s, clock edge to bridge edge (kit buffers, level shifter, non-overlap, driver):
+                          # 4.1 ns median in the typical transistor dcgain run (Vbr's zero crossings)
 T_CMP = 1.5e-9            # s, strobe edge to decision: kit strobe buffer and StrongARM at small overdrive
 T_BUS = 11e-9             # s, the quantizer's input bus (4.24 k, 2 pF a line, against kickback) lags X2 by
                           # this time constant; taken as a pure delay, so the comparators see X2 as it was
@@ -221,8 +222,9 @@ def choose():
     """The design search, on the linearised loop: strobe phase 1..7.5 slots in half slots (a falling clock
     edge gives the halves), R12 in 10 k steps, Rfb2 in 30 k steps
     (so Rff = Rfb2/3 is a whole 10 k). Kept: stable at all three RC spreads, loop gain >= 45 dB at 20 kHz
-    at RC-high, NTF out-of-band gain <= 2.5 at RC-high and <= 4 at RC-low. Among those, the least
-    sampled ripple at nominal RC. Returns (R12, Rfb2, strobe, figures at nominal)."""
+    at RC-high, NTF out-of-band gain <= 2.5 at RC-high and <= 3 at RC-low (a multi-bit loop's usual
+    bound for stability margin, kept at the worst spread). Among those, the least sampled ripple at
+    nominal RC. Returns (R12, Rfb2, strobe, figures at nominal)."""
     best = None
     for strobe in np.arange(1.0, SLOTS, 0.5):
         for r12 in np.arange(20e3, 201e3, 10e3):
@@ -231,7 +233,7 @@ def choose():
                 if high["radius"] >= 1 or high["lg_db"] < 45 or high["oob"] > 2.5:
                     continue
                 low = linear_figures(r12, rfb2, strobe, 0.76)
-                if low["radius"] >= 1 or low["oob"] > 4:
+                if low["radius"] >= 1 or low["oob"] > 3:
                     continue
                 nom = linear_figures(r12, rfb2, strobe, 1.0)
                 if best is None or nom["ripple_lsb"] < best[3]["ripple_lsb"]:
