@@ -23,7 +23,7 @@ from meas import dcgain  # noqa: E402
 from meas.common import MeasureError, main  # noqa: E402
 
 POLARITIES = {"pos": 0.5, "neg": -0.5}
-MINUTES = 40
+MINUTES = 55
 ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|timestep too small|simulation\(s\) aborted|"
                     r"no such vector|unable to open|too (few|many) parameters")
 

@@ -7,9 +7,13 @@ stores then changes by some nJ over the window, against 500 nJ delivered):
   p_pvdd  = -mean(V * I) of the PVDD regulator (package and board inside)
   p_bridge_out = mean(V(OUTP) I(LFP) + V(OUTN) I(LFN)), the power leaving the bridge nodes
   loss_esr = 1.04 ohm * mean(I(LFP)^2 + I(LFN)^2), the inductors' series resistance
+  stored  = (E(t1) - E(t0)) / (t1 - t0), E = L/2 (I(LFP)^2 + I(LFN)^2) + C/2 (V(FP) - V(FN))^2: the
+            power going into the filter's own storage over the window. The loop's shaped noise moves
+            the load by some 0.1 V at 100 kHz, so over 5 us this is a few mW either way; it is
+            neither loss nor load power, so it comes off both the PVDD and the bridge's output power.
   loss_bridge = p_pvdd - p_bridge_out (switches, gate drive, shifters, package), and the rest of the
-  filter's loss = p_bridge_out - p_load - loss_esr (close to zero: L and C store, they do not burn).
-eff_pct = 100 p_load / p_pvdd.
+  filter's loss = p_bridge_out - stored - p_load - loss_esr (close to zero: a check of the figures).
+eff_pct = 100 p_load / (p_pvdd - stored).
 """
 
 import numpy as np
@@ -17,12 +21,14 @@ import numpy as np
 from .common import MeasureError, figure, main, read_wrdata, run_dir
 from .dcgain import switching_start
 from .idle import strobe_edges, supply_power
-from .signal import sample_window, window_mean
+from .signal import sample_window, value_at, window_mean
 
 SETTLE = 7e-6
 SAMPLES = 20
 R_LOAD = 32.0
 R_ESR = 1.04
+L_FILTER = 22e-6     # H per leg, the bench's filter
+C_FILTER = 25.6e-9   # F across the load
 
 
 def measure_eff(data, settle=SETTLE, samples=SAMPLES):
@@ -36,9 +42,18 @@ def measure_eff(data, settle=SETTLE, samples=SAMPLES):
         raise MeasureError(f"no power flows: PVDD {p_pvdd:.4g} W, load {p_load:.4g} W")
     p_out = window_mean(t, data["voutp"] * data["ilp"] + data["voutn"] * data["iln"], t0, t1)
     loss_esr = R_ESR * window_mean(t, data["ilp"] ** 2 + data["iln"] ** 2, t0, t1)
-    return {"eff_pct": 100.0 * p_load / p_pvdd, "p_load": p_load, "p_pvdd": p_pvdd, "loss_bridge": p_pvdd - p_out,
-            "loss_esr": loss_esr, "loss_filter_rest": p_out - p_load - loss_esr,
+    stored = (filter_energy(t, data, t1) - filter_energy(t, data, t0)) / (t1 - t0)
+    if p_pvdd - stored <= 0:
+        raise MeasureError(f"PVDD power {p_pvdd:.4g} W less the filter's storage {stored:.4g} W is not positive")
+    return {"eff_pct": 100.0 * p_load / (p_pvdd - stored), "p_load": p_load, "p_pvdd": p_pvdd, "stored": stored,
+            "loss_bridge": p_pvdd - p_out, "loss_esr": loss_esr, "loss_filter_rest": p_out - stored - p_load - loss_esr,
             "v_load": window_mean(t, vload, t0, t1), "window": (t0, t1)}
+
+
+def filter_energy(t, data, when):
+    """E = L/2 (I(LFP)^2 + I(LFN)^2) + C/2 (V(FP) - V(FN))^2 at the time `when`, in joules."""
+    i_p, i_n, v_p, v_n = (float(value_at(t, data[k], when)[0]) for k in ("ilp", "iln", "vfp", "vfn"))
+    return 0.5 * L_FILTER * (i_p ** 2 + i_n ** 2) + 0.5 * C_FILTER * (v_p - v_n) ** 2
 
 
 def run():
@@ -48,6 +63,7 @@ def run():
     figure("eff_pct", found["eff_pct"])
     figure("p_load_mw", 1e3 * found["p_load"])
     figure("p_pvdd_mw", 1e3 * found["p_pvdd"])
+    figure("p_stored_mw", 1e3 * found["stored"])
     figure("loss_bridge_mw", 1e3 * found["loss_bridge"])
     figure("loss_esr_mw", 1e3 * found["loss_esr"])
     figure("loss_filter_rest_mw", 1e3 * found["loss_filter_rest"])

@@ -89,3 +89,20 @@ def test_eff_run_too_short_fails():
     keep = data["scale"] < 12e-6
     with pytest.raises(MeasureError):
         eff.measure_eff({k: v[keep] for k, v in data.items()})
+
+
+def test_eff_takes_the_filters_storage_off():
+    # the load current and voltage rise through the window: the filter stores energy that is no loss
+    data = eff_record()
+    t = data["scale"]
+    grow = 1 + 0.05 * t / t[-1]
+    for k in ("vfp", "vfn"):
+        data[k] = 0.9 + (data[k] - 0.9) * grow
+    for k in ("ilp", "iln"):
+        data[k] = data[k] * grow
+    found = eff.measure_eff(data)
+    t0, t1 = found["window"]
+    e = lambda g: 0.5 * eff.L_FILTER * 2 * (np.sqrt(3.2) / 32 * g) ** 2 + 0.5 * eff.C_FILTER * (np.sqrt(3.2) * g) ** 2
+    g0, g1 = 1 + 0.05 * t0 / t[-1], 1 + 0.05 * t1 / t[-1]
+    assert found["stored"] == pytest.approx((e(g1) - e(g0)) / (t1 - t0), rel=1e-3)
+    assert found["stored"] > 0
