@@ -2,14 +2,15 @@
 
 One row per finding of the design review held before the first circuit (findings A to M), with what
 in the project handles it and the test or run that shows it, or the step of the work where it comes.
-"Run" names a command of this repository; figures are in README.md with the run that made each.
+"Run" names a command of this repository; figures are in README.md with the run that made each, and
+are from the schematic unless a row says model.
 Issue 3 (the whole channel as first-cut transistors) is the first step; "step 2" and "step 3" are the
 later steps of the architecture's order of work.
 
 | | finding | handled by | shown by | status |
 |---|---|---|---|---|
 | A | loop signs: the outer path was positive feedback | loop_filter wiring: VINP shares INT1's summing node with the feedback from OUTN; INT2 likewise (spice/loop_filter.spice header) | dcgain bench: +0.5 V in gives about +1.5 V at the bridge (printed per polarity); tests/test_dcgain.py::test_swapped_loop_sign_is_caught (a swapped-sign record gives -200 %) | shown in this issue |
-| B | DS-PWM carrier ripple sampled at X2 eats quantizer headroom | model/loop_design.py chooses the coefficients and the strobe phase (the falling clock edge in slot 7) on the sampled-data loop with the slot-timed waveform and output delay (notes/model-ripple-slot7.md) | `make model` prints the sampled ripple, idle and -6 dBFS code ranges at three RC spreads; the idle and dcgain benches print code_min/code_max on transistors | shown; the sampled ripple is 0.28 LSB at nominal RC, 0.20 at RC-high and 0.41 at RC-low against a 1/4 LSB target (notes/quant-bus-lag-ripple.md): open |
+| B | DS-PWM carrier ripple sampled at X2 eats quantizer headroom | model/loop_design.py chooses the coefficients and the strobe phase (the falling clock edge in slot 7) on the sampled-data loop with the slot-timed waveform and output delay (notes/model-ripple-slot7.md) | `make model` prints the sampled ripple, idle and -6 dBFS code ranges at three RC spreads; the idle and dcgain benches print code_min/code_max on transistors | shown; the sampled ripple (model, `make model`) is 0.28 LSB at nominal RC, 0.20 at RC-high and 0.41 at RC-low against a 1/4 LSB target (notes/quant-bus-lag-ripple.md): open. On transistors (schematic, run 2 of README.md): codes 5..7 at +0.5 V and 1..3 at -0.5 V at all three corners, 3..5 at idle |
 | C | X1 carried the audio signal; its swing exceeded OTA1's range | input feed-in Rff = Rfb2/3 into INT2; C1 = 30 pF; OTA1 gain over its swing | model prints X1's carrier ripple peak; idle and dcgain benches print x1_peak_v; stb bench prints OTA1's gain at +-0.45 V swing | shown in this issue |
 | D | INT2's summing node common mode out of the PMOS pair's range | Rcm1 and Rcm2 to AVSS; LVT PMOS input pair, so both summing nodes sit near 0.5 V (notes/pmos-input-range.md) | stb bench prints vsum1_v and vsum2_v at every corner; the supply crossings come with issue 2 (step 2) | shown at the locked corners; crossings in step 2 |
 | E | the model's one agreement figure cannot see ripple or overload | model/loop_design.py carries the slot-timed waveform, strobe phase and output delay already; the real-number model with OTA limits comes in step 3 | step 3: a recorded comparison of code histograms and X1/X2 peaks, model against a short transistor run | later (step 3) |
