@@ -11,8 +11,8 @@ range at the strobes and the X1 and X2 peaks in the windows (design-review findi
 
 import numpy as np
 
-from .common import MeasureError, figure, main, read_wrdata, run_dir
-from .signal import crossings, sample_window, segments, value_at, window_mean
+from .common import MeasureError, figure, read_wrdata
+from .signal import sample_window, segments, strobe_edges, switching_start, value_at, window_mean
 
 RATIO = 3.0          # Rfb1/Rin, the gain the resistors set
 RFB1 = 60e3          # ohm, nominal: the correction is a small term, so its own spread is second order
@@ -20,14 +20,6 @@ C1 = 30e-12          # F per side, nominal
 SETTLE = 5e-6        # s, after the input step and after switching starts
 SAMPLES = 40         # samples in the averaging window
 DECIDE = 14e-9       # s after the strobe edge when the comparators' decisions are read (capture at 15.6 ns)
-
-
-def switching_start(t, vbr, threshold=1.0):
-    """First time the bridge's differential voltage leaves zero by more than threshold volts."""
-    idx = np.nonzero(np.abs(vbr) > threshold)[0]
-    if idx.size == 0:
-        raise MeasureError("the bridge never switched")
-    return float(t[idx[0]])
 
 
 def corrected_mean(t, vbr, x1, t0, t1, rfb1=RFB1, c1=C1):
@@ -54,10 +46,7 @@ def measure_dc(data, settle=SETTLE, samples=SAMPLES, min_input=0.1):
     """Figures of each DC input segment, in the order of the run: list of dicts."""
     t, vin, vbr, x1, x2, clkc = (data[k] for k in ("scale", "vin", "vbr", "x1", "x2", "clkc"))
     bits = [data[f"dq{i}"] for i in range(8)]
-    level = 0.5 * float(np.max(clkc))
-    if level < 0.3:
-        raise MeasureError("the strobe never rose")
-    strobes = crossings(t, clkc, level, rising=True)
+    strobes, level = strobe_edges(t, clkc)
     start = switching_start(t, vbr)
     found = []
     for seg_start, seg_end, value in segments(t, vin):
@@ -98,10 +87,3 @@ def report(runs):
     figure("code_min", min(seg["code_min"] for seg in found))
     figure("code_max", max(seg["code_max"] for seg in found))
 
-
-def run():
-    report([measure_file(run_dir() / "dcgain.txt")])
-
-
-if __name__ == "__main__":
-    main(run)

@@ -19,9 +19,8 @@ eff_pct = 100 p_load / (p_pvdd - stored).
 import numpy as np
 
 from .common import MeasureError, figure, main, read_wrdata, run_dir
-from .dcgain import switching_start
-from .idle import strobe_edges, supply_power
-from .signal import sample_window, value_at, window_mean
+from .idle import supply_power
+from .signal import sample_window, strobe_edges, switching_start, value_at, window_mean
 
 SETTLE = 7e-6
 SAMPLES = 20

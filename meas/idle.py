@@ -11,8 +11,8 @@ board's decoupling (whose charge no longer changes once settled) are inside the 
 import numpy as np
 
 from .common import MeasureError, figure, main, read_wrdata, run_dir
-from .dcgain import codes_at, switching_start
-from .signal import crossings, sample_window, window_mean
+from .dcgain import codes_at
+from .signal import sample_window, strobe_edges, switching_start, window_mean
 
 SETTLE = 3e-6
 SAMPLES = 40
@@ -22,13 +22,6 @@ SUPPLIES = ("avdd", "dvdd", "pvdd")
 def supply_power(t, v, i, t0, t1):
     """-mean(v * i) over [t0, t1], in watts (power delivered by the source)."""
     return -window_mean(t, np.asarray(v) * np.asarray(i), t0, t1)
-
-
-def strobe_edges(t, clkc):
-    level = 0.5 * float(np.max(clkc))
-    if level < 0.3:
-        raise MeasureError("the strobe never rose")
-    return crossings(t, clkc, level, rising=True), level
 
 
 def measure_idle(data, settle=SETTLE, samples=SAMPLES):

@@ -56,3 +56,19 @@ def segments(t, v, tolerance=1e-3):
                 spans.append((float(t[start]), float(t[i - 1]), float(np.median(v[start:i]))))
             start = i
     return spans
+
+
+def strobe_edges(t, clkc):
+    """Rising edges of the comparator strobe at half its peak: (times, level). Fails if it never rose."""
+    level = 0.5 * float(np.max(clkc))
+    if level < 0.3:
+        raise MeasureError("the strobe never rose")
+    return crossings(t, clkc, level, rising=True), level
+
+
+def switching_start(t, vbr, threshold=1.0):
+    """First time the bridge's differential voltage leaves zero by more than threshold volts."""
+    idx = np.nonzero(np.abs(np.asarray(vbr)) > threshold)[0]
+    if idx.size == 0:
+        raise MeasureError("the bridge never switched")
+    return float(t[idx[0]])
