@@ -18,9 +18,10 @@ RPVDD pvdd_src pvdd_l 50m
 LPVDD pvdd_l PVDD 1n
 CPVDD PVDD 0 1u
 
-* strobe: 32 MHz, 1 ns edges, through a kit clock buffer on DVDD standing in for the logic's driver
+* strobe: 32 MHz, 1 ns edges, 50 ohm, through a kit clock buffer on DVDD standing in for the logic's driver
 .param tper = 31.25n
-VCLK clk_src 0 PULSE(0 {vdd} 10n 1n 1n 14.625n {tper})
+VCLK clk_gen 0 PULSE(0 {vdd} 10n 1n 1n 14.625n {tper})
+RCLK clk_gen clk_src 50
 XBCLK clk_src 0 0 DVDD DVDD CLKC sky130_fd_sc_hd__clkbuf_4
 
 * input: OTA2's outputs about the ladder centre (OTA2's common-mode loop follows VCM2), each
