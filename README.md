@@ -18,6 +18,12 @@ IEEE JSSC 2020, sections II and III, scaled to a 3.3 V bridge, 9 levels and a se
  CLK 32 MHz --> PWM logic (strobe CLKC at 4 MHz) ; IBIAS 10 uA --> bias mirrors ; EN --> logic and integrator resets
 ```
 
+Enable: keep EN low until AVDD, DVDD and PVDD are up and the OTAs are biased. The first-stage loads'
+bias node takes about 0.6 us after the supply ramp in a transient of the OTA alone, schematic, typical
+(notes/ota-bias-startup.md). The channel benches ramp the supplies in 0.5 us and raise EN at 2 us. While
+EN is low both bridge nodes sit at PVSS and the integrators are held in reset. After EN rises, the logic
+opens the resets at a sample boundary and starts switching one sample later.
+
 Gain: OUTP - OUTN follows 3 (VINP - VINN). A 0.5 V peak differential input is -6 dBFS and gives 1.5 V
 peak at the bridge; the inductors' 2.08 ohm sit outside the loop, so the 32 ohm load sees 32/34.08 of it,
 1.41 V.
