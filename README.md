@@ -36,7 +36,10 @@ specification ask for the extracted bridge (that comes with the drawn half bridg
 **run 2**: `bash .ci/run` on a clean clone of commit 494cb9b with an empty HOME on 2026-12-20 (8 cores,
 28.0 min in all; `signoff run signoff/classd.toml` inside it ended SIGNOFF OPEN: every failed item is a
 part not yet built, listed on `signoff/pending`). Run 1, `signoff run signoff/classd.toml` at commit cc01cd3 on the same
-circuits, printed the same figures but for the efficiency (see below). Typical: tt, 1.8 V, 27 C, PVDD
+circuits, printed the same figures but for the efficiency (see below). Run 3, `bash .ci/run` on a
+clean clone of 7a95e7e (the quant bench's strobe now through 50 ohm, the measurement code refactored
+without change of behaviour), printed the same figures again, the worst comparator offset 25.4495
+instead of 25.4496 mV, in 30.0 min. Typical: tt, 1.8 V, 27 C, PVDD
 3.3 V; slow: ss, 1.62 V, -40 C, PVDD 3.0 V, res and cap high; fast: ff, 1.98 V, 85 C, PVDD 3.6 V, res
 and cap low.
 
