@@ -14,7 +14,7 @@ later steps of the architecture's order of work.
 | C | X1 carried the audio signal; its swing exceeded OTA1's range | input feed-in Rff = Rfb2/3 into INT2; C1 = 30 pF; OTA1 gain over its swing | model prints X1's carrier ripple peak; idle and dcgain benches print x1_peak_v; stb bench prints OTA1's gain at +-0.45 V swing | shown in this issue |
 | D | INT2's summing node common mode out of the PMOS pair's range | Rcm1 and Rcm2 to AVSS; LVT PMOS input pair, so both summing nodes sit near 0.5 V (notes/pmos-input-range.md) | stb bench prints vsum1_v and vsum2_v at every corner; the supply crossings come with issue 2 (step 2) | shown at the locked corners; crossings in step 2 |
 | E | the model's one agreement figure cannot see ripple or overload | model/loop_design.py carries the slot-timed waveform, strobe phase and output delay already; the real-number model with OTA limits comes in step 3 | step 3: a recorded comparison of code histograms and X1/X2 peaks, model against a short transistor run | later (step 3) |
-| F | a ratiometric ladder fails the offset row; supply crossings move the loop | the quantizer's ladder runs from PVDD, so its thresholds scale with PVDD; each comparator's offset is measured against its own taps | quant bench (offset_mv against its own taps); the thresholds at PVDD 3.0 and 3.6 V in one recorded run (docs/quant_pvdd.md) | shown in this issue; crossed-supply runs in step 2 |
+| F | a ratiometric ladder fails the offset row; supply crossings move the loop | the quantizer's ladder runs from PVDD, so its thresholds scale with PVDD; each comparator's offset is measured against its own taps | quant bench (offset_mv against its own taps); the thresholds at PVDD 3.0 and 3.6 V in one recorded run (doc/quant_pvdd.md) | shown in this issue; crossed-supply runs in step 2 |
 | G | a stopped clock leaves PVDD across the speaker | the PWM logic clears both outputs asynchronously while EN is low (rtl/pwm_gen.sv) | the Icarus reset test with the clock stopped comes in step 3; the clock-loss detector is the first work beyond the specification | later (step 3 and beyond) |
 | H | PVDD before DVDD leaves the level-shifter latches to mismatch | the level shifter holds OUT low through a PVDD-domain sense of DVDD (spice/level_shifter.spice) | the recorded sequencing run at slow and fast comes in step 2 | circuit in; run later (step 2) |
 | I | integrators wind up while the loop is open, so enable pops | resets of both integrators while EN is low (differential switches, notes/reset-latch.md), released one sample before switching (rtl/pwm_gen.sv) | the idle, dcgain and eff benches start from EN low with the resets closed; benches/reset.sp prints the integrators' recovery; the recorded enable transient and the overload detector come later | partly shown; the enable-transient record in step 2, overload detector in step 3 |
