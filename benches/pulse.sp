@@ -1,4 +1,4 @@
-pulse bench: one-slot (31.25 ns) pulse peak at each bridge node (peak_pct) and least dead time of both legs (dead_ns), level shifters to half bridges with the LC filter and 32 ohm load, at the corner's vdd, pvdd and temperature
+pulse bench: level held by each bridge node in a one-slot (31.25 ns) pulse (peak_pct) and least dead time of both legs (dead_ns), level shifters to half bridges with the LC filter and 32 ohm load, at the corner's vdd, pvdd and temperature
 * Each leg: bench pattern source (0 to vdd, 1 ns edges, 50 ohm) -> kit buffer on DVDD -> kit buffer (IN)
 * and kit inverter (INB) -> level_shifter -> half_bridge -> bridge node -> filter.
 * Pattern: both legs low for 100 ns (as with EN low), then double-sided PWM in 250 ns samples of
@@ -76,7 +76,7 @@ IRL pvdd_r out_rl 100m
 
 .save v(pat_p) v(pat_n) v(outp) v(outn) v(pvdd) v(pvss) v(pvdd_src) i(vpvdd)
 + v(xhbp.gp) v(xhbp.gn) v(xhbn.gp) v(xhbn.gn) v(pvdd_r) v(out_rh) v(out_rl)
-+ v(in_p) v(ls_p) v(in_n) v(ls_n)
++ v(in_p) v(ls_p) v(in_n) v(ls_n) v(lfp) v(lfn) v(fp) v(fn)
 
 .control
 tran 50p 4.4u
@@ -100,8 +100,10 @@ let ls_in_p = v(in_p)
 let ls_out_p = v(ls_p)
 let ls_in_n = v(in_n)
 let ls_out_n = v(ls_n)
+let il_p = (v(lfp) - v(fp)) / 1.04
+let il_n = (v(lfn) - v(fn)) / 1.04
 set wr_singlescale
 set wr_vecnames
-wrdata pulse.dat pat_p pat_n out_p out_n pvdd_chip pvss_chip pvdd_nom i_pvdd gp_p gn_p gp_n gn_n ls_in_p ls_out_p ls_in_n ls_out_n
+wrdata pulse.dat pat_p pat_n out_p out_n pvdd_chip pvss_chip pvdd_nom i_pvdd gp_p gn_p gp_n gn_n ls_in_p ls_out_p ls_in_n ls_out_n il_p il_n
 .endc
 .end

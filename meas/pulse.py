@@ -1,13 +1,19 @@
-"""Pulse bench: one-slot pulse peaks at the bridge nodes and the least dead time of both legs.
+"""Pulse bench: the level each bridge node holds in its one-slot pulse, the least dead time of both
+legs, and the nodes' excursions beyond the rails.
 
 Reads pulse.dat (wrdata of benches/pulse.sp) from the run folder and prints
-  peak_pct      once for each bridge node: the peak of its one-slot pulse, % of PVDD (judged)
+  peak_pct      once for each bridge node: the level it holds in its one-slot pulse, the highest
+                value of its 5 ns running minimum, % of the PVDD setting (judged; a ring spike
+                does not count)
   dead_ns       the least dead time over every edge of both legs (judged; > 0: no cross-conduction)
   dead_max_ns   the largest dead time (target 1 to 3 ns)
   pw_p_ns, pw_n_ns   width of each one-slot pulse at 50% of PVDD (31.25 ns in the pattern)
   pvdd_idle_mw  PVDD power of both legs over samples 2 to 5 of the idle pattern
   ls_skew_ns    level shifter rise delay less fall delay (IN at 50% of DVDD to OUT at 50% of
                 PVDD), mean over the run, the leg with the larger magnitude (target within 1 ns)
+  overshoot_v, undershoot_v   once for each node: its highest excursion above the chip's PVDD and
+                below the chip's PVSS (inside the bond wires) over the switching run, in V
+  diode_pc      the largest body-diode charge of any edge of either leg, in pC (estimate below)
 """
 
 import numpy as np
@@ -17,9 +23,13 @@ from meas.signal import crossings
 
 SLOT = 31.25e-9
 SAMPLE = 8 * SLOT
+HOLD = 5e-9          # s, the running-minimum window of the held level
+GRID = 5e-12         # s, the uniform grid that the running minimum is taken on
+KNEE = 0.4           # V beyond a rail from which a g5v0d10v5 body diode is taken to conduct
+GAP = 5e-9           # s, excursions closer than this belong to one edge
 VECTORS = ["pat_p", "pat_n", "out_p", "out_n", "pvdd_chip", "pvss_chip", "pvdd_nom", "i_pvdd",
            "gp_p", "gn_p", "gp_n", "gn_n",
-           "ls_in_p", "ls_out_p", "ls_in_n", "ls_out_n"]
+           "ls_in_p", "ls_out_p", "ls_in_n", "ls_out_n", "il_p", "il_n"]
 
 
 def high_pulses(t, v, level):
@@ -54,9 +64,56 @@ def window(t, start, stop):
     return mask
 
 
-def peak_pct(t, node, pvdd, start, stop):
-    """Peak of a bridge node as a share of PVDD: 100 * max(node over start..stop) / pvdd."""
-    return 100.0 * float(np.max(node[window(t, start, stop)])) / pvdd
+def held_pct(t, node, pvdd, start, stop, hold=HOLD, grid=GRID):
+    """Level that the node holds over start..stop, as a share of PVDD: 100 * max over u of
+    min(node over [u, u + hold]) / pvdd, for every u with [u, u + hold] inside start..stop.
+    The node is interpolated linearly onto a uniform grid first, so an uneven time step carries
+    no weight; a spike shorter than hold cannot raise the figure."""
+    if stop - start < hold:
+        raise MeasureError(f"a window of {1e9 * (stop - start):.3g} ns is shorter than the {1e9 * hold:.3g} ns hold")
+    window(t, start, stop)
+    u = np.arange(start, stop + 0.5 * grid, grid)
+    y = np.interp(u, t, node)
+    n = int(round(hold / grid)) + 1
+    running_min = np.lib.stride_tricks.sliding_window_view(y, n).min(axis=1)
+    return 100.0 * float(np.max(running_min)) / pvdd
+
+
+def rail_excursions(t, node, pvdd_chip, pvss_chip, start):
+    """Highest excursion of the node above the chip's PVDD and below its PVSS from start on:
+    (max(node - pvdd_chip), max(pvss_chip - node)), in V; negative if it never reaches a rail."""
+    mask = window(t, start, t[-1])
+    return (float(np.max((node - pvdd_chip)[mask])), float(np.max((pvss_chip - node)[mask])))
+
+
+def diode_charges(t, node, i_l, pvdd_chip, pvss_chip, knee=KNEE, gap=GAP):
+    """Body-diode charge of each edge, in C: the inductor current integrated, |integral i_l dt|
+    (trapezoids), over each span in which the node lies more than knee beyond a chip rail
+    (above PVDD + knee or below PVSS - knee); spans closer than gap belong to one edge. An
+    estimate: with both switches off the inductor current flows through a diode once the node is
+    clamped, and charges the node's capacitance on the way there (that part is left out below
+    the knee and counted above it)."""
+    t, node, i_l = (np.asarray(a, float) for a in (t, node, i_l))
+    beyond = (node > pvdd_chip + knee) | (node < pvss_chip - knee)
+    charges, span = [], None
+    idx = np.nonzero(beyond)[0]
+    for i in idx:
+        if span is not None and t[i] - t[span[1]] <= gap:
+            span[1] = i
+            continue
+        if span is not None:
+            charges.append(span)
+        span = [i, i]
+    if span is not None:
+        charges.append(span)
+    out = []
+    for a, b in charges:
+        lo, hi = max(a - 1, 0), min(b + 1, len(t) - 1)
+        seg = slice(lo, hi + 1)
+        weight = beyond[seg].astype(float)
+        f = np.abs(i_l[seg]) * weight
+        out.append(float(np.sum(0.5 * (f[1:] + f[:-1]) * np.diff(t[seg]))))
+    return out
 
 
 def pulse_width(t, node, level, start, stop):
@@ -154,7 +211,7 @@ def measure(path=None):
     for leg in ("p", "n"):
         rise, fall = one_slot_pulse(t, d["pat_" + leg])
         node = d["out_" + leg]
-        figure("peak_pct", peak_pct(t, node, pvdd, rise, fall + SLOT))
+        figure("peak_pct", held_pct(t, node, pvdd, rise, fall + SLOT))
         figure(f"pw_{leg}_ns", 1e9 * pulse_width(t, node, 0.5 * pvdd, rise, fall + SLOT))
     figure("dead_ns", 1e9 * min(dead))
     figure("dead_max_ns", 1e9 * max(dead))
@@ -166,6 +223,13 @@ def measure(path=None):
         raise MeasureError("the OUTP pattern never starts")
     figure("pvdd_idle_mw", idle_power_mw(t, d["pvdd_nom"], d["i_pvdd"],
                                          start[0] + 2 * SAMPLE, start[0] + 6 * SAMPLE))
+    charges = []
+    for leg in ("p", "n"):
+        over, under = rail_excursions(t, d["out_" + leg], d["pvdd_chip"], d["pvss_chip"], start[0])
+        figure("overshoot_v", over)
+        figure("undershoot_v", under)
+        charges += diode_charges(t, d["out_" + leg], d["il_" + leg], d["pvdd_chip"], d["pvss_chip"])
+    figure("diode_pc", 1e12 * max(charges, default=0.0))
 
 
 if __name__ == "__main__":

@@ -92,20 +92,67 @@ def test_least_dead_time_in_both_orders():
     assert min(b + a) == pytest.approx(1.1 * NS, abs=2e-12)
 
 
-def test_one_slot_pulse_and_peak():
+def test_one_slot_pulse_and_held_level():
     pat = ramp(T, 50 * NS, 51 * NS, 0, 1.8) - ramp(T, 81.25 * NS, 82.25 * NS, 0, 1.8)
     pat = pat + ramp(T, 120 * NS, 121 * NS, 0, 1.8)   # a long pulse that runs to the end
     rise, fall = pulse.one_slot_pulse(T, pat)
     assert fall - rise == pytest.approx(31.25 * NS, abs=1e-12)
     node = 2.7 * (ramp(T, 55 * NS, 56 * NS, 0, 1) - ramp(T, 86 * NS, 87 * NS, 0, 1))
-    assert pulse.peak_pct(T, node, 3.0, rise, fall + pulse.SLOT) == pytest.approx(90.0)
+    assert pulse.held_pct(T, node, 3.0, rise, fall + pulse.SLOT) == pytest.approx(90.0, abs=1e-6)
     assert pulse.pulse_width(T, node, 1.35, rise, fall + pulse.SLOT) == pytest.approx(31 * NS, abs=1e-12)
 
 
-def test_peak_factor_of_two():
-    """A node that reaches only half of PVDD reads 50%, not 100%."""
+def test_held_level_factor_of_two():
+    """A node that holds only half of PVDD reads 50%, not 100%."""
     node = ramp(T, 10 * NS, 11 * NS, 0, 1.5)
-    assert pulse.peak_pct(T, node, 3.0, 0, 50 * NS) == pytest.approx(50.0)
+    assert pulse.held_pct(T, node, 3.0, 0, 50 * NS) == pytest.approx(50.0, abs=1e-6)
+
+
+def test_ring_spike_is_not_the_held_level():
+    """A pulse that holds 85% of PVDD with a 1 V, 2 ns ring spike above 90% at its start must read
+    85% and fail the 90% row, although its peak is 118%."""
+    node = 2.55 * (ramp(T, 55 * NS, 56 * NS, 0, 1) - ramp(T, 86 * NS, 87 * NS, 0, 1))
+    node = node + 1.0 * (ramp(T, 56 * NS, 57 * NS, 0, 1) - ramp(T, 57 * NS, 58 * NS, 0, 1))
+    assert np.max(node) / 3.0 > 1.1
+    held = pulse.held_pct(T, node, 3.0, 50 * NS, 120 * NS)
+    assert held == pytest.approx(85.0, abs=1e-6)
+    assert held < 90.0
+
+
+def test_pulse_shorter_than_hold_reads_low():
+    """A 4 ns pulse at PVDD never holds for 5 ns: the figure is far below its peak."""
+    node = 3.0 * (ramp(T, 55 * NS, 55.1 * NS, 0, 1) - ramp(T, 59 * NS, 59.1 * NS, 0, 1))
+    assert pulse.held_pct(T, node, 3.0, 50 * NS, 120 * NS) < 1.0
+
+
+def test_held_level_window_shorter_than_hold_fails():
+    with pytest.raises(MeasureError):
+        pulse.held_pct(T, np.ones_like(T), 3.0, 50 * NS, 53 * NS)
+
+
+def test_rail_excursions_known_answer_and_sign():
+    """0.9 V above PVDD at one edge and 0.6 V below PVSS at another; rails swapped would read
+    them the other way round."""
+    vdd, vss = np.full_like(T, 3.0), np.zeros_like(T)
+    node = 3.0 * (ramp(T, 20 * NS, 21 * NS, 0, 1) - ramp(T, 100 * NS, 101 * NS, 0, 1))
+    node = node + 0.9 * (ramp(T, 21 * NS, 21.5 * NS, 0, 1) - ramp(T, 22 * NS, 22.5 * NS, 0, 1))
+    node = node - 0.6 * (ramp(T, 101 * NS, 101.5 * NS, 0, 1) - ramp(T, 102 * NS, 102.5 * NS, 0, 1))
+    over, under = pulse.rail_excursions(T, node, vdd, vss, 0)
+    assert over == pytest.approx(0.9, abs=1e-9)
+    assert under == pytest.approx(0.6, abs=1e-9)
+
+
+def test_diode_charge_known_answer():
+    """The node clamped 0.8 V above PVDD for 2 ns with 20 mA, then 0.7 V below PVSS for 1 ns with
+    -30 mA: 40 pC and 30 pC; a node that stays within the knee carries none."""
+    vdd, vss = np.full_like(T, 3.0), np.zeros_like(T)
+    node = 3.0 + 0.8 * (ramp(T, 40 * NS, 40.001 * NS, 0, 1) - ramp(T, 42 * NS, 42.001 * NS, 0, 1))
+    node = node - 3.7 * (ramp(T, 100 * NS, 100.001 * NS, 0, 1) - ramp(T, 101 * NS, 101.001 * NS, 0, 1))
+    i_l = np.where(T < 70 * NS, 20e-3, -30e-3)
+    q = pulse.diode_charges(T, node, i_l, vdd, vss)
+    assert q == pytest.approx([40e-12, 30e-12], rel=2e-3)
+    small = 3.0 + 0.3 * (ramp(T, 40 * NS, 40.001 * NS, 0, 1) - ramp(T, 42 * NS, 42.001 * NS, 0, 1))
+    assert pulse.diode_charges(T, small, i_l, vdd, vss) == []
 
 
 def test_no_one_slot_pulse_fails():
