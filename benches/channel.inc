@@ -4,14 +4,18 @@
 * (20 mOhm ESR), the 32 MHz clock (1 ns edges, 50 ohm) through a kit clock buffer, EN through a kit
 * buffer, IBIAS 10 uA into the IP, and per leg the LC filter (22 uH with 1.04 ohm, Q 20 at 150 kHz)
 * into 25.6 nF across the 32 ohm load. The deck that includes this gives the 50 ohm input sources
-* (nodes VINP_SRC, VINN_SRC into VINP, VINN) and .param ten (EN's rising time).
+* (nodes VINP_SRC, VINN_SRC into VINP, VINN) and .param ten (EN's rising time). The supply ramps'
+* starts and EN's later edges have defaults below, which a deck may set again after the .include
+* (ngspice keeps the last .param): the power-up and enable benches do.
 .option klu
 .include $ROOT/spice/classd.spice
 
-* ---- supplies: AVDD and DVDD from {vdd}, PVDD from {pvdd}, all ramping in 0.5 us ------------------
-VAVDD AVDD 0 PWL(0 0 0.5u {vdd})
-VDVDD DVDD 0 PWL(0 0 0.5u {vdd})
-VPVDD PVDD_REG 0 PWL(0 0 0.5u {pvdd})
+* ---- supplies: AVDD and DVDD from {vdd}, PVDD from {pvdd}, each ramping in 0.5 us ------------------
+* ramp starts: tav for AVDD, DVDD and the bench's logic supply, tpv for PVDD
+.param tav=0 tpv=0
+VAVDD AVDD 0 PWL(0 0 {tav+1p} 0 {tav+0.5u} {vdd})
+VDVDD DVDD 0 PWL(0 0 {tav+1p} 0 {tav+0.5u} {vdd})
+VPVDD PVDD_REG 0 PWL(0 0 {tpv+1p} 0 {tpv+0.5u} {pvdd})
 * board: the regulator's trace, then 1 uF with its ESR at the package
 RBRD PVDD_REG PVDD_BRD 0.01
 CDEC PVDD_BRD DEC_ESR 1u
@@ -23,7 +27,8 @@ LPKN PVSS PVSS_PK 1n
 RPKN PVSS_PK 0 0.05
 
 * ---- the bench's own logic supply, so that its buffers' power is not booked to the IP ------------
-VBENCH VDD_BENCH 0 PWL(0 0 0.5u {vdd})
+* it comes up with DVDD: the clock and EN come from the microcontroller's logic domain
+VBENCH VDD_BENCH 0 PWL(0 0 {tav+1p} 0 {tav+0.5u} {vdd})
 
 * ---- clock: 32 MHz, 1.8 V, 1 ns edges, 50 ohm, into a kit clock buffer ---------------------------
 VCLK CLK_SRC 0 PULSE(0 {vdd} 0 1n 1n 14.625n 31.25n)
@@ -32,7 +37,9 @@ XBCLK CLK_IN 0 0 VDD_BENCH VDD_BENCH CLK sky130_fd_sc_hd__clkbuf_4
 Cw_clk CLK 0 20f
 
 * ---- EN: low through the supply ramp, high at {ten}, through a kit buffer ------------------------
-VEN EN_SRC 0 PWL(0 0 {ten} 0 {ten+1n} {vdd})
+* then low again at toff and high again at ton2 (defaults beyond any run: EN stays high)
+.param toff=1 ton2=2
+VEN EN_SRC 0 PWL(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ton2} 0 {ton2+1n} {vdd})
 REN EN_SRC EN_IN 50
 XBEN EN_IN 0 0 VDD_BENCH VDD_BENCH EN sky130_fd_sc_hd__buf_2
 

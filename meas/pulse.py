@@ -14,6 +14,8 @@ Reads pulse.dat (wrdata of benches/pulse.sp) from the run folder and prints
   overshoot_v, undershoot_v   once for each node: its highest excursion above the chip's PVDD and
                 below the chip's PVSS (inside the bond wires) over the switching run, in V
   diode_pc      the largest body-diode charge of any edge of either leg, in pC (estimate below)
+  rail_dev_v    the chip's largest rail deviation over the switching run, max |(PVDD - PVSS) at
+                the chip - PVDD setting|, in V (the rails' ring against the bond wires)
 """
 
 import numpy as np
@@ -84,6 +86,12 @@ def rail_excursions(t, node, pvdd_chip, pvss_chip, start):
     (max(node - pvdd_chip), max(pvss_chip - node)), in V; negative if it never reaches a rail."""
     mask = window(t, start, t[-1])
     return (float(np.max((node - pvdd_chip)[mask])), float(np.max((pvss_chip - node)[mask])))
+
+
+def rail_deviation(t, pvdd_chip, pvss_chip, pvdd, start):
+    """max |pvdd_chip - pvss_chip - pvdd| from start on, in V."""
+    mask = window(t, start, t[-1])
+    return float(np.max(np.abs((pvdd_chip - pvss_chip)[mask] - pvdd)))
 
 
 def diode_charges(t, node, i_l, pvdd_chip, pvss_chip, knee=KNEE, gap=GAP):
@@ -230,6 +238,7 @@ def measure(path=None):
         figure("undershoot_v", under)
         charges += diode_charges(t, d["out_" + leg], d["il_" + leg], d["pvdd_chip"], d["pvss_chip"])
     figure("diode_pc", 1e12 * max(charges, default=0.0))
+    figure("rail_dev_v", rail_deviation(t, d["pvdd_chip"], d["pvss_chip"], pvdd, start[0]))
 
 
 if __name__ == "__main__":

@@ -94,14 +94,13 @@ XMHS OUT gp PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 m=2200 ad=1.45
 * low side: NMOS 680 units = 3.4 mm, Ron 0.64 ohm tt (0.57 ss, 0.69 ff)
 XMLS OUT gn PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 m=680 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* --- local decoupling PVDD to PVSS: the bond wires (1 nH each way) ring with the few pF the chip
-* has between its rails; without it the chip's PVDD bounced +-0.2 V at each edge (simulated). 30 pF
-* halves that (ring at 1/(2 pi sqrt(2 nH * 30 pF)) = 650 MHz, sqrt(2 nH / 30 pF) = 8 ohm against edge
-* currents of 20-30 mA). A g5v0d10v5 MOS capacitor (oxide rated for PVDD; 2.7 fF/um2 simulated from
-* the switch gate charge): 30 pF / 2.7 fF/um2 = 11,100 um2, 112 units of W/L 10/10 um. L = 10 um
-* leaves a series resistance as damping: each unit's channel (43 kohm*um at L = 10 um, 4.3 kohm)
-* seen from both ends is about R/12 = 360 ohm, 3 ohm over 112 units, against 8 ohm of the ring.
-XMDEC PVSS PVDD PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 m=112 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* --- rail decoupling, damped
+* Keep the decoupling behind its resistor: a plain 30 pF let the rails ring against the bond wires
+* for some 20 ns after each edge (notes/rail-ring-damping.md).
+* 15 ohm: 1.5 x the ring's sqrt(4 nH / 42 pF) a leg; 48 ohm/sq x 5/16
+XRDEC PVDD dec sky130_fd_pr__res_generic_po w=16 l=5
+* 30 pF: 112 units of 10/10 um at 2.7 fF/um2, thick oxide for PVDD
+XMDEC PVSS dec PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 m=112 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * estimated wire loads: gate straps across the finger arrays (PMOS array about 11 mm of gate in
 * rows; metal straps about 1 pF), NMOS array about 0.5 pF, output strap to the pad about 2 pF

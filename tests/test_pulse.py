@@ -142,6 +142,16 @@ def test_rail_excursions_known_answer_and_sign():
     assert under == pytest.approx(0.6, abs=1e-9)
 
 
+def test_rail_deviation_both_signs():
+    """A rail that dips 0.4 V and rings up 0.3 V reads 0.4; a 0.5 V rise before start is left out."""
+    vss = np.zeros_like(T)
+    vdd = 3.0 - 0.4 * (ramp(T, 50 * NS, 51 * NS, 0, 1) - ramp(T, 52 * NS, 53 * NS, 0, 1))
+    vdd = vdd + 0.3 * (ramp(T, 60 * NS, 61 * NS, 0, 1) - ramp(T, 62 * NS, 63 * NS, 0, 1))
+    vdd = vdd + 0.5 * (ramp(T, 10 * NS, 11 * NS, 0, 1) - ramp(T, 12 * NS, 13 * NS, 0, 1))
+    assert pulse.rail_deviation(T, vdd, vss, 3.0, 20 * NS) == pytest.approx(0.4, abs=1e-9)
+    assert pulse.rail_deviation(T, vdd + 0.2, vss + 0.2, 3.0, 20 * NS) == pytest.approx(0.4, abs=1e-9)
+
+
 def test_diode_charge_known_answer():
     """The node clamped 0.8 V above PVDD for 2 ns with 20 mA, then 0.7 V below PVSS for 1 ns with
     -30 mA: 40 pC and 30 pC; a node that stays within the knee carries none."""

@@ -1,0 +1,61 @@
+"""enable: the load's step at each EN edge with a 1 kHz, -6 dBFS input (design-review finding I).
+
+Reads enable.txt (wrdata of benches/enable.sp): vin (input differential at the sources), vload
+(the 32 ohm load), en (EN inside the chip, at its receiver). EN edges are its crossings of half its
+peak. For each edge at te, over the window te .. te + WINDOW:
+  step = the extreme of vload(t) - vload(te), signed (the largest move away from the value at te)
+Printed: en_fall_step_mv, en_rise_step_mv; and for the rise, en_rise_over_mv: the highest
+vload(t) - target(t) in the window, target = RATIO * vin(t) * LOAD_SHARE the load's share of the
+ideal bridge voltage (positive: the load overshoots the signal; it holds the LC filter's own step
+overshoot, Q about 0.77, besides any wind-up pop).
+"""
+
+import numpy as np
+
+from .common import MeasureError, figure, main, read_wrdata, run_dir
+from .signal import crossings, value_at
+
+RATIO = 3.0
+LOAD_SHARE = 32.0 / 34.08     # the inductors' 2.08 ohm sit outside the loop
+WINDOW = 8e-6
+
+
+def edges(t, en):
+    """(falling, rising) EN edges at half its peak; exactly one of each after the first rise."""
+    level = 0.5 * float(np.max(en))
+    if level < 0.3:
+        raise MeasureError("EN never rose")
+    rises = crossings(t, en, level, rising=True)
+    falls = crossings(t, en, level, rising=False)
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+        raise MeasureError(f"EN has {len(rises)} rises and {len(falls)} falls, not rise, fall, rise")
+    return float(falls[0]), float(rises[1])
+
+
+def step(t, v, te, window=WINDOW):
+    """The extreme of v(t) - v(te) over te .. te + window, signed."""
+    if te + window > t[-1]:
+        raise MeasureError(f"the record ends {1e6 * (t[-1] - te):.2f} us after the edge; {1e6 * window:.1f} us needed")
+    mask = (t >= te) & (t <= te + window)
+    dv = v[mask] - value_at(t, v, te)[0]
+    return float(dv[np.argmax(np.abs(dv))])
+
+
+def overshoot(t, v, target, te, window=WINDOW):
+    """max(v - target) over te .. te + window."""
+    mask = (t >= te) & (t <= te + window)
+    return float(np.max(v[mask] - target[mask]))
+
+
+def measure(path=None):
+    d = read_wrdata(path or run_dir() / "enable.txt", ["vin", "vload", "en"])
+    t, vload = d["scale"], d["vload"]
+    fall, rise = edges(t, d["en"])
+    figure("en_fall_step_mv", 1e3 * step(t, vload, fall))
+    figure("en_rise_step_mv", 1e3 * step(t, vload, rise))
+    target = RATIO * LOAD_SHARE * d["vin"]
+    figure("en_rise_over_mv", 1e3 * overshoot(t, vload, target, rise))
+
+
+if __name__ == "__main__":
+    main(measure)
