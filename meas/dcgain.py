@@ -5,9 +5,17 @@ of 40 whole samples (strobe edge to strobe edge) that starts 5 us after the inpu
 bridge began to switch. The first integrator obeys C1 dX1/dt = Vin/Rin - Vbr/Rfb1 (differential), so
 over the window mean(Vbr) = (Rfb1/Rin) Vin - Rfb1 C1 dX1/Tw: the mean is corrected by + Rfb1 C1 dX1/Tw,
 with dX1 taken between two strobes of the same sample parity, so the carrier ripple drops out.
+Rfb1 and C1 are the corner's own, from the bench's unit-resistor and MIM run (benches/rcunit.sp,
+read by read_rc): with the nominal 60 k * 30 pF the correction leaves up to 0.75 % at the RC spreads
+over 40 samples (design-review finding U).
 gain_err_pct = 100 (corrected mean / Vin / 3 - 1), Vin at the 50 ohm sources. Also printed: the code
-range at the strobes and the X1 and X2 peaks in the windows (design-review findings B and C).
+range at the strobes and the X1 and X2 peaks in the windows (design-review findings B and C), and
+the Rfb1 and C1 used.
 """
+
+import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -15,14 +23,40 @@ from .common import MeasureError, figure, read_wrdata
 from .signal import sample_window, segments, strobe_edges, switching_start, value_at, window_mean
 
 RATIO = 3.0          # Rfb1/Rin, the gain the resistors set
-RFB1 = 60e3          # ohm, nominal: the correction is a small term, so its own spread is second order
-C1 = 30e-12          # F per side, nominal
+RFB1_UNITS = 3       # Rfb1 is 3 units of Rin's geometry in series (spice/loop_filter.spice)
+RFB1_NOMINAL = 60e3  # ohm, the design value (for comparisons only: the bench uses the corner's)
+C1_NOMINAL = 30e-12  # F per side, the design value
 SETTLE = 5e-6        # s, after the input step and after switching starts
 SAMPLES = 40         # samples in the averaging window
 DECIDE = 14e-9       # s after the strobe edge when the comparators' decisions are read (capture at 15.6 ns)
 
 
-def corrected_mean(t, vbr, x1, t0, t1, rfb1=RFB1, c1=C1):
+def read_rc(path, units=RFB1_UNITS):
+    """(Rfb1, C1) from the log of benches/rcunit.sp: Rfb1 = units * r_unit_ohm, C1 = c1_f.
+    A missing file or figure, or a value more than a factor of 2 from the design value, fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    found = {}
+    for name in ("r_unit_ohm", "c1_f"):
+        match = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(match) != 1:
+            raise MeasureError(f"{path}: {len(match)} lines '{name} = number', one needed")
+        try:
+            found[name] = float(match[0])
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {match[0]!r} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{path}: {name} is {found[name]}")
+    rfb1, c1 = units * found["r_unit_ohm"], found["c1_f"]
+    for name, value, nominal in (("Rfb1", rfb1, RFB1_NOMINAL), ("C1", c1, C1_NOMINAL)):
+        if not 0.5 < value / nominal < 2.0:
+            raise MeasureError(f"{path}: {name} = {value:.4g} is not within a factor of 2 of {nominal:.4g}")
+    return rfb1, c1
+
+
+def corrected_mean(t, vbr, x1, t0, t1, rfb1, c1):
     """mean(Vbr) over [t0, t1] plus Rfb1 C1 (X1(t1) - X1(t0)) / (t1 - t0)."""
     dx1 = float(value_at(t, x1, t1)[0] - value_at(t, x1, t0)[0])
     return window_mean(t, vbr, t0, t1) + rfb1 * c1 * dx1 / (t1 - t0)
@@ -42,8 +76,8 @@ def codes_at(t, bits, strobes, level, decide=DECIDE):
     return np.sum([value_at(t, b, when) > level for b in bits], axis=0)
 
 
-def measure_dc(data, settle=SETTLE, samples=SAMPLES, min_input=0.1):
-    """Figures of each DC input segment, in the order of the run: list of dicts."""
+def measure_dc(data, rfb1, c1, settle=SETTLE, samples=SAMPLES, min_input=0.1):
+    """Figures of each DC input segment, in the order of the run, corrected with rfb1 * c1: list of dicts."""
     t, vin, vbr, x1, x2, clkc = (data[k] for k in ("scale", "vin", "vbr", "x1", "x2", "clkc"))
     bits = [data[f"dq{i}"] for i in range(8)]
     strobes, level = strobe_edges(t, clkc)
@@ -55,7 +89,7 @@ def measure_dc(data, settle=SETTLE, samples=SAMPLES, min_input=0.1):
         t0, t1 = sample_window(strobes, max(seg_start, start) + settle, samples)
         if t1 > seg_end:
             raise MeasureError(f"the window {t0*1e6:.2f}..{t1*1e6:.2f} us outruns the input segment ending {seg_end*1e6:.2f} us")
-        vcorr = corrected_mean(t, vbr, x1, t0, t1)
+        vcorr = corrected_mean(t, vbr, x1, t0, t1, rfb1, c1)
         inside = (t >= t0) & (t <= t1)
         codes = codes_at(t, bits, strobes[(strobes >= t0) & (strobes < t1)], level)
         found.append({"vin": value, "bridge": window_mean(t, vbr, t0, t1), "corrected": vcorr,
@@ -69,13 +103,14 @@ def measure_dc(data, settle=SETTLE, samples=SAMPLES, min_input=0.1):
 NAMES = ["vin", "vbr", "x1", "x2", "clkc"] + [f"dq{i}" for i in range(8)]
 
 
-def measure_file(path):
-    """The figures of one run's wrdata file (one DC input)."""
-    return measure_dc(read_wrdata(path, NAMES))
+def measure_file(path, rfb1, c1):
+    """The figures of one run's wrdata file (one DC input), corrected with rfb1 * c1."""
+    return measure_dc(read_wrdata(path, NAMES), rfb1, c1)
 
 
-def report(runs):
-    """Print the figures of runs (each a list of segments), gain_err_pct in the runs' order."""
+def report(runs, rfb1, c1):
+    """Print the figures of runs (each a list of segments), gain_err_pct in the runs' order, and the
+    Rfb1 and C1 of the correction."""
     found = [seg for segs in runs for seg in segs]
     for seg in found:
         print(f"input {seg['vin']:+.3f} V: bridge mean {seg['bridge']:+.5f} V, corrected {seg['corrected']:+.5f} V, "
@@ -86,4 +121,6 @@ def report(runs):
     figure("x2_peak_v", max(seg["x2_peak"] for seg in found))
     figure("code_min", min(seg["code_min"] for seg in found))
     figure("code_max", max(seg["code_max"] for seg in found))
+    figure("rfb1_kohm", rfb1 / 1e3)
+    figure("c1_pf", c1 / 1e-12)
 
