@@ -1,7 +1,7 @@
 # squarewave-driver: build, simulate, test.
 #   make            build the PWM logic's d_cosim library (Verilator through ngspice's vlnggen)
 #   make model      print the sampled-data loop design (model/loop_design.py --search)
-#   make wave       run the channel at typical and write docs/wave.png (bridge and load waveforms)
+#   make wave       run the channel at typical for a few us (benches/wave.sp) and write doc/wave.png
 #   make test       the short tests of the measurement code, then the whole sign-off run
 #   make signoff    the whole sign-off run alone
 
@@ -24,8 +24,9 @@ model:
 	$(PYTHON) model/loop_design.py --search
 
 wave: $(SO)
-	signoff sim signoff/classd.toml dcgain --corner typical
-	$(PYTHON) -m meas.wave build/signoff/classd.sim.dcgain/spec/dcgain/typical/pos docs/wave.png
+	signoff sim signoff/classd.toml wave --corner typical --out build/wave
+	mkdir -p doc
+	$(PYTHON) -m meas.wave build/wave/spec/wave/typical doc/wave.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,8 @@
-"""wave: the datasheet's waveform plot from a dcgain run: bridge nodes and load (make wave).
+"""wave: the datasheet's waveform plot from a run of benches/wave.sp: bridge nodes and load (make wave).
 
 Usage: python3 -m meas.wave RUN_FOLDER OUT.png
-Top: OUTP and OUTN over 1.5 us at +0.5 V input (double-sided pulses, merged across sample boundaries,
-so the carrier is at 2 MHz). Bottom: the load voltage over the whole run (+0.5 V, then -0.5 V input).
+Top: OUTP and OUTN over the run's last 1.5 us at +0.5 V input (double-sided pulses, merged across
+sample boundaries, so the carrier is at 2 MHz). Bottom: the load voltage over the whole run.
 """
 
 import sys
@@ -20,11 +20,15 @@ def plot(folder, out):
 
     data = read_wrdata(Path(folder) / "wave.txt", ["voutp", "voutn", "vload"])
     t = data["scale"]
+    end = t[-1] * 1e6
+    if end < 4.0:
+        raise MeasureError(f"the run ends at {end:.2f} us; the plot needs switching up to 4 us or later")
+    start = end - 1.5
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5.5), dpi=90)
-    zoom = (t >= 12e-6) & (t <= 13.5e-6)
+    zoom = (t >= start * 1e-6) & (t <= end * 1e-6)
     top.plot(t[zoom] * 1e6, data["voutp"][zoom], label="OUTP")
     top.plot(t[zoom] * 1e6, data["voutn"][zoom], label="OUTN", alpha=0.8)
-    for edge in np.arange(12.0, 13.5, 0.25):
+    for edge in np.arange(start, end, 0.25):
         top.axvline(edge, color="0.85", lw=0.6, zorder=0)
     top.set_xlabel("time (us); grey lines 250 ns apart (not aligned to the samples)")
     top.set_ylabel("bridge node (V)")
