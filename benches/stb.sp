@@ -93,19 +93,21 @@ VPP OP XP dc 0 ac {vp}
 VPN ON XN dc 0 ac {vn}
 IPP 0 XP dc 0 ac {ip}
 IPN 0 XN dc 0 ac {in}
-* quantizer input load a side, as spice/quantizer.spice draws it: its input bus, two res_high_po
-* units (4.24 k) into 2 pF of MIM, with the eight signal-pair gates (about 10 fF each) and 30 fF of
-* route on the bus, and 50 fF of route before it
+* quantizer input load a side, as spice/quantizer.spice draws it: its input bus, one and a half
+* res_high_po units (W 2.85: a unit, then two in parallel, 1.58 k) into 4 pF of MIM, with the eight
+* signal-pair gates (about 20 fF each) and 30 fF of route on the bus, and 50 fF of route before it
 CQP XP 0 50f
 CQN XN 0 50f
-XRQP1 XP QP1 0 sky130_fd_pr__res_high_po w=1.41 l=8
-XRQP2 QP1 QBP 0 sky130_fd_pr__res_high_po w=1.41 l=8
-XRQN1 XN QN1 0 sky130_fd_pr__res_high_po w=1.41 l=8
-XRQN2 QN1 QBN 0 sky130_fd_pr__res_high_po w=1.41 l=8
-XCQBP QBP 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCQBN QBN 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-CQGP QBP 0 110f
-CQGN QBN 0 110f
+XRQP1 XP QP1 0 sky130_fd_pr__res_high_po w=2.85 l=8
+XRQP2 QP1 QBP 0 sky130_fd_pr__res_high_po w=2.85 l=8
+XRQP3 QP1 QBP 0 sky130_fd_pr__res_high_po w=2.85 l=8
+XRQN1 XN QN1 0 sky130_fd_pr__res_high_po w=2.85 l=8
+XRQN2 QN1 QBN 0 sky130_fd_pr__res_high_po w=2.85 l=8
+XRQN3 QN1 QBN 0 sky130_fd_pr__res_high_po w=2.85 l=8
+XCQBP QBP 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XCQBN QBN 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+CQGP QBP 0 190f
+CQGN QBN 0 190f
 .ends stb_int2
 
 * --- OTA1 alone, outputs held at VCM1 -+ sw by a DC servo, loaded by R12 to INT2's summing node ----

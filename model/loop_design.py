@@ -43,7 +43,8 @@ C2 = 20e-12               # F per side: keeps INT2's resistors near 100 k (area,
 TD = 4e-9                 # s, clock edge to bridge edge (kit buffers, level shifter, non-overlap, driver):
                           # 4.1 ns median in the typical transistor dcgain run (Vbr's zero crossings)
 T_CMP = 1.5e-9            # s, strobe edge to decision: kit strobe buffer and StrongARM at small overdrive
-T_BUS = 11e-9             # s, the quantizer's input bus (4.24 k, 2 pF a line, against kickback) lags X2 by
+T_BUS = 11e-9             # s, the quantizer's input bus (1.58 k and 4 pF a line behind OTA2's about 1 k,
+                          # against kickback: 10.4 ns; 11 ns kept from the first bus) lags X2 by
                           # this time constant; taken as a pure delay, so the comparators see X2 as it was
                           # T_BUS before the strobe (exact for X2's line pieces, to second order for parabolas)
 RC_CORNERS = {"RC-low (x0.76)": 0.76, "nominal": 1.0, "RC-high (x1.27)": 1.27}

@@ -55,8 +55,8 @@ and cap low.
 | cmfb1_phase_margin (>= 45 deg) | cmpm1_deg | 71.1 | 74.7 | 66.9 | yes |
 | cmfb2_phase_margin (>= 45 deg) | cmpm2_deg | 69.6 | 73.6 | 65.2 | yes |
 | output_noise (<= 60 uVrms) | out_noise_uv (.noise estimate) | 23.2 | 21.1 | 24.4 | yes |
-| comparator_offset (+-30 mV, 20 samples) | offset_mv | -5.2..+5.5 nominal; -19.1..+25.4 over the 20 mismatch samples (sigma 7.0) | -3.7..+3.5 | -8.4..+6.1 | yes |
-| no_bubbles, no_bubbles_mismatch (0) | bubbles | 0; 0 in all 20 samples | 0 | 0 | yes |
+| comparator_offset (+-30 mV, 20 samples) | offset_mv | -4.9..+5.3 nominal; -12.7..+18.7 over the 20 mismatch samples (sigma 4.95) (see below) | -3.6..+3.6 | -4.6..+5.4 | yes |
+| no_bubbles, no_bubbles_mismatch (0) | bubbles | 0; 0 in all 20 samples (see below) | 0 | 0 | yes |
 | thdn, thdn_stretch, model_dc_gain | model | not built (step 3) | | | pending |
 | logic_bench, logic_reset, logic_slack, logic_routed | logic | not built (step 3) | | | pending |
 
@@ -84,6 +84,19 @@ Notes on the figures:
   sampled at the strobe is 0.41 / 0.28 / 0.20 LSB against a 1/4 LSB target (open:
   notes/quant-bus-lag-ripple.md).
 - The bridge's 1.5 V at -6 dBFS is 1.41 V at the load (32/34.08): docs/wave.png shows 1.41 V.
+- Quantizer rows after the comparator's offset resize (notes/quant-offset-sigma.md; not from run 2):
+  `signoff sim signoff/classd.toml quant --corner typical --samples 20 -j 2` gives sigma 4.95 mV as
+  signoff prints it (7.0 before) and a worst sample of 18.7 mV (25.4 before); `--samples 0` at each
+  corner gives the nominal figures in the table. Run 2's figures were -5.2..+5.5 nominal and
+  -19.1..+25.4 over the samples (sigma 7.0), -3.7..+3.5 slow, -8.4..+6.1 fast. The ladder now draws
+  59 uA from PVDD at 3.3 V (29 uA before, about 0.1 mW more at idle, an estimate) and OTA2 drives
+  4 pF behind 1.58 kohm (2 pF behind 4.24 kohm before): stb gives pm2 77.7 / 92.1 / 65.8 deg and
+  cmpm2 67.9 / 72.1 / 63.5 deg at typical / slow / fast with that load. The whole-channel benches
+  (dcgain, idle, eff) were not run again after the resize.
+- Decision time (notes/quant-decision-time.md): from the strobe (CLKC at 50%) to the receiver's output
+  at 50% with 1 mV overdrive, slow corner, `signoff sim signoff/classd.toml decide --corner slow`:
+  1.45 to 1.91 ns over comparators 0, 3, 4, 7 and both directions (worst: comparator 3, rising),
+  against a 10 ns target.
 
 ## Tools this project needs
 
