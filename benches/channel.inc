@@ -11,11 +11,11 @@
 .include $ROOT/spice/classd.spice
 
 * ---- supplies: AVDD and DVDD from {vdd}, PVDD from {pvdd}, each ramping in 0.5 us ------------------
-* ramp starts: tav for AVDD, DVDD and the bench's logic supply, tpv for PVDD
+* ramp starts: tav for AVDD, DVDD and the bench's logic supply, tpv for PVDD (held for 1 s)
 .param tav=0 tpv=0
-VAVDD AVDD 0 PWL(0 0 {tav+1p} 0 {tav+0.5u} {vdd})
-VDVDD DVDD 0 PWL(0 0 {tav+1p} 0 {tav+0.5u} {vdd})
-VPVDD PVDD_REG 0 PWL(0 0 {tpv+1p} 0 {tpv+0.5u} {pvdd})
+VAVDD AVDD 0 PULSE(0 {vdd} {tav} 0.5u 0.5u 1 2)
+VDVDD DVDD 0 PULSE(0 {vdd} {tav} 0.5u 0.5u 1 2)
+VPVDD PVDD_REG 0 PULSE(0 {pvdd} {tpv} 0.5u 0.5u 1 2)
 * board: the regulator's trace, then 1 uF with its ESR at the package
 RBRD PVDD_REG PVDD_BRD 0.01
 CDEC PVDD_BRD DEC_ESR 1u
@@ -28,7 +28,7 @@ RPKN PVSS_PK 0 0.05
 
 * ---- the bench's own logic supply, so that its buffers' power is not booked to the IP ------------
 * it comes up with DVDD: the clock and EN come from the microcontroller's logic domain
-VBENCH VDD_BENCH 0 PWL(0 0 {tav+1p} 0 {tav+0.5u} {vdd})
+VBENCH VDD_BENCH 0 PULSE(0 {vdd} {tav} 0.5u 0.5u 1 2)
 
 * ---- clock: 32 MHz, 1.8 V, 1 ns edges, 50 ohm, into a kit clock buffer ---------------------------
 VCLK CLK_SRC 0 PULSE(0 {vdd} 0 1n 1n 14.625n 31.25n)
