@@ -55,8 +55,8 @@ and cap low.
 | cmfb1_phase_margin (>= 45 deg) | cmpm1_deg | 71.1 | 74.7 | 66.9 | yes |
 | cmfb2_phase_margin (>= 45 deg) | cmpm2_deg | 69.6 | 73.6 | 65.2 | yes |
 | output_noise (<= 60 uVrms) | out_noise_uv (.noise estimate) | 23.2 | 21.1 | 24.4 | yes |
-| comparator_offset (+-30 mV, 20 samples) | offset_mv | -5.2..+5.5 nominal; -19.1..+25.4 over the 20 mismatch samples (sigma 7.0) | -3.7..+3.5 | -8.4..+6.1 | yes |
-| no_bubbles, no_bubbles_mismatch (0) | bubbles | 0; 0 in all 20 samples | 0 | 0 | yes |
+| comparator_offset (+-30 mV, 20 samples) | offset_mv | -4.9..+5.3 nominal; -12.7..+18.7 over the 20 mismatch samples (sigma 4.95) (see below) | -3.6..+3.6 | -4.6..+5.4 | yes |
+| no_bubbles, no_bubbles_mismatch (0) | bubbles | 0; 0 in all 20 samples (see below) | 0 | 0 | yes |
 | thdn, thdn_stretch, model_dc_gain | model | not built (step 3) | | | pending |
 | logic_bench, logic_reset, logic_slack, logic_routed | logic | not built (step 3) | | | pending |
 
@@ -88,7 +88,8 @@ Notes on the figures:
   about 0.1 V with the loop's shaped noise near 100 kHz.
 - Simulator setting (notes/channel-sim-speed.md): the channel decks run with `set xtrtol=5`, since
   XSPICE had cut trtol to 1. Before and after, at typical, from the same decks side by side (plain
-  ngspice, schematic, commit f3617ea against this branch; idle both with the supply-ramp fix):
+  ngspice, schematic, commit f3617ea against this branch before the comparator resize of e6b734e;
+  idle both with the supply ramps started at their own first point):
   dcgain gain_err_pct -0.3271 / -0.3272 % at +0.5 V and -0.3272 / -0.3274 % at -0.5 V (corner-RC
   correction), codes 5..7 and 1..3 both, X1 peak 0.303 / 0.302 and 0.295 / 0.277 V, X2 peak 0.346 /
   0.346 and 0.338 / 0.341 V; idle power_mw 3.7462 / 3.7466 (AVDD 2.1102 / 2.1102, DVDD 0.0080 /
@@ -98,9 +99,23 @@ Notes on the figures:
 - dc_gain's correction now uses the corner's own Rfb1*C1 (benches/rcunit.sp: Rfb1 60.00 / 65.86 /
   53.27 kohm, C1 30.08 / 33.59 / 26.72 pF at typical / slow / fast; notes/dcgain-corner-rc.md). The
   table above is run 2's, with the nominal RC. The same records of `signoff sim signoff/classd.toml
-  dcgain --corner slow` (and fast) of this branch, nominal RC / corner RC: slow -0.158 / -0.296 % at
-  +0.5 V and -0.157 / -0.296 % at -0.5 V; fast -0.377 / -0.380 % and -0.378 / -0.381 %; typical
-  -0.326 / -0.327 % at both. Codes 1..4 at fast -0.5 V in that run (1..3 in run 2).
+  dcgain --corner slow` (and fast) of this branch before the comparator resize, nominal RC / corner
+  RC: slow -0.158 / -0.296 % at +0.5 V and -0.157 / -0.296 % at -0.5 V; fast -0.377 / -0.380 % and
+  -0.378 / -0.381 %; typical -0.326 / -0.327 % at both. Codes 1..4 at fast -0.5 V in that run (1..3
+  in run 2).
+- Quantizer rows after the comparator's offset resize (notes/quant-offset-sigma.md; not from run 2):
+  `signoff sim signoff/classd.toml quant --corner typical --samples 20 -j 2` gives sigma 4.95 mV as
+  signoff prints it (7.0 before) and a worst sample of 18.7 mV (25.4 before); `--samples 0` at each
+  corner gives the nominal figures in the table. Run 2's figures were -5.2..+5.5 nominal and
+  -19.1..+25.4 over the samples (sigma 7.0), -3.7..+3.5 slow, -8.4..+6.1 fast. The ladder now draws
+  59 uA from PVDD at 3.3 V (29 uA before, about 0.1 mW more at idle, an estimate) and OTA2 drives
+  4 pF behind 1.58 kohm (2 pF behind 4.24 kohm before): stb gives pm2 77.7 / 92.1 / 65.8 deg and
+  cmpm2 67.9 / 72.1 / 63.5 deg at typical / slow / fast with that load. The whole-channel benches
+  (dcgain, idle, eff) were not run again after the resize.
+- Decision time (notes/quant-decision-time.md): from the strobe (CLKC at 50%) to the receiver's output
+  at 50% with 1 mV overdrive, slow corner, `signoff sim signoff/classd.toml decide --corner slow`:
+  1.45 to 1.91 ns over comparators 0, 3, 4, 7 and both directions (worst: comparator 3, rising),
+  against a 10 ns target.
 
 ## Tools this project needs
 
