@@ -16,7 +16,7 @@ RSN VINN_SRC VINN 50
 
 .control
 * Set the time-step control to trtol 5: with the logic's A devices ngspice cuts it to 1, which doubles
-* the time points; 7 lets the comparators' latches resolve the wrong way at slow (notes/channel-sim-speed.md).
+* the time points; at 7 the first-cut comparators resolved wrong at slow (notes/channel-sim-speed.md).
 set xtrtol=5
 run
 set wr_singlescale

@@ -155,7 +155,10 @@ dcgain deck at typical, +0.5 V, plain ngspice on one thread, side by side with c
 on this machine (8 cores, 2 to 6 other runs), 238 s against 467 s of transient CPU, 4.5 against 2.3 us
 of circuit time a minute (idle 1.93, eff 1.91 times). `signoff sim signoff/classd.toml dcgain
 --corner typical` took 3.2 min wall (both polarities side by side and the unit-resistor and MIM run,
-5.6 us a minute a run), 5.6 min at slow and 4.2 min at fast; `make wave` 1.7 min. The times of a
+5.6 us a minute a run), 5.6 min at slow and 4.2 min at fast; `make wave` 1.7 min. After the merge of
+the resized comparator (main 4b64ed3): the deck with trtol 1 and 5 side by side 348 s against 173 s;
+`signoff sim signoff/classd.toml dcgain --corner typical` 3.4 min wall, gain_err_pct -0.347 % at
++0.5 V and -0.327 % at -0.5 V, codes 5..7 and 1..3, X1 peak 0.277 V, X2 peak 0.350 V (schematic). The times of a
 whole run, with about twelve runs on the 8 cores, are not measured here (the whole sign-off was not run).
 
 ## Layout of the tree
