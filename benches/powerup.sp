@@ -19,6 +19,8 @@ RSN VINN_SRC VINN 50
 .tran 0.5n 5u 0 5n
 
 .control
+* trtol 5, as the other channel decks (notes/channel-sim-speed.md)
+set xtrtol=5
 run
 set wr_singlescale
 set wr_vecnames
