@@ -1,17 +1,24 @@
 # squarewave-driver: build, simulate, test.
-#   make            build the PWM logic's d_cosim library (Verilator through ngspice's vlnggen)
+#   make            build the PWM logic's d_cosim library (Verilator through ngspice's vlnggen), draw
+#                   the half bridge (layout/half_bridge.tcl), extract it and merge its fingers
 #   make model      print the sampled-data loop design (model/loop_design.py --search)
 #   make wave       run the channel at typical and write docs/wave.png (bridge and load waveforms)
 #   make test       the short tests of the measurement code, then the whole sign-off run
 #   make signoff    the whole sign-off run alone
+#   make layout-png draw doc/half_bridge_layout.png from the drawn half bridge
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SO := build/pwm_cosim.so
 RTL := rtl/pwm_cosim.v rtl/pwm_gen.sv
+LAYOUT := build/layout/half_bridge.gds
+FINGERS := build/layout/half_bridge_fingers.spice
+MERGED := build/layout/half_bridge_merged.spice
 
-.PHONY: all model wave test unit signoff clean
+.PHONY: all model wave test unit signoff clean layout-png
 
-all: $(SO)
+all: $(SO) $(MERGED)
 
 # vlnggen names the library after the first .v file, so the plain-Verilog wrapper comes first.
 $(SO): $(RTL)
@@ -19,6 +26,24 @@ $(SO): $(RTL)
 	mkdir -p build
 	cd build && ngspice vlnggen ../rtl/pwm_cosim.v ../rtl/pwm_gen.sv > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $(SO) || (cat build/vlnggen.log; echo "vlnggen made no $(SO)"; exit 1)
+
+# The half bridge: drawn by Magic from the kit's generators, extracted flat with capacitance (one
+# device a finger), then merged to one device per group of parallel fingers.
+$(LAYOUT): layout/half_bridge.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/half_bridge.tcl < /dev/null > draw.log 2>&1; \
+	  grep -q "HALF_BRIDGE WRITTEN" draw.log || (tail -20 draw.log; exit 1)
+
+$(FINGERS): $(LAYOUT) layout/extract.tcl
+	cd build/layout && $(MAGIC) ../../layout/extract.tcl < /dev/null > extract.log 2>&1; \
+	  grep -q "EXTRACT DONE" extract.log || (tail -20 extract.log; exit 1)
+
+$(MERGED): $(FINGERS) layout/merge.py
+	$(PYTHON) layout/merge.py $(FINGERS) $(MERGED)
+
+layout-png: $(LAYOUT)
+	$${PYTHON_EXE:-python3} layout/plot.py $(LAYOUT) doc/half_bridge_layout.png
 
 model:
 	$(PYTHON) model/loop_design.py --search
@@ -30,10 +55,11 @@ wave: $(SO)
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SO)
+signoff: $(SO) $(MERGED)
 	signoff run signoff/classd.toml
+	signoff run signoff/power_stage.toml
 
-test: $(SO) unit signoff
+test: $(SO) $(MERGED) unit signoff
 
 clean:
 	rm -rf build

@@ -16,6 +16,7 @@ pulse bench: one-slot (31.25 ns) pulse peak at each bridge node (peak_pct) and l
 * filter and load losses included), ron_p_ohm and ron_n_ohm (a third and fourth half bridge held on,
 * each carrying 100 mA from a bench current source, on a supply of their own).
 
+.include $ROOT/spice/level_shifter.spice
 * --- supplies: DVDD for the kit cells; PVDD from the board through 1 nH and 50 mOhm bond wires
 VDVDD dvdd 0 {vdd}
 VPVDD pvdd_src 0 {pvdd}

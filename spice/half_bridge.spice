@@ -102,10 +102,4 @@ XMLS OUT gn PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 m=680 ad=1.45 
 * leaves a series resistance as damping: each unit's channel (43 kohm*um at L = 10 um, 4.3 kohm)
 * seen from both ends is about R/12 = 360 ohm, 3 ohm over 112 units, against 8 ohm of the ring.
 XMDEC PVSS PVDD PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 m=112 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* estimated wire loads: gate straps across the finger arrays (PMOS array about 11 mm of gate in
-* rows; metal straps about 1 pF), NMOS array about 0.5 pF, output strap to the pad about 2 pF
-Cw_gp gp PVSS 1p
-Cw_gn gn PVSS 0.5p
-Cw_out OUT PVSS 2p
 .ends half_bridge

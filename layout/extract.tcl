@@ -1,0 +1,24 @@
+# half bridge extraction
+# Magic Tcl: extracts half_bridge.gds (from half_bridge.tcl) flat, with capacitance and no
+# resistance, as signoff's own extraction does, into half_bridge_fingers.spice: one device a
+# gate finger. Run in the folder that holds the GDS.
+crashbackups stop
+drc off
+gds read half_bridge.gds
+cellname rename half_bridge half_bridge_drawn
+load half_bridge_drawn
+select top cell
+expand
+flatten half_bridge
+load half_bridge
+extract do local
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o half_bridge_fingers.spice
+puts "EXTRACT DONE"
+quit -noprompt

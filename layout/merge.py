@@ -1,0 +1,121 @@
+"""Merge the parallel fingers of Magic's extracted half bridge into one device each.
+
+Usage: python3 layout/merge.py FINGERS.spice MERGED.spice
+
+Magic writes one device per gate finger, and puts the junction area and perimeter of each
+diffusion strip on one of the fingers that share it (the others get less or none). Fingers with
+the same drain, gate, source, body, model, W and L become one device with m = their count;
+source and drain are taken in name order, so a finger written the other way round has its
+areas swapped with its terminals. Junction areas and perimeters are summed over the fingers,
+and each is written as that sum divided by the count: ngspice multiplies a copy's ad, as, pd
+and ps by m, so the merged device has the fingers' total. Every extracted capacitor is kept
+as written. The file must hold one .subckt, with a device or capacitor on every other line.
+"""
+
+import re
+import sys
+from collections import OrderedDict
+
+AREAS = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+class MergeError(Exception):
+    """The input is not a netlist that this script knows how to merge."""
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix (f p n u m k meg g): float(mantissa) * scale."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise MergeError(f"not a number: {text!r}")
+    return float(match[1]) * scales.get(match[2] or "", 1.0)
+
+
+def parse(text):
+    """(subckt line, [devices], [capacitor lines]) from Magic's netlist. A device is a dict with
+    nodes (d, g, s, b), model and values {name: float}; continuation lines are joined first."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    heads = [line for line in lines if line.lower().startswith(".subckt")]
+    if len(heads) != 1 or not any(line.lower().startswith(".ends") for line in lines):
+        raise MergeError(f"expected one .subckt ... .ends, found {len(heads)} .subckt lines")
+    devices, capacitors = [], []
+    for line in lines:
+        words = line.split()
+        first = words[0].lower()
+        if first.startswith((".subckt", ".ends")):
+            continue
+        if first[0] == "c" and len(words) >= 4:
+            number(words[3])
+            capacitors.append(line)
+        elif first[0] == "x" and len(words) >= 6 and "=" not in words[5]:
+            values = {}
+            for word in words[6:]:
+                if "=" not in word:
+                    raise MergeError(f"a device's parameter without '=': {line!r}")
+                key, value = word.split("=", 1)
+                values[key.lower()] = number(value)
+            if not {"w", "l"} <= values.keys():
+                raise MergeError(f"a device without w and l: {line!r}")
+            devices.append({"nodes": words[1:5], "model": words[5], "values": values})
+        else:
+            raise MergeError(f"neither a device nor a capacitor: {line!r}")
+    if not devices:
+        raise MergeError("the netlist holds no device")
+    return heads[0], devices, capacitors
+
+
+def canonical(device):
+    """The device with source and drain in name order (d <= s), its areas swapped with them."""
+    d, g, s, b = device["nodes"]
+    if d <= s:
+        return device
+    values = {SWAPPED.get(key, key): value for key, value in device["values"].items()}
+    return {"nodes": [s, g, d, b], "model": device["model"], "values": values}
+
+
+def merge(devices):
+    """Groups of identical (d, g, s, b, model, w, l): [(key, count, {area: sum over the group})]."""
+    groups = OrderedDict()
+    for device in map(canonical, devices):
+        values = device["values"]
+        key = (*device["nodes"], device["model"], round(values["w"], 6), round(values["l"], 6))
+        count, sums = groups.get(key, (0, dict.fromkeys(AREAS, 0.0)))
+        groups[key] = (count + 1, {area: sums[area] + values.get(area, 0.0) for area in AREAS})
+    return [(key, count, sums) for key, (count, sums) in groups.items()]
+
+
+def write(head, groups, capacitors):
+    """The merged netlist: one device a group, m = count, each area = sum / count."""
+    out = ["* half bridge, Magic's extraction with parallel fingers merged (layout/merge.py)", head]
+    for n, ((d, g, s, b, model, w, l), count, sums) in enumerate(groups):
+        areas = " ".join(f"{area}={sums[area] / count:.6g}" for area in AREAS)
+        out.append(f"X{n} {d} {g} {s} {b} {model} w={w:g} l={l:g} m={count} {areas}")
+    out += capacitors
+    out.append(".ends")
+    return "\n".join(out) + "\n"
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: merge.py FINGERS.spice MERGED.spice")
+    try:
+        with open(argv[1]) as file:
+            head, devices, capacitors = parse(file.read())
+    except (OSError, MergeError) as error:
+        raise SystemExit(f"merge.py: {error}")
+    groups = merge(devices)
+    with open(argv[2], "w") as file:
+        file.write(write(head, groups, capacitors))
+    print(f"merge.py: {len(devices)} devices into {len(groups)}, {len(capacitors)} capacitors kept")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
