@@ -179,13 +179,17 @@ proc switch_array {name dev rows segs cx cy} {
     set x1 [lindex $sg end 2]
     set hw [expr {($x1 - $x0) / 2.0}]
     set bw 2.0
-    # gate buses, m2 and m3 (spacing 0.5 to the diffusion)
+    # gate buses, m2 and m3 (spacing 0.5 to the diffusion): 0.034 ohm/sq for the pair. PMOS
+    # 141 um, 2.4 ohm, half the gate (7.4 pF) fed at one end, RC/2 = 9 ps; NMOS 55.5 um, 0.95 ohm,
+    # 2.7 pF, 1.3 ps.
     foreach {a b} [list [expr {$x0 - 0.5 - $bw}] [expr {$x0 - 0.5}] [expr {$x1 + 0.5}] [expr {$x1 + 0.5 + $bw}]] {
         rect m2 $a [expr {$yb - 0.18}] $b [expr {$yt + 0.18}]
         rect m3 $a [expr {$yb - 0.18}] $b [expr {$yt + 0.18}]
         rect via2 [expr {$a + 0.06}] [expr {$yb - 0.12}] [expr {$b - 0.06}] [expr {$yt + 0.12}]
     }
-    # gate bars over each row of poly contacts, via1 to both buses
+    # gate bars over each row of poly contacts, via1 to both buses. Each bar: PMOS 79.6 um, 43 ohm,
+    # one row's gate (0.59 pF) fed from both ends, RC/8 = 3 ps; NMOS 63.8 um, 35 ohm, 0.54 pF, 2 ps.
+    # Poly within a finger: 10 sq x 48 ohm contacted at both ends, under 1 ps.
     for {set i 0} {$i <= $rows} {incr i} {
         set y [expr {$yb + $i * $py}]
         rect m1 [expr {$x0 - 0.5 - $bw}] [expr {$y - 0.115}] [expr {$x1 + 0.5 + $bw}] [expr {$y + 0.115}]
@@ -194,7 +198,11 @@ proc switch_array {name dev rows segs cx cy} {
             rect via1 [expr {$a + 0.1}] [expr {$y - 0.13}] [expr {$b - 0.1}] [expr {$y + 0.13}]
         }
     }
-    # strips and tap columns: via1 on each row, m2 column over all rows, via2 to its stripe
+    # strips and tap columns: via1 on each row, m2 column over all rows, via2 to its stripe.
+    # A strip on one row: 13 mcon 0.72, 15 via1 0.3, about 1.25 um of m2 0.52, 5 via2 0.68 ohm:
+    # 2.2 ohm; PMOS 1200 rail and 1100 OUT strips a row in parallel, 1.8 and 2.0 mOhm; NMOS 380
+    # and 340, 5.8 and 6.5 mOhm. At 150 mA each carries 0.13 (PMOS) or 0.44 mA (NMOS): within
+    # its 13 mcon (4.7 mA), 15 via1 (4.4 mA), 5 via2 (2.4 mA) and 0.3 um of m2 (0.84 mA).
     set h [expr {$py / 2.0 - 0.15}]
     set e [expr {min($h - 0.1, $sw_w / 2.0 - 0.1)}]
     set spans {}
@@ -220,7 +228,9 @@ proc switch_array {name dev rows segs cx cy} {
             }
         }
     }
-    # m3 stripes, via3 from the rail's stripes to the m4 plate, OUT islands
+    # m3 stripes, via3 from the rail's stripes to the m4 plate, OUT islands, one each 7.5 um of a
+    # row: 16 via3 (0.21 ohm) and one via4 (0.38 ohm). PMOS 225 islands, 0.9 + 1.7 mOhm, NMOS 70,
+    # 3.0 + 5.4 mOhm; at 150 mA, 2.1 mA a via4 (2.49 allowed) and 0.13 mA a via3 (0.48).
     set ni [expr {max(1, int(2 * $hw / 7.5))}]
     for {set k 0} {$k < $rows} {incr k} {
         set y [expr {$yb + ($k + 0.5) * $py}]
@@ -507,7 +517,14 @@ set ym [expr {($yNc + $yPc) / 2.0}]
 set reach {}
 puts "CELL [format %.2f $Wc] x [format %.2f $Hc] um; decap [format %.2f $yb_D]-[format %.2f $yt_D], NMOS [format %.2f $yb_N]-[format %.2f $yt_N], band N row top [format %.2f $yNg1], P row bottom [format %.2f $yPg0], PMOS [format %.2f $yb_P]-[format %.2f $yt_P]"
 
-# --- m4 plates: PVDD over the PMOS array and the band's PMOS row, PVSS below; a PVDD strip on
+# --- m4 plates: PVDD over the PMOS array and the band's PMOS row, PVSS below. Each carries its
+# switch's current across the array to the cell's edges, where the pins are, uniformly drawn:
+# R = 0.047 ohm/sq x (width / height) / 3, over the 63% of a full plate that the OUT islands'
+# holes leave (the rail's half-rows whole, the OUT half-rows a quarter). PMOS 74.6 x 141 um:
+# 13.2 mOhm from one edge, 3.3 from both, plus 7.9 um to the edge, 2.5 mOhm (1.3 from both).
+# NMOS 58.8 x 55.5 um: 26.3 from one edge, 6.6 from both, plus 15.8 um to the edge, 12.1
+# (6.1 from both). Edge cross-sections 146 and 62 um, against 22 um for 150 mA (6.8 mA/um).
+# A PVDD strip on
 # the decap's left for its gate feed
 rect m4 0 [expr {$ym + 0.2}] $Wc $Hc
 rect m4 0 0 $Wc [expr {$ym - 0.2}]
@@ -565,7 +582,12 @@ ring_stacks [expr {$x0N - 3.5}] [expr {$yb_N - 1.5}] [expr {$x1N + 3.5}] [expr {
 ring_stacks [expr {$x0N - 4.9}] [expr {$yb_N - 2.9}] [expr {$x1N + 4.9}] [expr {$yt_N + 2.9}] {L} m3
 ring_stacks [expr {$x0D - 3.5}] [expr {$yb_D - 1.5}] [expr {$x1D + 1.2}] [expr {$yt_D + 1.5}] {R B} m4
 
-# --- spines on m3: PVDD on the left, PVSS on the right, the full height; each widens to reach
+# --- spines on m3 (2.6 um): PVDD on the left, PVSS on the right, the full height; rings' and
+# the decap's feeds, which carry no switch current. The decap's gate: about 75 um of this spine
+# (1.36 ohm) beside the m5 strip (0.43 ohm) from the band's PVDD, 0.33 ohm, and its m3 gate bars
+# (17 of 75 x 2.6 um, 26 mOhm): under 0.4 ohm in series with the decap's own 3 ohm, against the
+# 8 ohm of the bond wires' ring.
+# Each spine widens to reach
 # the outer ring it ties, and the PVDD one takes the decap's gate bus
 rect m3 0.3 0.5 [expr {$sw - 0.1}] [expr {$Hc - 0.5}]
 rect m3 [expr {$Wc - $sw + 0.1}] 0.5 [expr {$Wc - 0.3}] [expr {$Hc - 0.5}]
@@ -612,31 +634,25 @@ set cP [after $x 0.5 8 0]; set cN [after $x 0.5 4 0]
 set xc1 [at $cP 1]
 bdev P mc1 5 0.5 40 2 $xc1 [alt 40 up] {{0 39 pb L}}
 set cP [after $xc1 0.5 40 0]
-# gp sense NMOS 0.42/2, NOR NMOS 1/0.5 in parallel, na pre-driver NMOS 2 x 4/0.5 under it
-set x [at $cN 1]
-bdev N ms2n 0.42 2 1 1 $x {S phn} {{0 0 gp L}}
-set cN [after $x 2 1 0]
-set x [at $cN 1]
-bdev N md34 1 0.5 2 1 $x {S na S} {{0 0 in2 L} {1 1 phn R}}
-set cN [after $x 0.5 2 1]
-set x [at $cN 1]
-bdev N me2 4 0.5 2 1 $x [alt 2 nb] {{0 1 na L}}
-set cN [after $x 0.5 2 0]
 set xc2 [expr {$xc1 + 28 * 0.79}]
 if {[at $cN 1] > $xc2} { error "the gp driver's NMOS does not fit under its PMOS" }
 bdev N mc2 5 0.5 12 1 $xc2 [alt 12 up] {{0 11 pb L}}
 column_tap gp [expr {$xc2 - 0.145 + 0.79}]
 set cN [after $xc2 0.5 12 0]
-# gp sense PMOS 4/0.5, NOR PMOS 4/0.5 in series, na pre-driver PMOS 4 x 4/0.5
-set x [at $cP 1]
+# gp sense PMOS 4/0.5 and NMOS 0.42/2, NOR PMOS 4/0.5 in series and NMOS 1/0.5 in parallel,
+# na pre-driver PMOS 4 x 4/0.5 and NMOS 2 x 4/0.5, side by side so that phn and na stay short
+set x [at [expr {max($cP, $cN)}] 1]
 bdev P ms2p 4 0.5 1 1 $x {S phn} {{0 0 gp L}}
-set cP [after $x 0.5 1 0]
-set x [at $cP 1]
+bdev N ms2n 0.42 2 1 1 $x {S phn} {{0 0 gp L}}
+set cP [after $x 0.5 1 0]; set cN [after $x 2 1 0]
+set x [at [expr {max($cP, $cN)}] 1]
 bdev P md12 4 0.5 2 1 $x {S - na} {{0 0 in2 L} {1 1 phn R}}
-set cP [after $x 0.5 2 1]
+bdev N md34 1 0.5 2 1 $x {S na S} {{0 0 in2 L} {1 1 phn R}}
+set cP [after $x 0.5 2 1]; set cN $cP
 set x [at $cP 1]
 bdev P me1 4 0.5 4 1 $x [alt 4 nb] {{0 3 na L}}
-set cP [after $x 0.5 4 0]
+bdev N me2 4 0.5 2 1 $x [alt 2 nb] {{0 1 na L}}
+set cP [after $x 0.5 4 0]; set cN [after $x 0.5 2 0]
 # final gn driver: PMOS 12 x 5/0.5 over NMOS 20 x 5/0.5, drains in step
 set xf1 [at $cP 1]
 set u 4
@@ -672,7 +688,9 @@ foreach {y dt ct} [list $yPtap mvnsd mvnsc $yNtap mvpsd mvpsc] {
 }
 rect nwell [expr {$bx0 - 0.3}] [expr {$yPg0 - 0.5}] [expr {$bx1 + 0.3}] [expr {$yPtap + 0.65}]
 
-# gp track over the PMOS row and gn track under the NMOS row, out to the arrays' gate buses
+# gp track over the PMOS row and gn track under the NMOS row, out to the arrays' gate buses:
+# m3 2 um wide, gp at most 33 um from its driver's drains, 0.78 ohm on 7.4 pF, 6 ps; gn at
+# most 55 um, 1.3 ohm on 2.7 pF, 4 ps.
 foreach {y a b k} [list $yPout $x0P $x1P gp_out $yNout $x0N $x1N gn_out] {
     lassign [dict get $reach $k] c d
     rect m3 [expr {min($a - 2.5, $c)}] [expr {$y - 1.0}] [expr {max($b + 2.5, $d)}] [expr {$y + 1.0}]
@@ -698,7 +716,13 @@ for {set i 0} {$i < $n} {incr i} {
     }
 }
 
-# --- m5: OUT over both arrays and the band, out to the right edge; a PVDD strip on the left
+# --- m5: OUT over both arrays and the band, out to the right edge: 0.0285 ohm/sq x (width /
+# height) / 3, PMOS 5.0 and NMOS 10.1 mOhm, plus 7.9 and 15.8 um to the edge, 1.5 and 7.3 mOhm;
+# cross-sections over 60 um against 15 um for 150 mA (10.17 mA/um).
+# Output path, metal and vias (these comments' figures): PMOS 28.8 mOhm with PVDD from the left
+# edge, 17.6 with PVDD from both; NMOS 76.6 with PVSS from the left edge, 50.8 with PVSS from
+# both edges, so PVSS is pinned at both (under 64 mOhm, 10% of Ron, only so).
+# A PVDD strip on the left
 # from the PMOS array down to the decap, on via4 to the PVDD m4 at both ends
 rect m5 6.6 [expr {$yb_N - 3.25}] $Wc $Hc
 rect m5 0 0 5.0 $Hc
@@ -715,6 +739,9 @@ pin IN m2 0.3 $yIN 1
 pin OUT m5 [expr {$Wc - 1.0}] [expr {($yb_P + $yt_P) / 2.0}] 2
 pin PVDD m4 0.3 [expr {($yb_P + $yt_P) / 2.0}] 3
 pin PVSS m4 0.3 [expr {($yb_N + $yt_N) / 2.0}] 4
+# the rails are strapped from both edges, as the output path's figures above take them
+pin PVDD m4 [expr {$Wc - 0.3}] [expr {($yb_P + $yt_P) / 2.0}] 3
+pin PVSS m4 [expr {$Wc - 0.3}] [expr {($yb_N + $yt_N) / 2.0}] 4
 pin gp m3 $cx $yPout 0
 pin gn m3 $cx $yNout 0
 
