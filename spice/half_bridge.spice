@@ -101,10 +101,4 @@ XMLS OUT gn PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 m=680 ad=1.45 
 XRDEC PVDD dec sky130_fd_pr__res_generic_po w=16 l=5
 * 30 pF: 112 units of 10/10 um at 2.7 fF/um2, thick oxide for PVDD
 XMDEC PVSS dec PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 m=112 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* estimated wire loads: gate straps across the finger arrays (PMOS array about 11 mm of gate in
-* rows; metal straps about 1 pF), NMOS array about 0.5 pF, output strap to the pad about 2 pF
-Cw_gp gp PVSS 1p
-Cw_gn gn PVSS 0.5p
-Cw_out OUT PVSS 2p
 .ends half_bridge
