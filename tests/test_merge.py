@@ -97,3 +97,16 @@ def test_main_writes_the_merge(tmp_path):
     main(["merge.py", str(source), str(tmp_path / "merged.spice")])
     text = (tmp_path / "merged.spice").read_text()
     assert text.count("\nX") == 3 and " m=3 " in text and " m=2 " in text
+
+
+def test_resistor_is_kept_as_written():
+    """The decoupling's damping resistor (two terminals) passes through unmerged; a line that is
+    neither a device, a resistor nor a capacitor still fails."""
+    text = FINGERS.replace(".ends", "X9 dec PVDD sky130_fd_pr__res_generic_po w=16 l=5\n.ends")
+    head, devices, kept = parse(text)
+    assert "X9 dec PVDD sky130_fd_pr__res_generic_po w=16 l=5" in kept
+    assert len(devices) == 6
+    out = write(head, merge(devices), kept)
+    assert "X9 dec PVDD sky130_fd_pr__res_generic_po w=16 l=5" in out
+    with pytest.raises(MergeError):
+        parse(FINGERS.replace(".ends", "X9 dec PVDD sky130_fd_pr__nowhere w=16\n.ends"))
