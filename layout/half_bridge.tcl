@@ -528,9 +528,9 @@ set t 0
 foreach net [lreverse $tracks] { dict set ytr $net [expr {$yNc + 0.815 + $t * 0.75}]; incr t }
 set yPc [expr {$yNc + 0.815 + ($t - 1) * 0.75 + 0.815}]
 set yPg0 [expr {$yPc + 0.32}]
-set yPtap [expr {$yPg0 + 11.9}]
-set yPout [expr {$yPg0 + 13.4}]
-set yb_P [expr {$yPg0 + 16.5}]
+set yPtap [expr {$yPg0 + 14.9}]
+set yPout [expr {$yPg0 + 16.4}]
+set yb_P [expr {$yPg0 + 19.5}]
 set yt_P [expr {$yb_P + $p_rows * $py_p}]
 set Hc [g [expr {$yt_P + 3.4}]]
 set ym [expr {($yNc + $yPc) / 2.0}]
@@ -646,9 +646,9 @@ set x [at $cP 1]
 bdev P mi2p 4 0.5 1 1 $x {S in2} {{0 0 in1 L}}
 bdev N mi2n 2 0.5 1 1 $x {S in2} {{0 0 in1 L}}
 set cP [after $x 0.5 1 0]; set cN $cP
-# sense of gn: PMOS 0.42/2 against NMOS 4/0.5
+# sense of gn: PMOS 0.84/1 against NMOS 4/0.5
 set x [at $cP 1]
-bdev P ms1p 0.42 2 1 1 $x {S nlow} {{0 0 gn L}}
+bdev P ms1p 0.84 1 1 1 $x {S nlow} {{0 0 gn L}}
 bdev N ms1n 4 0.5 1 1 $x {S nlow} {{0 0 gn L}}
 set cP [after $x 2 1 0]; set cN $cP
 # NAND pa = NOT(in2 AND nlow): PMOS 2/0.5 in parallel, NMOS 4/0.5 in series
@@ -661,9 +661,9 @@ set x [at $cP 1]
 bdev P mb1 4 0.5 8 1 $x [alt 8 pb] {{0 7 pa L}}
 bdev N mb2 4 0.5 4 1 $x [alt 4 pb] {{0 3 pa L}}
 set cP [after $x 0.5 8 0]; set cN [after $x 0.5 4 0]
-# final gp driver: PMOS 80 x 5/0.5 in two rows, NMOS 12 x 5/0.5 under its right end
+# final gp driver: PMOS 80 x 6.5/0.5 in two rows, NMOS 12 x 5/0.5 under its right end
 set xc1 [at $cP 1]
-bdev P mc1 5 0.5 40 2 $xc1 [alt 40 up] {{0 39 pb L}}
+bdev P mc1 6.5 0.5 40 2 $xc1 [alt 40 up] {{0 39 pb L}}
 set cP [after $xc1 0.5 40 0]
 set xc2 [expr {$xc1 + 28 * 0.79}]
 if {[at $cN 1] > $xc2} { error "the gp driver's NMOS does not fit under its PMOS" }

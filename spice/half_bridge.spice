@@ -11,8 +11,9 @@
 * A switch turns on only after the other's gate has been seen off at its own gate, so the dead time
 * (10% gate drive to 10% gate drive) is the sense + gate + driver delay less the time the
 * turning-off gate takes from the sense trip to 10%; it tracks the corners because both are
-* delays of the same g5v0d10v5 devices. Target 1 to 3 ns at every corner; the pulse bench gave
-* 1.10 to 2.43 ns typical, 1.17 to 2.76 ns slow, 1.02 to 2.20 ns fast (both legs, every edge).
+* delays of the same g5v0d10v5 devices. Target 1 to 3 ns at every corner; the pulse bench on the
+* drawn core gave 1.67 to 1.98 ns typical, 1.77 to 2.17 ns slow, 1.55 to 1.84 ns fast (both legs,
+* every edge).
 *
 * Switches (Ron*W of the kit at Vgs = PVDD, Vds = 50 mV, L = 0.5 um, simulated in ngspice):
 *   PMOS  7.04 kohm*um tt 27 C 3.3 V; 6.68 ss -40 C 3.0 V; 7.12 ff 85 C 3.6 V
@@ -40,13 +41,11 @@ XMI1N in1 IN PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.
 XMI2P in2 in1 PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI2N in2 in1 PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* --- sense of the NMOS gate: nlow = NOT gn, trip near Vthn: NMOS 4/0.5 um against PMOS 0.42/2 um,
-* a current ratio of about 40 at equal drive, so nlow rises only once gn is within about 0.1 V of
-* Vthn. The weak PMOS also sets the dead time: it charges nlow (about 15 fF with the NAND input)
-* with about 30 uA, 3.3 V * 15 fF / 30 uA = 1.6 ns to full swing, about 0.8 ns to the NAND's trip;
-* with the NAND and two driver stages (about 0.5 ns) less the time gn takes from the sense trip to
-* 10% (about 0.3 ns) that gives about 1 to 2 ns (simulated: 1.1 to 2.6 ns over the three corners)
-XMS1P nlow gn PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- sense of the NMOS gate: nlow = NOT gn, trip near Vthn
+* PMOS 0.84/1: charges nlow (about 20 fF drawn, with the NAND input) at about 120 uA, the PMOS
+* turn-on dead time 1.5 to 1.8 ns on the drawn core (0.42/2 gave 3.0 to 3.9 ns:
+* notes/layout-dead-time.md); NMOS 4/0.5, about 10 times its drive, keeps the trip near Vthn
+XMS1P nlow gn PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMS1N nlow gn PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * --- sense of the PMOS gate: phn = NOT gp, trip near PVDD - |Vthp|: PMOS 4/0.5 um against NMOS
 * 0.42/2 um (the mirror image of the NMOS-gate sense; the weak NMOS sets that edge's dead time)
@@ -63,13 +62,12 @@ XMA4 pax nlow PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1
 * fan-out 9; P/N 2:1 for equal edges (7.0 vs 2.2 kohm*um, less velocity saturation in the PMOS)
 XMB1 pb pa PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2 pb pa PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* final PMOS-gate driver gp = NOT pb. Pull-up (switch off, and holding it off) PMOS 400 um, 18 ohm
-* from Ron*W: when the low side pulls OUT down at about 10 V/ns, the PMOS switch's Cgd (about 3 pF)
-* pushes about 30 mA into gp; 18 ohm keeps that kick near 0.1 V, under the 10% gate-drive line
-* (200 um let it reach 0.4 V and cross it). Pull-down (switch on) NMOS 60 um, 36 ohm on about 16 pF
-* (gate 14.7 pF + wire): tau 0.6 ns, a softer turn-on that also slows OUT's edge and the kick on gn.
-* Unit finger 5/0.5 um.
-XMC1 gp pb PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 m=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* final PMOS-gate driver gp = NOT pb
+* pull-up PMOS 520 um (80 fingers of 6.5/0.5), 14 ohm from Ron*W: holds gp against the kick of
+* OUT falling at 6.5 V/ns through Cgd and the drawn core's 0.7 pF of gp-to-OUT wiring; 400 um let
+* the kick reach 0.38 V at fast, over the 10% gate-drive line (notes/layout-dead-time.md)
+* pull-down NMOS 60 um, 36 ohm on about 17 pF (gate 14.7 pF + wire): tau 0.6 ns, a soft turn-on
+XMC1 gp pb PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=0.5 nf=1 m=80 ad=1.885 as=1.885 pd=13.58 ps=13.58
 XMC2 gp pb PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * --- NMOS path: na = NOR(in2, phn); series PMOS 4 um each against NMOS 1 um each (equal drive);
