@@ -1,0 +1,52 @@
+# Crossed corners (issue 2, design-review finding F)
+
+Each block's shortest bench run once, outside CI, at the crossings that the specification's ranges
+allow (AVDD 1.62 to 1.98 V, PVDD 3.0 to 3.6 V, -40 to 85 C, the kit's process, res and cap
+corners). The locked corners stay as they are; no row changed. stb, noise and quant ran on the
+schematic at commit 4b64ed3 (--samples 0: no mismatch); pulse ran on the extracted half bridge (the
+merged netlist that make builds) at commit 5d8a9aa, with the level shifters and kit cells as
+schematic. Each row's limit is the specification's: phase margins >= 55 deg (OTA) and >= 45 deg
+(CMFB), output noise <= 60 uVrms, offsets within +-30 mV, no bubbles, the one-slot pulse's held
+level >= 90% of PVDD, dead time > 0.
+
+## Commands
+
+`signoff sim --at` moves temperature and supplies; it cannot move the res and cap corners, so for
+the passives-against-transistors crossings benches/crossings.toml stood in: the channel's
+configuration with two more corners (ff with res and cap high, ss with res and cap low).
+
+| crossing | settings | command (from the project's root) |
+|---|---|---|
+| slow, hot | ss, AVDD 1.62 V, 85 C, PVDD 3.0 V, res/cap high | `signoff sim signoff/classd.toml stb noise quant --corner slow --at temp=85 --samples 0 -j 1 --out build/rec/x_slow_hot`; pulse: `signoff sim signoff/classd.toml pulse --corner slow --at temp=85 -j 1 --out build/rec/xp_slow_hot` |
+| fast, cold | ff, AVDD 1.98 V, -40 C, PVDD 3.6 V, res/cap low | the same with `--corner fast --at temp=-40` (x_fast_cold, xp_fast_cold) |
+| slow at PVDD 3.6 V | ss, AVDD 1.62 V, -40 C, PVDD 3.6 V | `--corner slow --at pvdd=3.6` (x_slow_pvhi, xp_slow_pvhi) |
+| fast at PVDD 3.0 V | ff, AVDD 1.98 V, 85 C, PVDD 3.0 V | `--corner fast --at pvdd=3.0` (x_fast_pvlo, xp_fast_pvlo) |
+| ff, res and cap high | ff, 1.98 V, 85 C, PVDD 3.6 V, res/cap high | `signoff sim benches/crossings.toml stb noise quant --corner fast_rchigh,slow_rclow --samples 0 -j 1 --out build/rec/x_rc2`; pulse `... pulse --corner fast_rchigh` (xp_rc) |
+| ss, res and cap low | ss, 1.62 V, -40 C, PVDD 3.0 V, res/cap low | as above, `slow_rclow` (x_rc2; pulse xp_rc2) |
+
+## Figures
+
+| figure | slow, 85 C | fast, -40 C | slow, PVDD 3.6 | fast, PVDD 3.0 | ff, RC high | ss, RC low |
+|---|---|---|---|---|---|---|
+| pm1_deg / pm2_deg | 77.7 / 80.1 | 73.2 / 76.1 | 87.6 / 91.8 | 63.3 / 65.9 | 79.3 / 81.6 | 71.6 / 74.6 |
+| cmpm1_deg / cmpm2_deg | 72.8 / 69.6 | 69.5 / 66.4 | 74.1 / 69.6 | 67.0 / 63.9 | 73.7 / 70.4 | 68.0 / 65.3 |
+| vsum1_v / vsum2_v | 0.48 / 0.47 | 0.52 / 0.53 | 0.52 / 0.48 | 0.48 / 0.51 | 0.52 / 0.53 | 0.48 / 0.47 |
+| a1_gain_db (OTA1 at +-0.45 V) | 70.9 | 72.8 | 73.5 | 69.8 | 71.3 | 72.1 |
+| out_noise_uv (.noise estimate) | 26.4 | 19.4 | 21.1 | 24.3 | 26.5 | 19.5 |
+| offset_mv (eight comparators) | -4.1..+2.8 | -6.9..+4.6 | -4.9..+4.8 | -5.2..+4.0 | -5.7..+2.5 | -5.3..+3.1 |
+| bubbles | 0 | 0 | 0 | 0 | 0 | 0 |
+| peak_pct (held level, OUTP..OUTN) | 99.99..100.49 | 99.98..100.28 | 99.98..100.31 | 99.99..100.45 | 99.98..100.39 | 99.98..100.36 |
+| dead_ns (least) / dead_max_ns | 2.27 / 2.71 | 1.17 / 1.46 | 1.41 / 1.70 | 1.89 / 2.20 | 1.55 / 1.84 | 1.78 / 2.17 |
+| ron_p_ohm / ron_n_ohm (devices, no metal) | 0.86 / 0.88 | 0.46 / 0.47 | 0.51 / 0.51 | 0.76 / 0.79 | 0.65 / 0.70 | 0.61 / 0.57 |
+| overshoot_v / undershoot_v (worst node) | 0.88 / 0.64 | 1.02 / 0.73 | 1.09 / 0.83 | 0.88 / 0.63 | 0.89 / 0.64 | 1.08 / 0.82 |
+| diode_pc / rail_dev_v | 63.3 / 0.20 | 33.5 / 0.39 | 39.0 / 0.33 | 40.7 / 0.20 | 38.6 / 0.30 | 41.8 / 0.22 |
+
+## Reading
+
+- Every row holds at every crossing; nothing failed, so no case was added as a row and nothing is
+  listed. The least margins: OTA1's phase margin 63.3 deg at fast with PVDD 3.0 V (the fast
+  corner's 63.2 deg is the same case), the least dead time 1.17 ns at fast and cold.
+- Outside the rows: Ron at slow and 85 C is 0.86 / 0.88 ohm without metal (0.88 / 0.93 with the
+  drawn straps), the highest of all cases, under the architecture's 1 ohm at slow; the diode charge
+  at an edge is highest there too (63 pC), where the dead time is longest (2.7 ns).
+- Not run at the crossings: the whole-channel benches (dcgain, idle, eff) and the mismatch samples.
