@@ -18,7 +18,7 @@ later steps of the architecture's order of work.
 | G | a stopped clock leaves PVDD across the speaker | the PWM logic clears both outputs asynchronously while EN is low (rtl/pwm_gen.sv) | the Icarus reset test with the clock stopped comes in step 3; the clock-loss detector is the first work beyond the specification | later (step 3 and beyond) |
 | H | PVDD before DVDD leaves the level-shifter latches to mismatch | the level shifter holds OUT low through a PVDD-domain sense of DVDD (spice/level_shifter.spice) | the recorded sequencing run at slow and fast comes in step 2 | circuit in; run later (step 2) |
 | I | integrators wind up while the loop is open, so enable pops | resets of both integrators while EN is low (differential switches, notes/reset-latch.md), released one sample before switching (rtl/pwm_gen.sv) | the idle, dcgain and eff benches start from EN low with the resets closed; benches/reset.sp prints the integrators' recovery; the recorded enable transient and the overload detector come later | partly shown; the enable-transient record in step 2, overload detector in step 3 |
-| J | CI time cannot close with extracted finger arrays | each bench's wall time recorded in README.md; the merged extraction comes with the drawn half bridge | README.md bench times; the whole run's time | times recorded here; merged extraction in step 2 |
+| J | CI time cannot close with extracted finger arrays | each bench's wall time recorded in README.md; the drawn half bridge's extraction merged to one device per group of parallel fingers (layout/merge.py, in make), which the classd and power_stage benches simulate | README.md bench times; the merged against the unmerged netlist on the stage bench at slow (README.md, "The drawn half bridge") | times recorded here; merge shown on the stage bench |
 | K | the THD+N target could not close with the noise budget | LVT input pair of 1000 um2 per device, noise gain 8.7, resistor noise budgeted | noise bench at every corner prints out_noise_uv with its resistor and OTA1 parts; model THD+N in step 3 | noise shown; THD+N later (step 3) |
 | L | efficiency booked less switching loss than the idle PVDD budget holds | efficiency measured with switching as idle PVDD plus load terms | eff bench at typical prints eff_pct with loss_bridge_mw, loss_esr_mw and the rest | shown in this issue |
 | M | "1.5 V peak at the load" is 1.41 V | both figures stated | README.md (and the datasheet, step 3) | stated in README.md |
