@@ -9,7 +9,8 @@ source and drain are taken in name order, so a finger written the other way roun
 areas swapped with its terminals. Junction areas and perimeters are summed over the fingers,
 and each is written as that sum divided by the count: ngspice multiplies a copy's ad, as, pd
 and ps by m, so the merged device has the fingers' total. Every extracted capacitor is kept
-as written. The file must hold one .subckt, with a device or capacitor on every other line.
+with its nodes and value, sorted by its nodes and numbered anew, as Magic's order changes from
+run to run. The file must hold one .subckt, with a device or capacitor on every other line.
 """
 
 import re
@@ -52,9 +53,9 @@ def parse(text):
         first = words[0].lower()
         if first.startswith((".subckt", ".ends")):
             continue
-        if first[0] == "c" and len(words) >= 4:
+        if first[0] == "c" and len(words) == 4:
             number(words[3])
-            capacitors.append(line)
+            capacitors.append(words[1:4])
         elif first[0] == "x" and len(words) >= 6 and "=" not in words[5]:
             values = {}
             for word in words[6:]:
@@ -93,12 +94,14 @@ def merge(devices):
 
 
 def write(head, groups, capacitors):
-    """The merged netlist: one device a group, m = count, each area = sum / count."""
+    """The merged netlist: one device a group, m = count, each area = sum / count; then the
+    capacitors (a, b, value) in the order of their sorted nodes."""
     out = ["* half bridge, Magic's extraction with parallel fingers merged (layout/merge.py)", head]
     for n, ((d, g, s, b, model, w, l), count, sums) in enumerate(groups):
         areas = " ".join(f"{area}={sums[area] / count:.6g}" for area in AREAS)
         out.append(f"X{n} {d} {g} {s} {b} {model} w={w:g} l={l:g} m={count} {areas}")
-    out += capacitors
+    ordered = sorted(capacitors, key=lambda c: (sorted(c[:2]), number(c[2])))
+    out += [f"C{n} {a} {b} {value}" for n, (a, b, value) in enumerate(ordered)]
     out.append(".ends")
     return "\n".join(out) + "\n"
 

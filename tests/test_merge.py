@@ -61,7 +61,8 @@ def test_written_areas_are_the_sum_over_the_count():
 def test_every_capacitor_kept():
     head, devices, capacitors = parse(FINGERS)
     text = write(head, merge(devices), capacitors)
-    assert [line for line in text.splitlines() if line.startswith("C")] == ["C0 gp PVDD 1.5f", "C1 OUT PVSS 0.28552p", "C2 gn IN 0"]
+    # in the order of their sorted nodes (upper case first), numbered anew
+    assert [line for line in text.splitlines() if line.startswith("C")] == ["C0 gn IN 0", "C1 OUT PVSS 0.28552p", "C2 gp PVDD 1.5f"]
 
 
 def test_number():
