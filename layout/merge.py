@@ -8,8 +8,11 @@ the same drain, gate, source, body, model, W and L become one device with m = th
 source and drain are taken in name order, so a finger written the other way round has its
 areas swapped with its terminals. Junction areas and perimeters are summed over the fingers,
 and each is written as that sum divided by the count: ngspice multiplies a copy's ad, as, pd
-and ps by m, so the merged device has the fingers' total. Every extracted capacitor, and every
-resistor (a two-terminal device whose model names a resistor), is kept as written. The file must hold one .subckt, with a device or capacitor on every other line.
+and ps by m, so the merged device has the fingers' total. Every extracted capacitor is kept
+with its nodes and value, sorted by its nodes and numbered anew, as Magic's order changes from
+run to run; every resistor (a two-terminal device whose model is a kit resistor) is kept as
+written, sorted likewise. The file must hold one .subckt, with a device, resistor or capacitor on
+every other line.
 """
 
 import re
@@ -34,7 +37,7 @@ def number(text):
 
 
 def parse(text):
-    """(subckt line, [devices], [capacitor lines]) from Magic's netlist. A device is a dict with
+    """(subckt line, [devices], [capacitors (a, b, value)], [resistor lines]) from Magic's netlist. A device is a dict with
     nodes (d, g, s, b), model and values {name: float}; continuation lines are joined first."""
     lines = []
     for raw in text.splitlines():
@@ -46,17 +49,17 @@ def parse(text):
     heads = [line for line in lines if line.lower().startswith(".subckt")]
     if len(heads) != 1 or not any(line.lower().startswith(".ends") for line in lines):
         raise MergeError(f"expected one .subckt ... .ends, found {len(heads)} .subckt lines")
-    devices, capacitors, others = [], [], []
+    devices, capacitors, resistors = [], [], []
     for line in lines:
         words = line.split()
         first = words[0].lower()
         if first.startswith((".subckt", ".ends")):
             continue
-        if first[0] == "c" and len(words) >= 4:
+        if first[0] == "c" and len(words) == 4:
             number(words[3])
-            capacitors.append(line)
+            capacitors.append(words[1:4])
         elif first[0] in "rx" and len(words) >= 4 and words[3].lower().startswith("sky130_fd_pr__res"):
-            others.append(line)
+            resistors.append(line)
         elif first[0] == "x" and len(words) >= 6 and "=" not in words[5]:
             values = {}
             for word in words[6:]:
@@ -68,10 +71,10 @@ def parse(text):
                 raise MergeError(f"a device without w and l: {line!r}")
             devices.append({"nodes": words[1:5], "model": words[5], "values": values})
         else:
-            raise MergeError(f"neither a device nor a capacitor: {line!r}")
+            raise MergeError(f"neither a device, a resistor nor a capacitor: {line!r}")
     if not devices:
         raise MergeError("the netlist holds no device")
-    return heads[0], devices, capacitors + others
+    return heads[0], devices, capacitors, resistors
 
 
 def canonical(device):
@@ -94,13 +97,16 @@ def merge(devices):
     return [(key, count, sums) for key, (count, sums) in groups.items()]
 
 
-def write(head, groups, capacitors):
-    """The merged netlist: one device a group, m = count, each area = sum / count."""
+def write(head, groups, capacitors, resistors=()):
+    """The merged netlist: one device a group, m = count, each area = sum / count; then the
+    resistors as written and the capacitors (a, b, value), in the order of their sorted nodes."""
     out = ["* half bridge, Magic's extraction with parallel fingers merged (layout/merge.py)", head]
     for n, ((d, g, s, b, model, w, l), count, sums) in enumerate(groups):
         areas = " ".join(f"{area}={sums[area] / count:.6g}" for area in AREAS)
         out.append(f"X{n} {d} {g} {s} {b} {model} w={w:g} l={l:g} m={count} {areas}")
-    out += capacitors
+    out += sorted(resistors, key=lambda line: sorted(line.split()[1:3]))
+    ordered = sorted(capacitors, key=lambda c: (sorted(c[:2]), number(c[2])))
+    out += [f"C{n} {a} {b} {value}" for n, (a, b, value) in enumerate(ordered)]
     out.append(".ends")
     return "\n".join(out) + "\n"
 
@@ -110,13 +116,14 @@ def main(argv):
         raise SystemExit("usage: merge.py FINGERS.spice MERGED.spice")
     try:
         with open(argv[1]) as file:
-            head, devices, capacitors = parse(file.read())
+            head, devices, capacitors, resistors = parse(file.read())
     except (OSError, MergeError) as error:
         raise SystemExit(f"merge.py: {error}")
     groups = merge(devices)
     with open(argv[2], "w") as file:
-        file.write(write(head, groups, capacitors))
-    print(f"merge.py: {len(devices)} devices into {len(groups)}, {len(capacitors)} capacitors kept")
+        file.write(write(head, groups, capacitors, resistors))
+    print(f"merge.py: {len(devices)} devices into {len(groups)}, {len(resistors)} resistors and "
+          f"{len(capacitors)} capacitors kept")
 
 
 if __name__ == "__main__":

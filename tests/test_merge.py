@@ -25,7 +25,7 @@ C2 gn IN 0
 
 
 def merged():
-    head, devices, capacitors = parse(FINGERS)
+    head, devices, capacitors, _ = parse(FINGERS)
     return head, {key[:5] + (key[5],): (count, sums) for key, count, sums in merge(devices)}, capacitors
 
 
@@ -48,7 +48,7 @@ def test_summed_areas_follow_the_terminals():
 
 
 def test_written_areas_are_the_sum_over_the_count():
-    head, devices, capacitors = parse(FINGERS)
+    head, devices, capacitors, _ = parse(FINGERS)
     text = write(head, merge(devices), capacitors)
     line = next(line for line in text.splitlines() if " gp PVDD PVDD " in line)
     words = dict(word.split("=") for word in line.split()[6:])
@@ -59,9 +59,10 @@ def test_written_areas_are_the_sum_over_the_count():
 
 
 def test_every_capacitor_kept():
-    head, devices, capacitors = parse(FINGERS)
+    head, devices, capacitors, _ = parse(FINGERS)
     text = write(head, merge(devices), capacitors)
-    assert [line for line in text.splitlines() if line.startswith("C")] == ["C0 gp PVDD 1.5f", "C1 OUT PVSS 0.28552p", "C2 gn IN 0"]
+    # in the order of their sorted nodes (upper case first), numbered anew
+    assert [line for line in text.splitlines() if line.startswith("C")] == ["C0 gn IN 0", "C1 OUT PVSS 0.28552p", "C2 gp PVDD 1.5f"]
 
 
 def test_number():
@@ -103,10 +104,10 @@ def test_resistor_is_kept_as_written():
     """The decoupling's damping resistor (two terminals) passes through unmerged; a line that is
     neither a device, a resistor nor a capacitor still fails."""
     text = FINGERS.replace(".ends", "X9 dec PVDD sky130_fd_pr__res_generic_po w=16 l=5\n.ends")
-    head, devices, kept = parse(text)
-    assert "X9 dec PVDD sky130_fd_pr__res_generic_po w=16 l=5" in kept
+    head, devices, capacitors, resistors = parse(text)
+    assert resistors == ["X9 dec PVDD sky130_fd_pr__res_generic_po w=16 l=5"]
     assert len(devices) == 6
-    out = write(head, merge(devices), kept)
+    out = write(head, merge(devices), capacitors, resistors)
     assert "X9 dec PVDD sky130_fd_pr__res_generic_po w=16 l=5" in out
     with pytest.raises(MergeError):
         parse(FINGERS.replace(".ends", "X9 dec PVDD sky130_fd_pr__nowhere w=16\n.ends"))
