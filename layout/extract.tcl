@@ -1,7 +1,7 @@
 # half bridge extraction
-# Magic Tcl: extracts half_bridge.gds (from half_bridge.tcl) flat, with capacitance and no
-# resistance, as signoff's own extraction does, into half_bridge_fingers.spice: one device a
-# gate finger. Run in the folder that holds the GDS.
+
+# Flat, with capacitance and no resistance, as signoff's own extraction: one device a gate
+# finger, into half_bridge_fingers.spice beside the GDS.
 crashbackups stop
 drc off
 gds read half_bridge.gds

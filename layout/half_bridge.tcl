@@ -1,16 +1,13 @@
 # half bridge
-# Magic Tcl: draws the half_bridge cell of spice/half_bridge.spice from the kit's device generators
-# (sky130::*_draw of sky130A.tcl), with every strap placed by coordinates. Run from the output folder:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc half_bridge.tcl
-# It writes half_bridge.mag (with one subcell a device array) and half_bridge.gds.
-# Units are um; the origin is the cell's lower left corner.
-#
+
+# --- figures for the straps' comments
 # Sheet and via resistance (kit tech LEF, sky130_fd_sc_hd__nom.tlef): li 12.8, m1 and m2 0.125,
 # m3 and m4 0.047, m5 0.0285 ohm/sq; mcon 9.3, via1 4.5, via2 and via3 3.41, via4 0.38 ohm a cut.
 # Electromigration at Tj = 90 C (same file): m1 and m2 2.8, m3 and m4 6.8, m5 10.17 mA/um;
 # mcon 0.36, via1 0.29, via2 and via3 0.48, via4 2.49 mA a cut. The straps that carry the
-# inductor current take 150 mA peak as if it were DC.
-# Switch Ron 0.64 ohm typical: every strap of the output path stays under 10%, 64 mOhm.
+# inductor current take 150 mA peak as if it were DC, and the output path's metal stays under
+# 10% of Ron (0.64 ohm), 64 mOhm, with the rails taken from both edges.
+# Units are um, the origin the cell's lower left corner; make runs this in build/layout.
 
 # --- what is drawn: one edit each
 # rail decoupling XMDEC: units of W x L, nf units a row
