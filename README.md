@@ -31,8 +31,9 @@ peak at the bridge; the inductors' 2.08 ohm sit outside the loop, so the 32 ohm 
 ## Results
 
 All figures below are from the **schematic** (hand-written transistor netlists with estimated junction
-areas and wire loads); nothing is drawn or extracted yet, although the dc_gain and min_pulse rows of the
-specification ask for the extracted bridge (that comes with the drawn half bridge). They come from
+areas and wire loads), as they stood before the half bridge was drawn; since then the classd benches
+simulate the drawn half bridge's merged extraction (section "The drawn half bridge", with the pulse
+bench's figures at slow on it; the whole-channel benches have not been rerun on it). They come from
 **run 2**: `bash .ci/run` on a clean clone of commit 494cb9b with an empty HOME on 2026-12-20 (8 cores,
 28.0 min in all; `signoff run signoff/classd.toml` inside it ended SIGNOFF OPEN: every failed item is a
 part not yet built, listed on `signoff/pending`). Run 1, `signoff run signoff/classd.toml` at commit cc01cd3 on the same
@@ -85,6 +86,48 @@ Notes on the figures:
   notes/quant-bus-lag-ripple.md).
 - The bridge's 1.5 V at -6 dBFS is 1.41 V at the load (32/34.08): docs/wave.png shows 1.41 V.
 
+## The drawn half bridge
+
+layout/half_bridge.tcl draws the half_bridge cell in Magic from the kit's device generators, with its
+straps placed by coordinates (`make`: build/layout/half_bridge.gds); layout/extract.tcl extracts it
+flat with capacitance (one device a finger, 3,150 devices) and layout/merge.py merges the parallel
+fingers (27 devices, junction areas summed; tests/test_merge.py). doc/half_bridge_layout.png shows it
+(`make layout-png`). From the top: the PMOS switch (25 rows of 4 x 22 unit fingers 5/0.5 um, an n+ ring
+on PVDD and a p+ ring on PVSS), the drivers band (input buffer, non-overlap logic, pre-drivers and
+final drivers), the NMOS switch (10 rows of 16 + 18 + 18 + 16 fingers, a p+ ring on PVSS and an n-well
+ring on PVDD) and the decap (112 units 10/10 um). Tap columns split each array into segments of at
+most 22 fingers, as the kit's latch-up rules want a tap within 15 um of every diffusion.
+
+- Size: 90.38 x 411.88 um, 0.0372 mm2 against the architecture's 0.03 mm2 (24 % over; the decap's
+  strip of the cell, ring included, is about 0.0156 mm2 and the PMOS array's about 0.0133).
+- `signoff run signoff/power_stage.toml` at commit 28514a9: SIGNOFF PASS in 6.4 min. DRC: no
+  violation in the kit's KLayout deck or Magic's full rules. LVS: 27 devices and 4 ports match. The
+  merged netlist holds 11.46 pF of wiring, all that Magic finds. The layout fault
+  (tests/faults/pmos_ring_on_pvdd.patch, the PMOS array's outer p+ ring tied to PVDD) is caught by
+  lvs: "the ports PVDD and PVSS are shorted (that net is the substrate's)".
+- Straps, from sheet resistance and squares (extraction is capacitance only; figures beside each
+  strap in the script): output path PMOS 28.8 mOhm with PVDD from one edge, 17.6 from both; NMOS 76.6
+  from one edge, 50.8 from both, so PVSS and PVDD are pinned at both edges (notes/layout-nmos-path-resistance.md).
+  Gate distribution: bars 3 ps (PMOS) and 2 ps (NMOS), buses 9 and 1.3 ps, gp and gn tracks 6 and 4 ps.
+- Ron on the extracted core (`signoff sim signoff/power_stage.toml stage --corner typical` and
+  `--corner slow`; the devices alone, as only capacitance is extracted): PMOS 0.643 / 0.609 ohm, NMOS
+  0.644 / 0.570 ohm at typical / slow; with the metal above (rails from both edges) PMOS 0.660 /
+  0.627 ohm, NMOS 0.695 / 0.621 ohm, under the 0.7 ohm typical target. At typical the stage bench also
+  printed peak_pct 107.61 and 128.62, dead_ns 1.597, dead_max_ns 3.359, pvdd_idle_mw 1.376.
+- Pulse bench at slow on the extracted core (`signoff sim signoff/classd.toml pulse --corner slow`,
+  3.6 min): peak_pct 109.30 (OUTP) and 135.29 (OUTN), dead_ns 1.719, dead_max_ns 3.900, pw_p_ns
+  34.26, pw_n_ns 30.17, ls_skew_ns -0.131, pvdd_idle_mw 1.057. The dead time's PMOS turn-on edge
+  (3.6 to 3.9 ns) is beyond the 1 to 3 ns target (notes/layout-dead-time.md; on signoff/pending).
+- Merged against Magic's unmerged netlist, stage bench at slow (`signoff sim signoff/power_stage.toml
+  stage --corner slow`, and with `-D netlist=fingers` for the unmerged one): the merged core ran in
+  181 to 236 s (peak_pct 109.30 and 135.32, dead_ns 1.720, ron 0.609 and 0.570 ohm). The unmerged one
+  (3,150 devices a half bridge, four in the deck) gave no figure: it did not finish in 120 min
+  (signoff's time-out, 7,304 s), and a second run given 600 min was stopped unfinished after 45 min of
+  ngspice. The bench's Ron part alone (its two held-on half bridges at slow, an operating point, run
+  by hand with the same models and netlists) took 871 s unmerged against 0.39 s merged and gave the
+  same Ron to seven digits, 0.6094844 and 0.5698704 ohm: the merge keeps the circuit (same devices,
+  summed junction areas, every capacitor) and makes the bench usable at all.
+
 ## Tools this project needs
 
 - `signoff`, the project's sign-off command (a tested command on the design machines; `signoff help`).
@@ -97,8 +140,10 @@ Notes on the figures:
 
 ## Commands
 
+    make          # builds the PWM logic's library and draws, extracts and merges the half bridge
     make wave     # runs the channel at typical (the dcgain bench) and writes docs/wave.png
     make test     # the README's test command: tests of the measurement code, then signoff run
+                  # on signoff/classd.toml and signoff/power_stage.toml
 
 `make model` prints the sampled-data loop design (model/loop_design.py --search). `.ci/run` installs
 what the run uses and calls `make test`.
@@ -117,6 +162,9 @@ each), idle 24.4 min (16 us), eff 23.7 min (15 us), pulse 4.1 min, quant 2.6 min
 30 us whole-channel transient and one minute a mismatch sample are not met: a whole-channel run
 advances about 1 us of circuit time a minute on a loaded core (about 350 BSIM4 devices, some 16,000
 Newton iterations per us, most of them at the 32 MHz clock's edges through the kit's buffers).
+Since the half bridge is drawn, on its merged extraction: pulse at slow 3.6 min, stage at slow 3.0 to
+3.9 min, `signoff run signoff/power_stage.toml` 6.4 min in all (DRC, LVS, the stage row and the
+layout fault), each beside other designers' runs.
 
 ## Layout of the tree
 
@@ -127,6 +175,9 @@ Newton iterations per us, most of them at the 32 MHz clock's edges through the k
                dcgain deck at both polarities side by side)
     meas/      the benches' measurement code (numpy), with tests in tests/
     model/     loop_design.py, the sampled-data design of the loop
-    signoff/   classd.toml, the copy of the locked limits, pending
+    layout/    half_bridge.tcl (the drawn half bridge, Magic Tcl), extract.tcl, merge.py, plot.py
+    signoff/   classd.toml, power_stage.toml (the drawn half bridge, kind analog), the copies of the
+               locked limits, pending
     notes/     one note per design failure met: symptom, run, cause, fix, run after
     docs/      review.md (the design review's findings and what shows each handled), plots
+    doc/       half_bridge_layout.png
