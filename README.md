@@ -31,8 +31,9 @@ peak at the bridge; the inductors' 2.08 ohm sit outside the loop, so the 32 ohm 
 ## Results
 
 All figures below are from the **schematic** (hand-written transistor netlists with estimated junction
-areas and wire loads); nothing is drawn or extracted yet, although the dc_gain and min_pulse rows of the
-specification ask for the extracted bridge (that comes with the drawn half bridge). They come from
+areas and wire loads), as they stood before the half bridge was drawn; since then the classd benches
+simulate the drawn half bridge's merged extraction (section "The drawn half bridge", with the pulse
+bench's figures at slow on it; the whole-channel benches have not been rerun on it). They come from
 **run 2**: `bash .ci/run` on a clean clone of commit 494cb9b with an empty HOME on 2026-12-20 (8 cores,
 28.0 min in all; `signoff run signoff/classd.toml` inside it ended SIGNOFF OPEN: every failed item is a
 part not yet built, listed on `signoff/pending`). Run 1, `signoff run signoff/classd.toml` at commit cc01cd3 on the same
@@ -55,8 +56,8 @@ and cap low.
 | cmfb1_phase_margin (>= 45 deg) | cmpm1_deg | 71.1 | 74.7 | 66.9 | yes |
 | cmfb2_phase_margin (>= 45 deg) | cmpm2_deg | 69.6 | 73.6 | 65.2 | yes |
 | output_noise (<= 60 uVrms) | out_noise_uv (.noise estimate) | 23.2 | 21.1 | 24.4 | yes |
-| comparator_offset (+-30 mV, 20 samples) | offset_mv | -4.9..+5.3 nominal; -12.7..+18.7 over the 20 mismatch samples (sigma 4.95) (see below) | -3.6..+3.6 | -4.6..+5.4 | yes |
-| no_bubbles, no_bubbles_mismatch (0) | bubbles | 0; 0 in all 20 samples (see below) | 0 | 0 | yes |
+| comparator_offset (+-30 mV, 20 samples) | offset_mv | -5.2..+5.5 nominal; -19.1..+25.4 over the 20 mismatch samples (sigma 7.0) | -3.7..+3.5 | -8.4..+6.1 | yes |
+| no_bubbles, no_bubbles_mismatch (0) | bubbles | 0; 0 in all 20 samples | 0 | 0 | yes |
 | thdn, thdn_stretch, model_dc_gain | model | not built (step 3) | | | pending |
 | logic_bench, logic_reset, logic_slack, logic_routed | logic | not built (step 3) | | | pending |
 
@@ -71,7 +72,7 @@ Notes on the figures:
   rings. The level in the middle of each one-slot pulse, 5 ns after the pattern's mid-point, read
   from run 1's pulse records by a short numpy script (not a bench figure), is 99.8 to 100.3 % of the
   chip's PVDD at all three corners (3.010 V of 3.001 V on OUTP at slow).
-  The bridge nodes ring by about 1 V at each edge (doc/wave.png); the g5v0d10v5 devices bear it.
+  The bridge nodes ring by about 1 V at each edge (docs/wave.png); the g5v0d10v5 devices bear it.
 - Loop behaviour on transistors (dcgain runs): codes 5..7 at +0.5 V and 1..3 at -0.5 V at all three
   corners; X1 peak 0.30 / 0.21 / 0.42 V and X2 peak 0.35 / 0.27 / 0.44 V differential at typical /
   slow / fast. At idle (typical): codes 3..5, X1 peak 0.31 V, X2 peak 0.15 V.
@@ -83,39 +84,49 @@ Notes on the figures:
   and NTF out-of-band gain 2.87 / 2.24 / 1.95 at RC x0.76 / nominal / x1.27; the DS-PWM ripple
   sampled at the strobe is 0.41 / 0.28 / 0.20 LSB against a 1/4 LSB target (open:
   notes/quant-bus-lag-ripple.md).
-- The bridge's 1.5 V at -6 dBFS is 1.41 V at the load (32/34.08): the dcgain bench's bridge mean at
-  +0.5 V, 1.504 V at typical, is 1.412 V there. doc/wave.png's 8 us run shows the load still moving by
-  about 0.1 V with the loop's shaped noise near 100 kHz.
-- Simulator setting (notes/channel-sim-speed.md): the channel decks run with `set xtrtol=5`, since
-  XSPICE had cut trtol to 1. Before and after, at typical, from the same decks side by side (plain
-  ngspice, schematic, commit f3617ea against this branch before the comparator resize of e6b734e;
-  idle both with the supply ramps started at their own first point):
-  dcgain gain_err_pct -0.3271 / -0.3272 % at +0.5 V and -0.3272 / -0.3274 % at -0.5 V (corner-RC
-  correction), codes 5..7 and 1..3 both, X1 peak 0.303 / 0.302 and 0.295 / 0.277 V, X2 peak 0.346 /
-  0.346 and 0.338 / 0.341 V; idle power_mw 3.7462 / 3.7466 (AVDD 2.1102 / 2.1102, DVDD 0.0080 /
-  0.0081, PVDD 1.6281 / 1.6283), codes 3..5 both, X1 0.309 / 0.309, X2 0.144 / 0.144 V; eff eff_pct
-  87.813 / 87.814, load 98.025 / 98.031 mW, loss_bridge 7.075 / 7.073, loss_esr 6.530 / 6.530, stored
-  4.037 / 4.038, rest -0.00003 / -0.00004 mW.
-- dc_gain's correction now uses the corner's own Rfb1*C1 (benches/rcunit.sp: Rfb1 60.00 / 65.86 /
-  53.27 kohm, C1 30.08 / 33.59 / 26.72 pF at typical / slow / fast; notes/dcgain-corner-rc.md). The
-  table above is run 2's, with the nominal RC. The same records of `signoff sim signoff/classd.toml
-  dcgain --corner slow` (and fast) of this branch before the comparator resize, nominal RC / corner
-  RC: slow -0.158 / -0.296 % at +0.5 V and -0.157 / -0.296 % at -0.5 V; fast -0.377 / -0.380 % and
-  -0.378 / -0.381 %; typical -0.326 / -0.327 % at both. Codes 1..4 at fast -0.5 V in that run (1..3
-  in run 2).
-- Quantizer rows after the comparator's offset resize (notes/quant-offset-sigma.md; not from run 2):
-  `signoff sim signoff/classd.toml quant --corner typical --samples 20 -j 2` gives sigma 4.95 mV as
-  signoff prints it (7.0 before) and a worst sample of 18.7 mV (25.4 before); `--samples 0` at each
-  corner gives the nominal figures in the table. Run 2's figures were -5.2..+5.5 nominal and
-  -19.1..+25.4 over the samples (sigma 7.0), -3.7..+3.5 slow, -8.4..+6.1 fast. The ladder now draws
-  59 uA from PVDD at 3.3 V (29 uA before, about 0.1 mW more at idle, an estimate) and OTA2 drives
-  4 pF behind 1.58 kohm (2 pF behind 4.24 kohm before): stb gives pm2 77.7 / 92.1 / 65.8 deg and
-  cmpm2 67.9 / 72.1 / 63.5 deg at typical / slow / fast with that load. The whole-channel benches
-  (dcgain, idle, eff) were not run again after the resize.
-- Decision time (notes/quant-decision-time.md): from the strobe (CLKC at 50%) to the receiver's output
-  at 50% with 1 mV overdrive, slow corner, `signoff sim signoff/classd.toml decide --corner slow`:
-  1.45 to 1.91 ns over comparators 0, 3, 4, 7 and both directions (worst: comparator 3, rising),
-  against a 10 ns target.
+- The bridge's 1.5 V at -6 dBFS is 1.41 V at the load (32/34.08): docs/wave.png shows 1.41 V.
+
+## The drawn half bridge
+
+layout/half_bridge.tcl draws the half_bridge cell in Magic from the kit's device generators, with its
+straps placed by coordinates (`make`: build/layout/half_bridge.gds); layout/extract.tcl extracts it
+flat with capacitance (one device a finger, 3,150 devices) and layout/merge.py merges the parallel
+fingers (27 devices, junction areas summed; tests/test_merge.py). doc/half_bridge_layout.png shows it
+(`make layout-png`). From the top: the PMOS switch (25 rows of 4 x 22 unit fingers 5/0.5 um, an n+ ring
+on PVDD and a p+ ring on PVSS), the drivers band (input buffer, non-overlap logic, pre-drivers and
+final drivers), the NMOS switch (10 rows of 16 + 18 + 18 + 16 fingers, a p+ ring on PVSS and an n-well
+ring on PVDD) and the decap (112 units 10/10 um). Tap columns split each array into segments of at
+most 22 fingers, as the kit's latch-up rules want a tap within 15 um of every diffusion.
+
+- Size: 90.38 x 411.88 um, 0.0372 mm2 against the architecture's 0.03 mm2 (24 % over; the decap's
+  strip of the cell, ring included, is about 0.0156 mm2 and the PMOS array's about 0.0133).
+- `signoff run signoff/power_stage.toml` at commit 28514a9: SIGNOFF PASS in 6.4 min. DRC: no
+  violation in the kit's KLayout deck or Magic's full rules. LVS: 27 devices and 4 ports match. The
+  merged netlist holds 11.46 pF of wiring, all that Magic finds. The layout fault
+  (tests/faults/pmos_ring_on_pvdd.patch, the PMOS array's outer p+ ring tied to PVDD) is caught by
+  lvs: "the ports PVDD and PVSS are shorted (that net is the substrate's)".
+- Straps, from sheet resistance and squares (extraction is capacitance only; figures beside each
+  strap in the script): output path PMOS 28.8 mOhm with PVDD from one edge, 17.6 from both; NMOS 76.6
+  from one edge, 50.8 from both, so PVSS and PVDD are pinned at both edges (notes/layout-nmos-path-resistance.md).
+  Gate distribution: bars 3 ps (PMOS) and 2 ps (NMOS), buses 9 and 1.3 ps, gp and gn tracks 6 and 4 ps.
+- Ron on the extracted core (`signoff sim signoff/power_stage.toml stage --corner typical` and
+  `--corner slow`; the devices alone, as only capacitance is extracted): PMOS 0.643 / 0.609 ohm, NMOS
+  0.644 / 0.570 ohm at typical / slow; with the metal above (rails from both edges) PMOS 0.660 /
+  0.627 ohm, NMOS 0.695 / 0.621 ohm, under the 0.7 ohm typical target. At typical the stage bench also
+  printed peak_pct 107.61 and 128.62, dead_ns 1.597, dead_max_ns 3.359, pvdd_idle_mw 1.376.
+- Pulse bench at slow on the extracted core (`signoff sim signoff/classd.toml pulse --corner slow`,
+  3.6 min): peak_pct 109.30 (OUTP) and 135.29 (OUTN), dead_ns 1.719, dead_max_ns 3.900, pw_p_ns
+  34.26, pw_n_ns 30.17, ls_skew_ns -0.131, pvdd_idle_mw 1.057. The dead time's PMOS turn-on edge
+  (3.6 to 3.9 ns) is beyond the 1 to 3 ns target (notes/layout-dead-time.md; on signoff/pending).
+- Merged against Magic's unmerged netlist, stage bench at slow (`signoff sim signoff/power_stage.toml
+  stage --corner slow`, and with `-D netlist=fingers` for the unmerged one): the merged core ran in
+  181 to 236 s (peak_pct 109.30 and 135.32, dead_ns 1.720, ron 0.609 and 0.570 ohm). The unmerged one
+  (3,150 devices a half bridge, four in the deck) gave no figure: it did not finish in 120 min
+  (signoff's time-out, 7,304 s), and a second run given 600 min was stopped unfinished after 45 min of
+  ngspice. The bench's Ron part alone (its two held-on half bridges at slow, an operating point, run
+  by hand with the same models and netlists) took 871 s unmerged against 0.39 s merged and gave the
+  same Ron to seven digits, 0.6094844 and 0.5698704 ohm: the merge keeps the circuit (same devices,
+  summed junction areas, every capacitor) and makes the bench usable at all.
 
 ## Tools this project needs
 
@@ -129,16 +140,18 @@ Notes on the figures:
 
 ## Commands
 
-    make wave     # runs the channel at typical for 8 us (benches/wave.sp, 2 min) and writes doc/wave.png
+    make          # builds the PWM logic's library and draws, extracts and merges the half bridge
+    make wave     # runs the channel at typical (the dcgain bench) and writes docs/wave.png
     make test     # the README's test command: tests of the measurement code, then signoff run
+                  # on signoff/classd.toml and signoff/power_stage.toml
 
 `make model` prints the sampled-data loop design (model/loop_design.py --search). `.ci/run` installs
 what the run uses and calls `make test`.
 
-![bridge nodes and load at typical](doc/wave.png)
+![bridge nodes and load at typical](docs/wave.png)
 
-doc/wave.png is generated by meas/wave.py (`make wave`) from its own short run, benches/wave.sp: the
-dcgain deck's conditions at typical, +0.5 V input, cut to 8 us (schematic).
+docs/wave.png is generated by meas/wave.py (`make wave`); the one committed was made from run 1's
+dcgain record at typical, +0.5 V input (schematic; run 2's record is the same).
 
 ## Bench times
 
@@ -149,17 +162,9 @@ each), idle 24.4 min (16 us), eff 23.7 min (15 us), pulse 4.1 min, quant 2.6 min
 30 us whole-channel transient and one minute a mismatch sample are not met: a whole-channel run
 advances about 1 us of circuit time a minute on a loaded core (about 350 BSIM4 devices, some 16,000
 Newton iterations per us, most of them at the 32 MHz clock's edges through the kit's buffers).
-
-The channel decks now take half the time points (`set xtrtol=5`; notes/channel-sim-speed.md): the
-dcgain deck at typical, +0.5 V, plain ngspice on one thread, side by side with commit f3617ea's deck
-on this machine (8 cores, 2 to 6 other runs), 238 s against 467 s of transient CPU, 4.5 against 2.3 us
-of circuit time a minute (idle 1.93, eff 1.91 times). `signoff sim signoff/classd.toml dcgain
---corner typical` took 3.2 min wall (both polarities side by side and the unit-resistor and MIM run,
-5.6 us a minute a run), 5.6 min at slow and 4.2 min at fast; `make wave` 1.7 min. After the merge of
-the resized comparator (main 4b64ed3): the deck with trtol 1 and 5 side by side 348 s against 173 s;
-`signoff sim signoff/classd.toml dcgain --corner typical` 3.4 min wall, gain_err_pct -0.347 % at
-+0.5 V and -0.327 % at -0.5 V, codes 5..7 and 1..3, X1 peak 0.277 V, X2 peak 0.350 V (schematic). The times of a
-whole run, with about twelve runs on the 8 cores, are not measured here (the whole sign-off was not run).
+Since the half bridge is drawn, on its merged extraction: pulse at slow 3.6 min, stage at slow 3.0 to
+3.9 min, `signoff run signoff/power_stage.toml` 6.4 min in all (DRC, LVS, the stage row and the
+layout fault), each beside other designers' runs.
 
 ## Layout of the tree
 
@@ -167,9 +172,12 @@ whole run, with about twelve runs on the 8 cores, are not measured here (the who
                loop_filter, quantizer, classd (the top), hand-written with the reasons for sizes beside devices
     rtl/       pwm_gen.sv, the PWM logic, and pwm_cosim.v, its one-vector wrapper for d_cosim
     benches/   the benches of signoff/classd.toml: plain ngspice decks (and dcgain.py, which runs the
-               unit-resistor and MIM deck rcunit.sp, then the dcgain deck at both polarities side by side)
+               dcgain deck at both polarities side by side)
     meas/      the benches' measurement code (numpy), with tests in tests/
     model/     loop_design.py, the sampled-data design of the loop
-    signoff/   classd.toml, the copy of the locked limits, pending
+    layout/    half_bridge.tcl (the drawn half bridge, Magic Tcl), extract.tcl, merge.py, plot.py
+    signoff/   classd.toml, power_stage.toml (the drawn half bridge, kind analog), the copies of the
+               locked limits, pending
     notes/     one note per design failure met: symptom, run, cause, fix, run after
-    doc/       review.md (the design review's findings and what shows each handled), plots
+    docs/      review.md (the design review's findings and what shows each handled), plots
+    doc/       half_bridge_layout.png
