@@ -48,7 +48,7 @@ layout-png: $(LAYOUT)
 model:
 	$(PYTHON) model/loop_design.py --search
 
-wave: $(SO)
+wave: $(SO) $(MERGED)
 	signoff sim signoff/classd.toml wave --corner typical --out build/wave
 	mkdir -p doc
 	$(PYTHON) -m meas.wave build/wave/spec/wave/typical doc/wave.png

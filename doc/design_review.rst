@@ -24,7 +24,7 @@ stake), low (a statement or a record).
      - Rfb1 and Rfb2 both to OUTP/OUTN with R12 straight: one path is positive feedback and the loop latches at code 0 or 8
      - high
      - Loop equations with their signs; VINP shares INT1's summing node with the feedback from OUTN, one pair crossing in the Rfb1-INT1-R12 chain (spice/loop_filter.spice)
-     - dcgain bench: +0.5 V in gives +1.5 V at the bridge at every corner (README results); tests/test_dcgain.py::test_swapped_loop_sign_is_caught
+     - dcgain bench, run 4: +0.5 V in gives +1.5 V at the bridge at every corner, gain error -0.30 to -0.38% (extracted bridge); tests/test_dcgain.py::test_swapped_loop_sign_is_caught
    * - B
      - DS-PWM carrier ripple sampled at X2 eats quantizer headroom
      - Idle at code 4 with a slot-7 strobe: about +-1.07 LSB of sampled ripple, idle at alternating codes 6/2
@@ -78,7 +78,7 @@ stake), low (a statement or a record).
      - 2,300-4,600 gates a leg extracted one device each: a 4-6 min run becomes 40-90 min
      - high
      - layout/merge.py merges Magic's parallel fingers into one device per group (3,150 devices into 27 a leg, every capacitor kept), built by make
-     - tests/test_merge.py; the stage bench on the merged and the unmerged netlist (README, bench times); each bench's time and the whole CI time in README
+     - tests/test_merge.py; run 4: dcgain 7.2-8.0 min a corner on the merged core (README, bench times); the unmerged netlist agrees on the stage bench's Ron to seven digits (871 s against 0.39 s), but its whole stage run did not finish in 120 min: that comparison stays open (signoff/pending: merge_vs_fingers)
    * - K
      - The THD+N target could not close with the noise budget
      - Quantization noise plus 40 uV thermal: -87.1 dB typical before distortion
@@ -102,7 +102,7 @@ stake), low (a statement or a record).
      - peak_pct 127-134% of PVDD while the node held 99.8-100.3%: a pulse reaching 85% with a 1 V spike would pass
      - high
      - peak_pct is the highest 5 ns running minimum during the pulse, in % of the corner's PVDD setting (meas/pulse.py held_pct; the lock's wording)
-     - tests/test_pulse.py::test_ring_spike_is_not_the_held_level (85% held under a 118% spike reads 85 and fails); pulse and stage benches on the extracted core: 99.98-100.39%
+     - tests/test_pulse.py::test_ring_spike_is_not_the_held_level (85% held under a 118% spike reads 85 and fails); run 4, pulse and stage benches on the extracted core: 99.98 to 100.40%
    * - O
      - Bridge nodes go about 1 V beyond both rails
      - 4.3 V and -0.8 V at typical; 1.03 / 0.91 / 0.77 V above PVDD at -40 / 27 / 85 C
@@ -138,7 +138,7 @@ stake), low (a statement or a record).
      - A gate strap on li1 from one end delays far fingers by 2.3 ns; metal buses add 0.4 ohm to 0.64 ohm
      - high
      - Gate straps in metal over every row, fed from both ends; source and drain to m4/m5 plates; every strap's R or RC stated in layout/half_bridge.tcl; the merge sums junction areas
-     - layout/half_bridge.tcl's strap figures (output path 17.6 mOhm PMOS, 50.8 mOhm NMOS; Ron with metal in README); the merged-against-unmerged stage run (README)
+     - layout/half_bridge.tcl's strap figures (output path 17.6 mOhm PMOS, 50.8 mOhm NMOS, gate bars 2-3 ps, buses 1.3-9 ps); Ron with metal 0.66 / 0.695 ohm at typical (README, run 4); the merged-against-unmerged run: Ron alike, the whole stage run open (merge_vs_fingers)
    * - U
      - The DC-gain correction used the nominal RC
      - -0.55..+0.75% over 40 samples at RC x0.76 on the ideal loop
@@ -156,4 +156,4 @@ stake), low (a statement or a record).
      - 274 process-minutes in 28 min; the next steps add about 130
      - high
      - The channel's speed (P); faults aimed at quant's no_bubbles and at LVS, never at a whole-channel bench or a mismatch row; each bench's time recorded
-     - README bench times and process-minutes against the architecture's budget; the whole CI run's time
+     - run 4 (`.ci/run` on a clean clone of 2d2bba7): 20.0 min in all, about 110 process-minutes against 232 (README, bench times)

@@ -32,7 +32,7 @@ def plot(folder, out):
         top.axvline(edge, color="0.85", lw=0.6, zorder=0)
     top.set_xlabel("time (us); grey lines 250 ns apart (not aligned to the samples)")
     top.set_ylabel("bridge node (V)")
-    top.set_title("squarewave-driver at typical, +0.5 V in: double-sided PWM, 2 MHz carrier (schematic)")
+    top.set_title("squarewave-driver at typical, +0.5 V in: double-sided PWM, 2 MHz carrier\n(drawn half bridge extracted, the other blocks schematic)", fontsize=10)
     top.legend(loc="upper right", fontsize=8)
     bottom.plot(t * 1e6, data["vload"], color="C2")
     bottom.set_xlabel("time (us): supplies ramp to 0.5 us, EN at 2 us, input +0.5 V throughout")

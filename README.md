@@ -22,7 +22,10 @@ Enable: keep EN low until AVDD, DVDD and PVDD are up and the OTAs are biased. Th
 bias node takes about 0.6 us after the supply ramp in a transient of the OTA alone, schematic, typical
 (notes/ota-bias-startup.md). The channel benches ramp the supplies in 0.5 us and raise EN at 2 us. While
 EN is low both bridge nodes sit at PVSS and the integrators are held in reset. After EN rises, the logic
-opens the resets at a sample boundary and starts switching one sample later.
+opens the resets at a sample boundary and starts switching one sample later. Supplies may come up in
+either order with EN low: PVDD first or last, at slow and fast, nothing reaches the speaker (under 1 nV
+across the bridge); EN rising with a -6 dBFS input brings the load to the signal in about 2 us with
+139 mV of overshoot (doc/powerup.md, schematic).
 
 Gain: OUTP - OUTN follows 3 (VINP - VINN). A 0.5 V peak differential input is -6 dBFS and gives 1.5 V
 peak at the bridge; the inductors' 2.08 ohm sit outside the loop, so the 32 ohm load sees 32/34.08 of it,
@@ -30,61 +33,99 @@ peak at the bridge; the inductors' 2.08 ohm sit outside the loop, so the 32 ohm 
 
 ## Results
 
-All figures below are from the **schematic** (hand-written transistor netlists with estimated junction
-areas and wire loads), as they stood before the half bridge was drawn; since then the classd benches
-simulate the drawn half bridge's merged extraction (section "The drawn half bridge", with the pulse
-bench's figures at slow on it; the whole-channel benches have not been rerun on it). They come from
-**run 2**: `bash .ci/run` on a clean clone of commit 494cb9b with an empty HOME on 2026-12-20 (8 cores,
-28.0 min in all; `signoff run signoff/classd.toml` inside it ended SIGNOFF OPEN: every failed item is a
-part not yet built, listed on `signoff/pending`). Run 1, `signoff run signoff/classd.toml` at commit cc01cd3 on the same
-circuits, printed the same figures but for the efficiency (see below). Run 3, `bash .ci/run` on a
-clean clone of 7a95e7e (the quant bench's strobe now through 50 ohm, the measurement code refactored
-without change of behaviour), printed the same figures again, the worst comparator offset 25.4495
-instead of 25.4496 mV, in 30.0 min. Typical: tt, 1.8 V, 27 C, PVDD
-3.3 V; slow: ss, 1.62 V, -40 C, PVDD 3.0 V, res and cap high; fast: ff, 1.98 V, 85 C, PVDD 3.6 V, res
-and cap low.
+The figures below come from **run 4**: `bash .ci/run` on a clean clone of commit 2d2bba7 with an empty
+HOME, 2026-12-21, on this machine's 8 cores: 20.0 min in all. Inside it `signoff run
+signoff/classd.toml` ended **SIGNOFF OPEN** (every failed item is a part not yet built, on
+signoff/pending) and `signoff run signoff/power_stage.toml` ended **SIGNOFF PASS**. The whole-channel
+benches (dcgain, idle, eff) and the pulse and stage benches simulate the **extracted** half bridge
+(layout/half_bridge.tcl, Magic's capacitance extraction with its fingers merged, build/layout/); every
+other block in them (OTAs, comparators, level shifters, kit cells) is its **schematic** with estimated
+wire loads, and stb, noise and quant are **schematic** throughout. Typical: tt, 1.8 V, 27 C, PVDD 3.3 V;
+slow: ss, 1.62 V, -40 C, PVDD 3.0 V, res and cap high; fast: ff, 1.98 V, 85 C, PVDD 3.6 V, res and cap
+low.
 
-| row (locked limit) | figure | typical | slow | fast | met |
-|---|---|---|---|---|---|
-| dc_gain, dc_gain_typical (+-2 %) | gain_err_pct at +0.5 V / -0.5 V | -0.325 / -0.349 | -0.399 / -0.161 | -0.420 / -0.381 | yes (schematic bridge) |
-| idle_power (<= 8 mW, typical) | power_mw | 3.75 (AVDD 2.11, DVDD 0.01, PVDD 1.64) | | | yes |
-| efficiency (stretch, >= 85 %, typical) | eff_pct | 87.8 (see below) | | | yes |
-| min_pulse (>= 90 %, slow) | peak_pct OUTP / OUTN | 127.6 / 106.5 | 134.2 / 107.6 | 121.5 / 106.6 | yes (schematic) |
-| no_cross_conduction (> 0 ns) | dead_ns | 1.10 | 1.17 | 1.02 | yes |
-| ota1_phase_margin (>= 55 deg) | pm1_deg | 75.2 | 87.7 | 63.2 | yes |
-| ota2_phase_margin (>= 55 deg) | pm2_deg | 78.1 | 91.4 | 66.5 | yes |
-| cmfb1_phase_margin (>= 45 deg) | cmpm1_deg | 71.1 | 74.7 | 66.9 | yes |
-| cmfb2_phase_margin (>= 45 deg) | cmpm2_deg | 69.6 | 73.6 | 65.2 | yes |
-| output_noise (<= 60 uVrms) | out_noise_uv (.noise estimate) | 23.2 | 21.1 | 24.4 | yes |
-| comparator_offset (+-30 mV, 20 samples) | offset_mv | -5.2..+5.5 nominal; -19.1..+25.4 over the 20 mismatch samples (sigma 7.0) | -3.7..+3.5 | -8.4..+6.1 | yes |
-| no_bubbles, no_bubbles_mismatch (0) | bubbles | 0; 0 in all 20 samples | 0 | 0 | yes |
-| thdn, thdn_stretch, model_dc_gain | model | not built (step 3) | | | pending |
-| logic_bench, logic_reset, logic_slack, logic_routed | logic | not built (step 3) | | | pending |
+| row (locked limit) | figure | typical | slow | fast | source | met |
+|---|---|---|---|---|---|---|
+| dc_gain, dc_gain_typical (+-2 %) | gain_err_pct at +0.5 V / -0.5 V | -0.348 / -0.347 | -0.301 / -0.296 | -0.381 / -0.355 | extracted bridge | yes |
+| idle_power (<= 8 mW, typical) | power_mw | 4.13 (AVDD 2.11, DVDD 0.01, PVDD 2.01) | | | extracted bridge | yes |
+| efficiency (stretch, >= 85 %, typical) | eff_pct | 87.6 | | | extracted bridge | yes |
+| min_pulse (>= 90 %, slow) | peak_pct (held level) OUTP / OUTN | 100.39 / 99.98 | 100.37 / 99.99 | 100.40 / 99.98 | extracted bridge | yes |
+| power_stage min_pulse (>= 90 %, slow) | stage.peak_pct | | 100.36 / 99.99 | | extracted bridge | yes |
+| no_cross_conduction (> 0 ns) | dead_ns | 1.67 | 1.77 | 1.55 | extracted bridge | yes |
+| ota1_phase_margin (>= 55 deg) | pm1_deg | 75.2 | 87.7 | 63.2 | schematic | yes |
+| ota2_phase_margin (>= 55 deg) | pm2_deg | 77.7 | 92.1 | 65.8 | schematic | yes |
+| cmfb1_phase_margin (>= 45 deg) | cmpm1_deg | 71.1 | 74.7 | 66.9 | schematic | yes |
+| cmfb2_phase_margin (>= 45 deg) | cmpm2_deg | 67.9 | 72.1 | 63.5 | schematic | yes |
+| output_noise (<= 60 uVrms) | out_noise_uv (.noise estimate) | 23.2 | 21.1 | 24.4 | schematic | yes |
+| comparator_offset (+-30 mV, 20 samples) | offset_mv | -4.9..+5.3 nominal; -12.7..+18.7 over the 20 samples | -3.6..+3.6 | -4.6..+5.4 | schematic | yes |
+| no_bubbles, no_bubbles_mismatch (0) | bubbles | 0; 0 in all 20 samples | 0 | 0 | schematic | yes |
+| power_stage DRC, LVS | KLayout deck and Magic's full rules; netgen | no violation; 27 devices, 4 ports match | | | layout | yes |
+| thdn, thdn_stretch, model_dc_gain | model | not built (next step) | | | | pending |
+| logic_bench, logic_reset, logic_slack, logic_routed | logic | not built (next step) | | | | pending |
 
-Notes on the figures:
-- efficiency: run 1 printed 84.7 %, from a 5 us window in which the filter was still storing energy
-  (the loop's shaped noise moves the load by about 0.1 V near 100 kHz). The measurement now takes the
-  filter's change of stored energy (4.0 mW over that window) off the PVDD power (meas/eff.py): run 2
-  gives 87.8 %, with the losses split as bridge and supply path 7.1 mW, inductor resistance 6.5 mW, and
-  the rest of the filter -0.00002 mW (the check that the split closes), at 98.0 mW in the load.
-- min_pulse: the row's figure is the peak of the node during the pulse. It rises above PVDD because
-  the filter current lifts the node through the high-side switch's body diode and the package's 1 nH
-  rings. The level in the middle of each one-slot pulse, 5 ns after the pattern's mid-point, read
-  from run 1's pulse records by a short numpy script (not a bench figure), is 99.8 to 100.3 % of the
-  chip's PVDD at all three corners (3.010 V of 3.001 V on OUTP at slow).
-  The bridge nodes ring by about 1 V at each edge (docs/wave.png); the g5v0d10v5 devices bear it.
-- Loop behaviour on transistors (dcgain runs): codes 5..7 at +0.5 V and 1..3 at -0.5 V at all three
-  corners; X1 peak 0.30 / 0.21 / 0.42 V and X2 peak 0.35 / 0.27 / 0.44 V differential at typical /
-  slow / fast. At idle (typical): codes 3..5, X1 peak 0.31 V, X2 peak 0.15 V.
-- Operating points (stb): summing nodes 0.50 / 0.48 / 0.52 V (INT1) and 0.50 / 0.47 / 0.53 V (INT2);
-  OTA1 gain 72.1 / 73.5 / 69.8 dB at +-0.45 V swing. Noise parts at typical: resistors 17.5 uVrms,
-  OTA1 15.3 uVrms. Bridge switches: Ron 0.64 / 0.61 / 0.65 ohm (PMOS) and 0.64 / 0.57 / 0.70 ohm
-  (NMOS); dead time 1.0 to 2.8 ns over every edge and corner.
+Other figures of run 4:
+- Loop on transistors (dcgain): codes 5..7 at +0.5 V and 1..3 at -0.5 V; X1 peak 0.29 / 0.20 / 0.45 V,
+  X2 peak 0.35 / 0.27 / 0.45 V differential at typical / slow / fast; at idle (typical) codes 3..5, X1
+  0.31 V, X2 0.14 V. The correction's Rfb1 and C1 from the bench's own unit runs: 60.00 / 65.86 / 53.26
+  kohm and 30.08 / 33.59 / 26.72 pF.
+- efficiency: 98.6 mW in the load, the losses split as bridge and supply path 7.4 mW and inductor
+  resistance 6.5 mW, the filter's change of stored energy 0.85 mW (taken off the PVDD power).
+- Pulse bench (extracted bridge): dead_max_ns 1.98 / 2.17 / 1.84 (target 1 to 3 ns); overshoot above the
+  chip's PVDD 0.87..0.99 / 1.02..1.08 / 0.72..0.89 V and undershoot below its PVSS 0.67..0.72 / 0.79..0.82
+  / 0.59..0.64 V (a body diode clamping the node while the inductor current opposes the edge); largest
+  body-diode charge of an edge 40.5 / 41.7 / 38.6 pC; the chip's rail deviation 0.26 / 0.24 / 0.28 V;
+  one-slot widths at 50 % 33.8 and 32.0 ns (OUTP, OUTN) at typical; level-shifter skew -0.15 ns;
+  PVDD power of both legs at idle 1.49 / 1.15 / 1.88 mW.
+- Ron of the switches (pulse bench; only capacitance is extracted, so the devices alone): PMOS 0.643 /
+  0.609 / 0.650 ohm, NMOS 0.644 / 0.570 / 0.697 ohm; with the drawn output path's metal from
+  layout/half_bridge.tcl's strap figures (17.6 mOhm PMOS, 50.8 mOhm NMOS, rails from both edges) 0.66 /
+  0.63 / 0.67 and 0.695 / 0.62 / 0.75 ohm at typical / slow / fast (the architecture's 0.7 ohm at
+  typical is met by both, with 5 mOhm to spare on the NMOS).
+- Operating points (stb): summing nodes 0.50 / 0.48 / 0.52 V (INT1) and 0.50 / 0.47 / 0.53 V (INT2).
+  Noise parts at typical: resistors 17.5 uVrms, OTA1 15.3 uVrms.
+- The bridge's 1.5 V at -6 dBFS is 1.41 V at the load (32/34.08): the dcgain bench's bridge mean at
+  +0.5 V is 1.50 V and doc/wave.png (`make wave`, its own 8 us run at typical) shows the load at 1.41 V
+  with the loop's shaped noise near 100 kHz on it.
 - The loop design (model, `make model`, ideal components): loop gain at 20 kHz 54.0 / 49.3 / 45.1 dB
   and NTF out-of-band gain 2.87 / 2.24 / 1.95 at RC x0.76 / nominal / x1.27; the DS-PWM ripple
   sampled at the strobe is 0.41 / 0.28 / 0.20 LSB against a 1/4 LSB target (open:
   notes/quant-bus-lag-ripple.md).
-- The bridge's 1.5 V at -6 dBFS is 1.41 V at the load (32/34.08): docs/wave.png shows 1.41 V.
+
+## What changed in this step, before and after
+
+- Corners closed with margin: every block's shortest bench at six crossings (slow and hot, fast and
+  cold, each at the other end of PVDD, ff with res and cap high, ss with them low): every row holds
+  (doc/crossings.md, commands there). Power-up in both orders and enable with a signal: doc/powerup.md.
+- The pulse figure (finding N): peak_pct is now the level the node holds (its highest 5 ns running
+  minimum, meas/pulse.py); run 2's peak was 127.6 / 106.5 % at typical, the held level is 100.39 / 99.98 %.
+- Rails and edges (finding O): the decoupling sits behind 15 ohm (notes/rail-ring-damping.md) and the
+  dead time is 1.6 to 2.2 ns on the drawn core (notes/layout-dead-time.md). Pulse bench at typical /
+  slow / fast: the chip's rail deviation 0.55 / 0.44 / 0.62 V before (schematic, commit 8cb588b) and
+  0.26 / 0.24 / 0.28 V in run 4; diode charge 58.7 / 63.9 / 55.6 pC before, 40.5 / 41.7 / 38.6 pC
+  after; overshoot 0.93..0.95 / 1.04..1.05 / 0.83..0.84 V before, 0.87..0.99 / 1.02..1.08 / 0.72..0.89
+  V after (the diode's clamp, which damping does not move).
+- Channel transient speed (finding P): XSPICE had cut ngspice's trtol to 1; the channel decks set
+  `xtrtol=5` (notes/channel-sim-speed.md). The dcgain deck at typical, +0.5 V, plain ngspice on one
+  thread, side by side with the deck of commit f3617ea on this machine: 4.54 us of circuit time a
+  minute against 2.31 (1.96 times; 2.09 times against the review's deck of 29020f5). Every channel
+  figure at typical before and after the change, from the same decks: dcgain -0.3271 / -0.3272 % at
+  +0.5 V and -0.3272 / -0.3274 % at -0.5 V, codes alike, X1 peaks 0.303 / 0.302 and 0.295 / 0.277 V, X2
+  0.346 / 0.346 and 0.338 / 0.341 V; idle 3.7462 / 3.7466 mW; eff 87.813 / 87.814 %, loss split 7.075 /
+  7.073 and 6.530 / 6.530 mW (schematic). The latches' decisions were checked at slow with
+  meas/decisions.py: none wrong by more than 100 mV at xtrtol 5 (19 at 7 with the first-cut comparator).
+- Comparator (findings R, S): input devices 8/1 um and latch NMOS 4/0.3 um, taps and bus capacitance
+  doubled (notes/quant-offset-sigma.md): sigma 7.0 -> 4.95 mV (signoff's figure over the 20 samples),
+  worst sample 25.4 -> 18.7 mV. Decision time at 1 mV overdrive, slow, strobe to the receiver's output:
+  1.45 to 1.91 ns (`signoff sim signoff/classd.toml decide --corner slow`, notes/quant-decision-time.md).
+- DC-gain correction (finding U): dcgain corrects with Rfb1*C1 from its own unit-resistor and MIM runs
+  (benches/rcunit.sp). The same records measured with the nominal and the corner's RC: slow -0.158 /
+  -0.296 %, fast -0.377 / -0.380 % (a record with little X1 drift), typical -0.326 / -0.327 %; a second
+  slow record -0.408 / -0.310 % and a fast one -0.742 / -0.354 % (notes/dcgain-corner-rc.md).
+- The drawn core (findings J, T, V): below. Faults: tests/faults/swapped_taps.patch (comparator 5's
+  taps swapped, caught by no_bubbles at every corner: 49 bubbles) and tests/faults/pmos_ring_on_pvdd.patch
+  (caught by LVS); both caught in run 4.
+- Open observation: comparator decisions in the channel at slow against the bus read just before the
+  strobe (notes/quant-in-channel-decisions.md).
 
 ## The drawn half bridge
 
@@ -95,38 +136,34 @@ fingers (27 devices, junction areas summed; tests/test_merge.py). doc/half_bridg
 (`make layout-png`). From the top: the PMOS switch (25 rows of 4 x 22 unit fingers 5/0.5 um, an n+ ring
 on PVDD and a p+ ring on PVSS), the drivers band (input buffer, non-overlap logic, pre-drivers and
 final drivers), the NMOS switch (10 rows of 16 + 18 + 18 + 16 fingers, a p+ ring on PVSS and an n-well
-ring on PVDD) and the decap (112 units 10/10 um). Tap columns split each array into segments of at
-most 22 fingers, as the kit's latch-up rules want a tap within 15 um of every diffusion.
+ring on PVDD), the decap (112 units 10/10 um) and below it the decap's 15 ohm damping resistor. Tap
+columns split each array into segments of at most 22 fingers, as the kit's latch-up rules want a tap
+within 15 um of every diffusion.
 
-- Size: 90.38 x 411.88 um, 0.0372 mm2 against the architecture's 0.03 mm2 (24 % over; the decap's
-  strip of the cell, ring included, is about 0.0156 mm2 and the PMOS array's about 0.0133).
-- `signoff run signoff/power_stage.toml` at commit 28514a9: SIGNOFF PASS in 6.4 min. DRC: no
+- Size: 90.38 x 424.88 um, 0.0384 mm2 against the architecture's 0.03 mm2 (28 % over; the decap's
+  strip of the cell with its ring and resistor is about 0.017 mm2, the PMOS array's about 0.0133).
+- Run 4 (`signoff run signoff/power_stage.toml` inside `.ci/run`): SIGNOFF PASS in 6.0 min. DRC: no
   violation in the kit's KLayout deck or Magic's full rules. LVS: 27 devices and 4 ports match. The
-  merged netlist holds 11.46 pF of wiring, all that Magic finds. The layout fault
-  (tests/faults/pmos_ring_on_pvdd.patch, the PMOS array's outer p+ ring tied to PVDD) is caught by
-  lvs: "the ports PVDD and PVSS are shorted (that net is the substrate's)".
+  layout fault (tests/faults/pmos_ring_on_pvdd.patch, the PMOS array's outer p+ ring tied to PVDD) is
+  caught by LVS: "the ports PVDD and PVSS are shorted (that net is the substrate's)".
 - Straps, from sheet resistance and squares (extraction is capacitance only; figures beside each
   strap in the script): output path PMOS 28.8 mOhm with PVDD from one edge, 17.6 from both; NMOS 76.6
   from one edge, 50.8 from both, so PVSS and PVDD are pinned at both edges (notes/layout-nmos-path-resistance.md).
   Gate distribution: bars 3 ps (PMOS) and 2 ps (NMOS), buses 9 and 1.3 ps, gp and gn tracks 6 and 4 ps.
-- Ron on the extracted core (`signoff sim signoff/power_stage.toml stage --corner typical` and
-  `--corner slow`; the devices alone, as only capacitance is extracted): PMOS 0.643 / 0.609 ohm, NMOS
-  0.644 / 0.570 ohm at typical / slow; with the metal above (rails from both edges) PMOS 0.660 /
-  0.627 ohm, NMOS 0.695 / 0.621 ohm, under the 0.7 ohm typical target. At typical the stage bench also
-  printed peak_pct 107.61 and 128.62, dead_ns 1.597, dead_max_ns 3.359, pvdd_idle_mw 1.376.
-- Pulse bench at slow on the extracted core (`signoff sim signoff/classd.toml pulse --corner slow`,
-  3.6 min): peak_pct 109.30 (OUTP) and 135.29 (OUTN), dead_ns 1.719, dead_max_ns 3.900, pw_p_ns
-  34.26, pw_n_ns 30.17, ls_skew_ns -0.131, pvdd_idle_mw 1.057. The dead time's PMOS turn-on edge
-  (3.6 to 3.9 ns) is beyond the 1 to 3 ns target (notes/layout-dead-time.md; on signoff/pending).
+  The decap's damping resistor: 15.1 ohm drawn (48.2 ohm/sq x 5/16) plus about 0.5 ohm of strap.
+  Electromigration at 150 mA: every plate edge and via count within the kit LEF's limits (the
+  tightest, the NMOS via4, 2.1 mA a cut against 2.49).
+- Ron with metal: in Results above.
 - Merged against Magic's unmerged netlist, stage bench at slow (`signoff sim signoff/power_stage.toml
-  stage --corner slow`, and with `-D netlist=fingers` for the unmerged one): the merged core ran in
-  181 to 236 s (peak_pct 109.30 and 135.32, dead_ns 1.720, ron 0.609 and 0.570 ohm). The unmerged one
-  (3,150 devices a half bridge, four in the deck) gave no figure: it did not finish in 120 min
-  (signoff's time-out, 7,304 s), and a second run given 600 min was stopped unfinished after 45 min of
-  ngspice. The bench's Ron part alone (its two held-on half bridges at slow, an operating point, run
-  by hand with the same models and netlists) took 871 s unmerged against 0.39 s merged and gave the
-  same Ron to seven digits, 0.6094844 and 0.5698704 ohm: the merge keeps the circuit (same devices,
-  summed junction areas, every capacitor) and makes the bench usable at all.
+  stage --corner slow`, and with `-D netlist=fingers` for the unmerged one), on the drawing of commit
+  28514a9 (before the driver resize of 785e33a): the merged core ran in 181 to 236 s (peak_pct as then
+  defined 109.30 and 135.32, dead_ns 1.720, ron 0.609 and 0.570 ohm). The unmerged one (3,150 devices a
+  half bridge, four in the deck) gave no figure: it did not finish in 120 min (signoff's time-out,
+  7,304 s), and a second run given 600 min was stopped unfinished after 45 min of ngspice. The bench's
+  Ron part alone (its two held-on half bridges at slow, an operating point, run by hand with the same
+  models and netlists) took 871 s unmerged against 0.39 s merged and gave the same Ron to seven digits,
+  0.6094844 and 0.5698704 ohm. So the comparison of the whole stage bench stands unmade: the merge is
+  shown equal on the operating point only (listed on signoff/pending as merge_vs_fingers).
 
 ## Tools this project needs
 
@@ -141,30 +178,40 @@ most 22 fingers, as the kit's latch-up rules want a tap within 15 um of every di
 ## Commands
 
     make          # builds the PWM logic's library and draws, extracts and merges the half bridge
-    make wave     # runs the channel at typical (the dcgain bench) and writes docs/wave.png
+    make wave     # runs the channel at typical for 8 us (benches/wave.sp) and writes doc/wave.png
     make test     # the README's test command: tests of the measurement code, then signoff run
                   # on signoff/classd.toml and signoff/power_stage.toml
 
 `make model` prints the sampled-data loop design (model/loop_design.py --search). `.ci/run` installs
 what the run uses and calls `make test`.
 
-![bridge nodes and load at typical](docs/wave.png)
+![bridge nodes and load at typical](doc/wave.png)
 
-docs/wave.png is generated by meas/wave.py (`make wave`); the one committed was made from run 1's
-dcgain record at typical, +0.5 V input (schematic; run 2's record is the same).
+doc/wave.png is generated by meas/wave.py (`make wave`) from its own short run, benches/wave.sp: the
+dcgain deck's conditions at typical, +0.5 V input, cut to 8 us (made after run 4 on its commit's
+drawing: the extracted half bridge, the other blocks schematic).
 
 ## Bench times
 
-Wall time of each bench at typical in run 2 (the whole run on 8 cores, about twelve ngspice runs at
-once, each on one thread): dcgain 26.3 min (its two polarities side by side, 18 us of circuit time
-each), idle 24.4 min (16 us), eff 23.7 min (15 us), pulse 4.1 min, quant 2.6 min (a mismatch sample
-2.4 min), stb 6 s, noise 2 s. The whole `.ci/run` took 28.0 min. The architecture's aims of 6 min for a
-30 us whole-channel transient and one minute a mismatch sample are not met: a whole-channel run
-advances about 1 us of circuit time a minute on a loaded core (about 350 BSIM4 devices, some 16,000
-Newton iterations per us, most of them at the 32 MHz clock's edges through the kit's buffers).
-Since the half bridge is drawn, on its merged extraction: pulse at slow 3.6 min, stage at slow 3.0 to
-3.9 min, `signoff run signoff/power_stage.toml` 6.4 min in all (DRC, LVS, the stage row and the
-layout fault), each beside other designers' runs.
+Wall time of each bench in run 4 (the whole run on 8 cores, up to about twelve ngspice runs at once,
+each on one thread), from its run folder's first and last file, and the process-minutes against the
+architecture's budget (design-review finding W):
+
+| bench | runs | wall time a run | process-min | budget |
+|---|---|---|---|---|
+| dcgain | 3 corners x 2 polarities side by side (18 us each) | 7.2 / 7.8 / 8.0 min (typical / slow / fast) | 46 | 60 |
+| idle, eff | 1 + 1 (16 and 15 us) | 6.7, 6.1 min | 13 | 20 |
+| pulse, stage | 3 + 1 | 3.7 to 4.0 min; 3.4 min | 15 | 25 |
+| quant | 3 + 20 mismatch samples | 0.8 to 0.9 min; a sample 1.2 min (1.7 at most) | 26 | 40 |
+| stb, noise | 3 + 3 | 3 to 4 s, under 2 s | 0.3 | 2 |
+| faults (2) | quant at 3 corners; a layout rebuild and LVS | 58 s; 155 s (check wall time) | about 6 | 40 |
+| DRC, LVS, pex of the drawn core | 1 each | 1.1, 1.5, 1.4 min | about 4 | (22 for the drawn core) |
+
+About 110 process-minutes in all, against the architecture's 232. `signoff run
+signoff/classd.toml` took 12.4 min and `signoff run signoff/power_stage.toml` 6.0 min; the whole
+`.ci/run` 20.0 min (run 2: 28.0 min, with dcgain at 26.3 min a corner on the schematic bridge). A
+whole-channel run advances about 2.3 to 2.5 us of circuit time a minute inside that loaded run (18 us
+in 7.2 to 8 min), 4.5 us a minute alone on a core; `make wave` takes 1.7 min.
 
 ## Layout of the tree
 
@@ -172,12 +219,13 @@ layout fault), each beside other designers' runs.
                loop_filter, quantizer, classd (the top), hand-written with the reasons for sizes beside devices
     rtl/       pwm_gen.sv, the PWM logic, and pwm_cosim.v, its one-vector wrapper for d_cosim
     benches/   the benches of signoff/classd.toml: plain ngspice decks (and dcgain.py, which runs the
-               dcgain deck at both polarities side by side)
+               unit-resistor and MIM deck rcunit.sp, then the dcgain deck at both polarities side by
+               side); crossings.toml, the configuration with the two res/cap crossings (records only)
     meas/      the benches' measurement code (numpy), with tests in tests/
     model/     loop_design.py, the sampled-data design of the loop
     layout/    half_bridge.tcl (the drawn half bridge, Magic Tcl), extract.tcl, merge.py, plot.py
     signoff/   classd.toml, power_stage.toml (the drawn half bridge, kind analog), the copies of the
                locked limits, pending
     notes/     one note per design failure met: symptom, run, cause, fix, run after
-    docs/      review.md (the design review's findings and what shows each handled), plots
-    doc/       half_bridge_layout.png
+    doc/       design_review.rst (the review's findings and what covers each), crossings.md, powerup.md,
+               quant_pvdd.md (records with their commands), wave.png, half_bridge_layout.png
