@@ -11,7 +11,7 @@
 
 # --- what is drawn: one edit each
 # rail decoupling XMDEC: units of W x L, nf units a row
-set dec_units 112
+set dec_units 49
 set dec_w 10
 set dec_l 10
 set dec_nf 7
@@ -603,8 +603,8 @@ ring_stacks [expr {$x0D - 3.5}] [expr {$yb_D - 1.5}] [expr {$x1D + 1.2}] [expr {
 # --- spines on m3 (2.6 um): PVDD on the left, PVSS on the right, the full height; rings' and
 # the decap's feeds, which carry no switch current. The decap's gate: about 75 um of this spine
 # (1.36 ohm) beside the m5 strip (0.43 ohm) from the band's PVDD, 0.33 ohm, and its m3 gate bars
-# (17 of 75 x 2.6 um, 26 mOhm): under 0.4 ohm in series with the decap's own 3 ohm, against the
-# 8 ohm of the bond wires' ring.
+# (8 of 75 x 2.6 um, 55 mOhm): under 0.5 ohm in series with the decap's own 7 ohm, against the
+# 13 ohm of the bond wires' ring.
 # Each spine widens to reach
 # the outer ring it ties, and the PVDD one takes the decap's gate bus
 rect m3 0.3 0.5 [expr {$sw - 0.1}] [expr {$Hc - 0.5}]

@@ -95,8 +95,9 @@ XMLS OUT gn PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 m=680 ad=1.45 
 * --- rail decoupling, damped
 * Keep the decoupling behind its resistor: a plain 30 pF let the rails ring against the bond wires
 * for some 20 ns after each edge (notes/rail-ring-damping.md).
-* 15 ohm: 1.5 x the ring's sqrt(4 nH / 42 pF) a leg; 48 ohm/sq x 5/16
+* 15 ohm: 1.2 x the ring's sqrt(4 nH / 25 pF) a leg; 48 ohm/sq x 5/16
 XRDEC PVDD dec sky130_fd_pr__res_generic_po w=16 l=5
-* 30 pF: 112 units of 10/10 um at 2.7 fF/um2, thick oxide for PVDD
-XMDEC PVSS dec PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 m=112 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 13 pF: 49 units of 10/10 um at 2.7 fF/um2 (7 rows of 7), thick oxide for PVDD; the ring's
+* damping, not the charge, sets it (notes/half-bridge-area.md)
+XMDEC PVSS dec PVSS PVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 m=49 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends half_bridge

@@ -136,12 +136,13 @@ fingers (27 devices, junction areas summed; tests/test_merge.py). doc/half_bridg
 (`make layout-png`). From the top: the PMOS switch (25 rows of 4 x 22 unit fingers 5/0.5 um, an n+ ring
 on PVDD and a p+ ring on PVSS), the drivers band (input buffer, non-overlap logic, pre-drivers and
 final drivers), the NMOS switch (10 rows of 16 + 18 + 18 + 16 fingers, a p+ ring on PVSS and an n-well
-ring on PVDD), the decap (112 units 10/10 um) and below it the decap's 15 ohm damping resistor. Tap
+ring on PVDD), the decap (49 units 10/10 um, 13 pF) and below it the decap's 15 ohm damping resistor. Tap
 columns split each array into segments of at most 22 fingers, as the kit's latch-up rules want a tap
 within 15 um of every diffusion.
 
-- Size: 90.38 x 424.88 um, 0.0384 mm2 against the architecture's 0.03 mm2 (28 % over; the decap's
-  strip of the cell with its ring and resistor is about 0.017 mm2, the PMOS array's about 0.0133).
+- Size: 90.38 x 329.93 um, 0.0298 mm2 against the architecture's 0.03 mm2 (`make`, build/layout/draw.log).
+  The first drawing, with 112 decap units (30 pF), was 0.0384 mm2; the decap was cut to the ring's
+  damping (notes/half-bridge-area.md).
 - Run 4 (`signoff run signoff/power_stage.toml` inside `.ci/run`): SIGNOFF PASS in 6.0 min. DRC: no
   violation in the kit's KLayout deck or Magic's full rules. LVS: 27 devices and 4 ports match. The
   layout fault (tests/faults/pmos_ring_on_pvdd.patch, the PMOS array's outer p+ ring tied to PVDD) is
