@@ -4,8 +4,9 @@ Each block's shortest bench run once, outside CI, at the crossings that the spec
 allow (AVDD 1.62 to 1.98 V, PVDD 3.0 to 3.6 V, -40 to 85 C, the kit's process, res and cap
 corners). The locked corners stay as they are; no row changed. stb, noise and quant ran on the
 schematic at commit 4b64ed3 (--samples 0: no mismatch); pulse ran on the extracted half bridge (the
-merged netlist that make builds) at commit 5d8a9aa, with the level shifters and kit cells as
-schematic. Each row's limit is the specification's: phase margins >= 55 deg (OTA) and >= 45 deg
+merged netlist that make builds) at commit e382b6c (the drawing with the decap of 49 units), with the
+level shifters and kit cells as schematic. Its first run, at commit 5d8a9aa on the drawing with 112
+decap units, is kept below for the rail figures. Each row's limit is the specification's: phase margins >= 55 deg (OTA) and >= 45 deg
 (CMFB), output noise <= 60 uVrms, offsets within +-30 mV, no bubbles, the one-slot pulse's held
 level >= 90% of PVDD, dead time > 0.
 
@@ -17,12 +18,12 @@ configuration with two more corners (ff with res and cap high, ss with res and c
 
 | crossing | settings | command (from the project's root) |
 |---|---|---|
-| slow, hot | ss, AVDD 1.62 V, 85 C, PVDD 3.0 V, res/cap high | `signoff sim signoff/classd.toml stb noise quant --corner slow --at temp=85 --samples 0 -j 1 --out build/rec/x_slow_hot`; pulse: `signoff sim signoff/classd.toml pulse --corner slow --at temp=85 -j 1 --out build/rec/xp_slow_hot` |
-| fast, cold | ff, AVDD 1.98 V, -40 C, PVDD 3.6 V, res/cap low | the same with `--corner fast --at temp=-40` (x_fast_cold, xp_fast_cold) |
-| slow at PVDD 3.6 V | ss, AVDD 1.62 V, -40 C, PVDD 3.6 V | `--corner slow --at pvdd=3.6` (x_slow_pvhi, xp_slow_pvhi) |
-| fast at PVDD 3.0 V | ff, AVDD 1.98 V, 85 C, PVDD 3.0 V | `--corner fast --at pvdd=3.0` (x_fast_pvlo, xp_fast_pvlo) |
-| ff, res and cap high | ff, 1.98 V, 85 C, PVDD 3.6 V, res/cap high | `signoff sim benches/crossings.toml stb noise quant --corner fast_rchigh,slow_rclow --samples 0 -j 1 --out build/rec/x_rc2`; pulse `... pulse --corner fast_rchigh` (xp_rc) |
-| ss, res and cap low | ss, 1.62 V, -40 C, PVDD 3.0 V, res/cap low | as above, `slow_rclow` (x_rc2; pulse xp_rc2) |
+| slow, hot | ss, AVDD 1.62 V, 85 C, PVDD 3.0 V, res/cap high | `signoff sim signoff/classd.toml stb noise quant --corner slow --at temp=85 --samples 0 -j 1 --out build/rec/x_slow_hot`; pulse: `signoff sim signoff/classd.toml pulse --corner slow --at temp=85 -j 1 --out build/rec/xp2_slow_hot` |
+| fast, cold | ff, AVDD 1.98 V, -40 C, PVDD 3.6 V, res/cap low | the same with `--corner fast --at temp=-40` (x_fast_cold, xp2_fast_cold) |
+| slow at PVDD 3.6 V | ss, AVDD 1.62 V, -40 C, PVDD 3.6 V | `--corner slow --at pvdd=3.6` (x_slow_pvhi, xp2_slow_pvhi) |
+| fast at PVDD 3.0 V | ff, AVDD 1.98 V, 85 C, PVDD 3.0 V | `--corner fast --at pvdd=3.0` (x_fast_pvlo, xp2_fast_pvlo) |
+| ff, res and cap high | ff, 1.98 V, 85 C, PVDD 3.6 V, res/cap high | `signoff sim benches/crossings.toml stb noise quant --corner fast_rchigh,slow_rclow --samples 0 -j 1 --out build/rec/x_rc2`; pulse `signoff sim benches/crossings.toml pulse --corner fast_rchigh,slow_rclow -j 2 --out build/rec/xp2_rc` |
+| ss, res and cap low | ss, 1.62 V, -40 C, PVDD 3.0 V, res/cap low | as above, `slow_rclow` (x_rc2; pulse xp2_rc) |
 
 ## Figures
 
@@ -35,18 +36,25 @@ configuration with two more corners (ff with res and cap high, ss with res and c
 | out_noise_uv (.noise estimate) | 26.4 | 19.4 | 21.1 | 24.3 | 26.5 | 19.5 |
 | offset_mv (eight comparators) | -4.1..+2.8 | -6.9..+4.6 | -4.9..+4.8 | -5.2..+4.0 | -5.7..+2.5 | -5.3..+3.1 |
 | bubbles | 0 | 0 | 0 | 0 | 0 | 0 |
-| peak_pct (held level, OUTP..OUTN) | 99.99..100.49 | 99.98..100.28 | 99.98..100.31 | 99.99..100.45 | 99.98..100.39 | 99.98..100.36 |
-| dead_ns (least) / dead_max_ns | 2.27 / 2.71 | 1.17 / 1.46 | 1.41 / 1.70 | 1.89 / 2.20 | 1.55 / 1.84 | 1.78 / 2.17 |
+| peak_pct (held level, OUTP..OUTN) | 99.99..100.49 | 99.98..100.28 | 99.98..100.31 | 99.98..100.44 | 99.98..100.39 | 99.98..100.35 |
+| dead_ns (least) / dead_max_ns | 2.27 / 2.71 | 1.18 / 1.48 | 1.42 / 1.71 | 1.90 / 2.19 | 1.56 / 1.84 | 1.78 / 2.17 |
 | ron_p_ohm / ron_n_ohm (devices, no metal) | 0.86 / 0.88 | 0.46 / 0.47 | 0.51 / 0.51 | 0.76 / 0.79 | 0.65 / 0.70 | 0.61 / 0.57 |
-| overshoot_v / undershoot_v (worst node) | 0.88 / 0.64 | 1.02 / 0.73 | 1.09 / 0.83 | 0.88 / 0.63 | 0.89 / 0.64 | 1.08 / 0.82 |
-| diode_pc / rail_dev_v | 63.3 / 0.20 | 33.5 / 0.39 | 39.0 / 0.33 | 40.7 / 0.20 | 38.6 / 0.30 | 41.8 / 0.22 |
+| overshoot_v / undershoot_v (worst node) | 0.88 / 0.64 | 1.04 / 0.73 | 1.09 / 0.83 | 0.88 / 0.63 | 0.89 / 0.64 | 1.08 / 0.82 |
+| diode_pc / rail_dev_v | 65.0 / 0.25 | 33.5 / 0.48 | 39.0 / 0.44 | 42.4 / 0.27 | 38.6 / 0.38 | 41.7 / 0.30 |
+| rail_dev_v, first drawing (112 decap units, 5d8a9aa) | 0.20 | 0.39 | 0.33 | 0.20 | 0.30 | 0.22 |
 
 ## Reading
 
 - Every row holds at every crossing; nothing failed, so no case was added as a row and nothing is
   listed. The least margins: OTA1's phase margin 63.3 deg at fast with PVDD 3.0 V (the fast
-  corner's 63.2 deg is the same case), the least dead time 1.17 ns at fast and cold.
+  corner's 63.2 deg is the same case), the least dead time 1.18 ns at fast and cold.
 - Outside the rows: Ron at slow and 85 C is 0.86 / 0.88 ohm without metal (0.88 / 0.93 with the
   drawn straps), the highest of all cases, under the architecture's 1 ohm at slow; the diode charge
-  at an edge is highest there too (63 pC), where the dead time is longest (2.7 ns).
+  at an edge is highest there too (65 pC), where the dead time is longest (2.7 ns).
+- The decap's cut from 112 to 49 units (notes/half-bridge-area.md) raised the rails' first dip at an
+  edge (rail_dev_v) by 0.05 to 0.11 V, most at PVDD 3.6 V (0.48 V at fast and cold). The ring still
+  dies out: from 5 to 10 ns after each OUTP edge PVDD - PVSS stays within 30 mV of its setting (26 mV
+  on the first drawing) and within 5 mV from 10 ns on (read from the runs' pulse.dat by a throwaway
+  script, not kept). No other figure moved by more than 0.01 % of PVDD, 0.02 ns,
+  0.02 V or 1.7 pC (the diode charge at slow and hot, and at fast with PVDD 3.0 V).
 - Not run at the crossings: the whole-channel benches (dcgain, idle, eff) and the mismatch samples.
