@@ -6,10 +6,14 @@ errors (notes/channel-sim-speed.md). At each rising strobe edge (CLKC at half it
 (i = 0..7) sees the bus BP - BN against its taps Ti - T(7-i), both read LEAD before the edge (clear of
 the kickback); its decision is bit DQi read DECIDE after the edge. A decision is wrong by m volts when
 the input lies m beyond the threshold on the other side: m = -(BP - BN - (Ti - T(7-i))) * (2 DQi - 1).
+It also prints the bus's common mode minus the taps' (their mean, VCM2 by the ladder's symmetry) at
+the same instants: the dual-difference comparators trip at their taps only while the two are equal
+(notes/quant-in-channel-decisions.md: 40 mV at slow moved the trips of comparators 5 and 6 by 26 %).
 
 Usage: python3 -m meas.decisions RECORD [START_US]
 RECORD is a wrdata file with columns clkc bp bn t0..t7 dq0..dq7; prints the count of decisions wrong
-by 10-25, 25-50, 50-100 and over 100 mV after START_US (default 4), and by comparator.
+by 10-25, 25-50, 50-100 and over 100 mV after START_US (default 4), and by comparator; then the
+common-mode gap's mean, least and greatest value in mV.
 """
 
 import sys
@@ -44,6 +48,18 @@ def wrong_margins(data, start=0.0, lead=LEAD, decide=DECIDE):
     return found
 
 
+def common_mode_gap(data, start=0.0, lead=LEAD):
+    """(BP + BN)/2 minus the mean of the eight taps, in volts, LEAD before each strobe edge after
+    `start` whose inputs lie in the record."""
+    t = data["scale"]
+    edges, _ = strobe_edges(t, data["clkc"])
+    edges = edges[(edges - lead >= t[0]) & (edges >= start)]
+    if edges.size == 0:
+        raise MeasureError(f"no strobe edge after {start * 1e6:.2f} us in the record")
+    taps = sum(data[f"t{j}"] for j in range(8)) / 8
+    return value_at(t, 0.5 * (data["bp"] + data["bn"]) - taps, edges - lead)
+
+
 def count_wrong(found, bins_mv=BINS_MV):
     """Counts of decisions wrong by bins_mv[k]..bins_mv[k+1] mV (the last bin open), and by comparator
     (those wrong by more than bins_mv[0])."""
@@ -57,13 +73,17 @@ def run():
     if len(sys.argv) not in (2, 3):
         raise MeasureError("usage: python3 -m meas.decisions RECORD [START_US]")
     start = float(sys.argv[2]) * 1e-6 if len(sys.argv) == 3 else 4e-6
-    found = wrong_margins(read_wrdata(sys.argv[1], NAMES), start)
+    data = read_wrdata(sys.argv[1], NAMES)
+    found = wrong_margins(data, start)
     by_bin, by_comparator = count_wrong(found)
     strobes = len(found) // 8
     labels = [f"{lo}-{hi} mV" for lo, hi in zip(BINS_MV[:-1], BINS_MV[1:])] + [f"over {BINS_MV[-1]} mV"]
     print(f"{strobes} strobes after {start * 1e6:g} us; decisions wrong by "
           + ", ".join(f"{label}: {n}" for label, n in zip(labels, by_bin))
           + "; by comparator 0..7: " + " ".join(str(n) for n in by_comparator))
+    gap = 1e3 * common_mode_gap(data, start)
+    print(f"bus common mode minus the taps' at the strobes: mean {gap.mean():.1f} mV, "
+          f"least {gap.min():.1f} mV, greatest {gap.max():.1f} mV")
 
 
 if __name__ == "__main__":

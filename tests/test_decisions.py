@@ -10,7 +10,7 @@ T = 250e-9
 LSB = 0.125
 
 
-def record(bus_levels, flips=(), dt=0.5e-9):
+def record(bus_levels, flips=(), dt=0.5e-9, bus_cm=0.9):
     """Strobes at 100 ns + k T, the bus at bus_levels[k] and the decisions of sample k from 50 ns
     before strobe k to 50 ns before the next, taps giving thresholds (i - 3.5) LSB; every comparator
     decides right but for flips: (sample, comparator) decided wrong."""
@@ -19,7 +19,7 @@ def record(bus_levels, flips=(), dt=0.5e-9):
     sample = np.clip(((t - 50e-9) // T).astype(int), 0, n - 1)
     data = {"scale": t, "clkc": np.where(((t - 100e-9) % T) < 31.25e-9, 1.8, 0.0) * (t >= 100e-9)}
     bus = np.asarray(bus_levels)[sample]
-    data["bp"], data["bn"] = 0.9 + bus / 2, 0.9 - bus / 2
+    data["bp"], data["bn"] = bus_cm + bus / 2, bus_cm - bus / 2
     for j in range(8):
         data[f"t{j}"] = np.full_like(t, 0.9 + (j - 3.5) * LSB / 2)
     for i in range(8):
@@ -53,6 +53,14 @@ def test_start_leaves_earlier_strobes_out():
     assert decisions.count_wrong(decisions.wrong_margins(data))[0] == [0, 0, 0, 1]
     later = decisions.wrong_margins(data, start=200e-9)
     assert len(later) == 3 * 8 and decisions.count_wrong(later)[0] == [0, 0, 0, 0]
+
+
+def test_common_mode_gap():
+    same = decisions.common_mode_gap(record([0.3, -0.2, 0.05]))
+    assert same.shape == (3,) and np.allclose(same, 0.0, atol=1e-12)
+    # the bus 40 mV above the taps' centre (0.9 V), whatever the differential input
+    high = decisions.common_mode_gap(record([0.3, -0.2, 0.05], bus_cm=0.94), start=200e-9)
+    assert high.shape == (2,) and np.allclose(high, 0.04)
 
 
 def test_no_strobe_or_missing_column_fails(tmp_path):
