@@ -25,7 +25,7 @@ EN is low both bridge nodes sit at PVSS and the integrators are held in reset. A
 opens the resets at a sample boundary and starts switching one sample later. Supplies may come up in
 either order with EN low: PVDD first or last, at slow and fast, nothing reaches the speaker (under 1 nV
 across the bridge); EN rising with a -6 dBFS input brings the load to the signal in about 2 us with
-139 mV of overshoot (doc/powerup.md, schematic).
+134 mV of overshoot (doc/powerup.md, extracted half bridge).
 
 Gain: OUTP - OUTN follows 3 (VINP - VINN). A 0.5 V peak differential input is -6 dBFS and gives 1.5 V
 peak at the bridge; the inductors' 2.08 ohm sit outside the loop, so the 32 ohm load sees 32/34.08 of it,

@@ -2,11 +2,13 @@
 
 Recorded outside CI, on the whole channel: the drawn half bridge as its extracted netlist (the
 merged one that make builds, the drawing with 49 decap units), every other block as transistors
-(schematic), the PWM logic through d_cosim, the bench of benches/channel.inc (package, board
-decoupling, LC filter, 32 ohm load); commit e382b6c (trtol 5 through xtrtol, as the other
-channel decks). A first record on the half bridge's schematic (commit 3eb4c88, before the drawn core
-landed) read the same: under 1 nV across the bridge in every case, level-shifter peaks 0.46 to
-1.00 V, EN steps -1486.6 / +1537.5 mV and +139.1 mV over.
+(schematic, the OTA as changed in commit db74d4f), the PWM logic through d_cosim, the bench of
+benches/channel.inc (package, board decoupling, LC filter, 32 ohm load); the tree of commit 23cef59,
+run with the commands below and --out in a temporary folder (trtol 5 through xtrtol, as the other
+channel decks). Two earlier records read the same: on the half bridge's schematic (commit 3eb4c88,
+before the drawn core landed) and on the extracted core with the earlier OTA (commit e382b6c): under
+1 nV across the bridge in every case, level-shifter peaks 0.43 to 1.00 V, EN steps -1486.6 / +1537.5
+and -1481.8 / +1537.0 mV, +139.1 and +138.7 mV over.
 
 ## Supply sequencing, EN low (finding H)
 
@@ -14,14 +16,14 @@ benches/powerup.sp: input at 0 V differential, EN low for the whole 5 us run; pv
 from 0 at 0 us and AVDD, DVDD and the bench's logic supply (clock and EN) at 2 us; pvfirst = 0 the
 reverse; each ramp 0.5 us.
 
-    signoff sim signoff/classd.toml powerup --corner slow,fast --at pvfirst=1,0 -j 4 --out build/rec/powerup2
+    signoff sim signoff/classd.toml powerup --corner slow,fast --at pvfirst=1,0 -j 4 --out build/rec/powerup
 
 | corner | order | OUTP-OUTN peak | OUTP-OUTN mean | load peak | load mean | level-shifter output peak |
 |---|---|---|---|---|---|---|
-| slow | PVDD first | 0.16 nV | 0.1 pV | 0.3 pV | 0.1 pV | 0.91 V at 0.28 us (PVDD 1.62 V, DVDD 0) |
-| slow | PVDD last | 0.47 nV | 0.2 pV | 0.5 pV | 0.2 pV | 0.67 V at 2.20 us (PVDD 1.13 V) |
-| fast | PVDD first | 0.02 nV | 0.006 pV | 0.02 pV | 0.005 pV | 0.60 V at 0.16 us (PVDD 1.10 V, DVDD 0) |
-| fast | PVDD last | 0.08 nV | 0.04 pV | 0.07 pV | 0.04 pV | 0.43 V at 2.12 us (PVDD 0.77 V) |
+| slow | PVDD first | 0.13 nV | 0.1 pV | 0.2 pV | 0.1 pV | 0.91 V at 0.28 us (PVDD 1.62 V, DVDD 0) |
+| slow | PVDD last | 0.26 nV | -0.6 pV | 1.4 pV | -0.5 pV | 0.67 V at 2.20 us (PVDD 1.13 V) |
+| fast | PVDD first | 0.02 nV | 0.03 pV | 0.07 pV | 0.03 pV | 0.60 V at 0.16 us (PVDD 1.10 V, DVDD 0) |
+| fast | PVDD last | 0.08 nV | 0.002 pV | 0.06 pV | 0.004 pV | 0.43 V at 2.12 us (PVDD 0.77 V) |
 
 Met: in both orders, at slow and fast, the two bridge nodes stay together and nothing reaches the
 speaker (under 1 nV across the bridge). The level shifters' outputs rise to 0.43 to 0.91 V only while
@@ -38,23 +40,23 @@ each order runs in about a minute.
 benches/enable.sp: a 1 kHz, -6 dBFS input (0.5 V peak differential) at its positive peak at 12 us; EN
 rises at 2 us, falls at 12 us (load near its 1.41 V peak), rises again at 20 us; run to 30 us.
 
-    signoff sim signoff/classd.toml enable --corner typical --out build/rec/enable2
+    signoff sim signoff/classd.toml enable --corner typical --out build/rec/enable
 
 | figure | value |
 |---|---|
-| en_fall_step_mv: the load's largest move within 8 us of EN falling | -1481.8 mV |
-| en_rise_step_mv: the same after EN rises again | +1537.0 mV |
-| en_rise_over_mv: the load above the ideal 3 * 32/34.08 * Vin within 8 us of the rise | +138.7 mV |
+| en_fall_step_mv: the load's largest move within 8 us of EN falling | -1494.4 mV |
+| en_rise_step_mv: the same after EN rises again | +1532.8 mV |
+| en_rise_over_mv: the load above the ideal 3 * 32/34.08 * Vin within 8 us of the rise | +134.1 mV |
 
 Reading (extracted half bridge, typical):
 - EN falling clears both bridge nodes at once; the load falls from 1.41 V through the filter's own
-  ring-down to 0 (the 1482 mV includes the filter's 6% undershoot below 0). This is the output being
+  ring-down to 0 (the 1494 mV includes the filter's 6% undershoot below 0). This is the output being
   switched off with a signal present, not a fault.
-- EN rising: switching starts 0.54 us after the edge (in both records) (the logic opens the resets one sample before).
-  The integrators start from their resets with the full input, so the bridge's sample means run above
-  3 Vin for the first three samples (+0.9, +1.8, +1.7 V in the first record; not measured again in
-  this one), then follow it; the load rises to the
-  signal in about 2 us and overshoots it by 139 mV (10 % of the signal: the LC filter's step
-  overshoot, about 6 % for its Q of 0.77, plus those three samples). No wind-up: the review's case
-  without resets was a pop of about 3 V.
+- EN rising: switching starts 0.54 us after the edge (the logic opens the resets one sample
+  before). The integrators start from their resets with the full input, so the bridge's sample
+  means run above 3 Vin for the first three samples (+0.9, +1.8, +1.7 V in the first record; not
+  measured again in the later ones), then follow it; the load rises to the signal in about 2 us and
+  overshoots it by 134 mV (about 10 % of the signal: the LC filter's step overshoot, about 6 % for
+  its Q of 0.77, plus those first samples). No wind-up: the review's case without resets was a pop
+  of about 3 V.
 - Met as far as the specification states anything: it sets no limit on the enable step.
