@@ -2,8 +2,10 @@
 
 Each block's shortest bench run once, outside CI, at the crossings that the specification's ranges
 allow (AVDD 1.62 to 1.98 V, PVDD 3.0 to 3.6 V, -40 to 85 C, the kit's process, res and cap
-corners). The locked corners stay as they are; no row changed. stb, noise and quant ran on the
-schematic at commit 4b64ed3 (--samples 0: no mismatch); pulse ran on the extracted half bridge (the
+corners). The locked corners stay as they are; no row changed. stb and noise ran on the schematic
+at commit 685ad9d (the OTA of db74d4f; their first run, at 4b64ed3 with the earlier OTA, met every
+row too), quant on the schematic at commit 4b64ed3 (--samples 0: no mismatch; its deck drives the
+quantizer from the bench, so the OTA's change does not reach it); pulse ran on the extracted half bridge (the
 merged netlist that make builds) at commit e382b6c (the drawing with the decap of 49 units), with the
 level shifters and kit cells as schematic. Its first run, at commit 5d8a9aa on the drawing with 112
 decap units, is kept below for the rail figures. Each row's limit is the specification's: phase margins >= 55 deg (OTA) and >= 45 deg
@@ -15,6 +17,9 @@ level >= 90% of PVDD, dead time > 0.
 `signoff sim --at` moves temperature and supplies; it cannot move the res and cap corners, so for
 the passives-against-transistors crossings benches/crossings.toml stood in: the channel's
 configuration with two more corners (ff with res and cap high, ss with res and cap low).
+
+stb and noise were run again on the OTA of db74d4f with the same commands less `quant` and
+`--samples 0`, into build/rec/x2_slow_hot, x2_fast_cold, x2_slow_pvhi, x2_fast_pvlo and x2_rc.
 
 | crossing | settings | command (from the project's root) |
 |---|---|---|
@@ -29,11 +34,11 @@ configuration with two more corners (ff with res and cap high, ss with res and c
 
 | figure | slow, 85 C | fast, -40 C | slow, PVDD 3.6 | fast, PVDD 3.0 | ff, RC high | ss, RC low |
 |---|---|---|---|---|---|---|
-| pm1_deg / pm2_deg | 77.7 / 80.1 | 73.2 / 76.1 | 87.6 / 91.8 | 63.3 / 65.9 | 79.3 / 81.6 | 71.6 / 74.6 |
-| cmpm1_deg / cmpm2_deg | 72.8 / 69.6 | 69.5 / 66.4 | 74.1 / 69.6 | 67.0 / 63.9 | 73.7 / 70.4 | 68.0 / 65.3 |
+| pm1_deg / pm2_deg | 76.6 / 79.2 | 72.4 / 75.4 | 87.1 / 91.5 | 62.1 / 64.9 | 78.1 / 80.4 | 71.0 / 74.2 |
+| cmpm1_deg / cmpm2_deg | 72.4 / 68.8 | 68.9 / 65.3 | 73.5 / 69.6 | 66.6 / 63.0 | 73.6 / 70.0 | 66.5 / 63.2 |
 | vsum1_v / vsum2_v | 0.48 / 0.47 | 0.52 / 0.53 | 0.52 / 0.48 | 0.48 / 0.51 | 0.52 / 0.53 | 0.48 / 0.47 |
-| a1_gain_db (OTA1 at +-0.45 V) | 70.9 | 72.8 | 73.5 | 69.8 | 71.3 | 72.1 |
-| out_noise_uv (.noise estimate) | 26.4 | 19.4 | 21.1 | 24.3 | 26.5 | 19.5 |
+| a1_gain_db (OTA1 at +-0.45 V) | 70.8 | 72.7 | 73.5 | 69.6 | 71.2 | 72.1 |
+| out_noise_uv (.noise estimate) | 26.4 | 19.4 | 21.1 | 24.4 | 26.5 | 19.4 |
 | offset_mv (eight comparators) | -4.1..+2.8 | -6.9..+4.6 | -4.9..+4.8 | -5.2..+4.0 | -5.7..+2.5 | -5.3..+3.1 |
 | bubbles | 0 | 0 | 0 | 0 | 0 | 0 |
 | peak_pct (held level, OUTP..OUTN) | 99.99..100.49 | 99.98..100.28 | 99.98..100.31 | 99.98..100.44 | 99.98..100.39 | 99.98..100.35 |
@@ -46,8 +51,8 @@ configuration with two more corners (ff with res and cap high, ss with res and c
 ## Reading
 
 - Every row holds at every crossing; nothing failed, so no case was added as a row and nothing is
-  listed. The least margins: OTA1's phase margin 63.3 deg at fast with PVDD 3.0 V (the fast
-  corner's 63.2 deg is the same case), the least dead time 1.18 ns at fast and cold.
+  listed. The least margins: OTA1's phase margin 62.1 deg at fast with PVDD 3.0 V (the fast
+  corner's 62.0 deg is the same case), the least dead time 1.18 ns at fast and cold.
 - Outside the rows: Ron at slow and 85 C is 0.86 / 0.88 ohm without metal (0.88 / 0.93 with the
   drawn straps), the highest of all cases, under the architecture's 1 ohm at slow; the diode charge
   at an edge is highest there too (65 pC), where the dead time is longest (2.7 ns).
