@@ -2,7 +2,7 @@ Design review table
 ===================
 
 One row per finding of the two design reviews (A to M before the first circuit, N to W on the first
-circuit): the failing case, its severity, the fix or the reason for none, and the test or the run
+circuit), and two rows for faults this project found in its own runs (X, Y): the failing case, its severity, the fix or the reason for none, and the test or the run
 that covers it. Figures name their run and say whether they come from the model, the schematic or
 the extracted core. "Run N" is a whole `.ci/run` recorded in README.md.
 
@@ -24,7 +24,7 @@ stake), low (a statement or a record).
      - Rfb1 and Rfb2 both to OUTP/OUTN with R12 straight: one path is positive feedback and the loop latches at code 0 or 8
      - high
      - Loop equations with their signs; VINP shares INT1's summing node with the feedback from OUTN, one pair crossing in the Rfb1-INT1-R12 chain (spice/loop_filter.spice)
-     - dcgain bench, run 4: +0.5 V in gives +1.5 V at the bridge at every corner, gain error -0.30 to -0.38% (extracted bridge); tests/test_dcgain.py::test_swapped_loop_sign_is_caught
+     - dcgain bench, run 5: +0.5 V in gives +1.5 V at the bridge at every corner, gain error -0.31 to -0.38% (extracted bridge); tests/test_dcgain.py::test_swapped_loop_sign_is_caught
    * - B
      - DS-PWM carrier ripple sampled at X2 eats quantizer headroom
      - Idle at code 4 with a slot-7 strobe: about +-1.07 LSB of sampled ripple, idle at alternating codes 6/2
@@ -78,7 +78,7 @@ stake), low (a statement or a record).
      - 2,300-4,600 gates a leg extracted one device each: a 4-6 min run becomes 40-90 min
      - high
      - layout/merge.py merges Magic's parallel fingers into one device per group (3,150 devices into 27 a leg, every capacitor kept), built by make
-     - tests/test_merge.py; run 4: dcgain 7.2-8.0 min a corner on the merged core (README, bench times); the unmerged netlist agrees on the stage bench's Ron to seven digits (871 s against 0.39 s), but its whole stage run did not finish in 120 min: that comparison stays open (signoff/pending: merge_vs_fingers)
+     - tests/test_merge.py; run 5: dcgain 3.3-3.9 min a corner on the merged core (README, bench times); the unmerged netlist agrees on the stage bench's Ron to seven digits (871 s against 0.39 s), but its whole stage run did not finish in 120 min: that comparison stays open (signoff/pending: merge_vs_fingers)
    * - K
      - The THD+N target could not close with the noise budget
      - Quantization noise plus 40 uV thermal: -87.1 dB typical before distortion
@@ -102,13 +102,13 @@ stake), low (a statement or a record).
      - peak_pct 127-134% of PVDD while the node held 99.8-100.3%: a pulse reaching 85% with a 1 V spike would pass
      - high
      - peak_pct is the highest 5 ns running minimum during the pulse, in % of the corner's PVDD setting (meas/pulse.py held_pct; the lock's wording)
-     - tests/test_pulse.py::test_ring_spike_is_not_the_held_level (85% held under a 118% spike reads 85 and fails); run 4, pulse and stage benches on the extracted core: 99.98 to 100.40%
+     - tests/test_pulse.py::test_ring_spike_is_not_the_held_level (85% held under a 118% spike reads 85 and fails); run 5, pulse and stage benches on the extracted core: 99.97 to 100.39%
    * - O
      - Bridge nodes go about 1 V beyond both rails
      - 4.3 V and -0.8 V at typical; 1.03 / 0.91 / 0.77 V above PVDD at -40 / 27 / 85 C
      - medium
      - Rail decoupling behind 15 ohm (the ring damped, notes/rail-ring-damping.md); dead time shortened to 1.6-2.2 ns on the drawn core (notes/layout-dead-time.md). The excursion itself is the body diode's clamp while the inductor current opposes the edge, which only a shorter diode interval reduces
-     - pulse bench prints overshoot_v, undershoot_v, diode_pc and rail_dev_v: before (schematic) rail 0.55 / 0.44 / 0.62 V, diode 58.7 / 63.9 / 55.6 pC; after (extracted) rail 0.26 / 0.24 / 0.28 V, diode 40.5 / 41.7 / 38.6 pC at typical / slow / fast; overshoot 0.87-0.99 / 1.02-1.08 / 0.72-0.89 V
+     - pulse bench prints overshoot_v, undershoot_v, diode_pc and rail_dev_v: before (schematic) rail 0.55 / 0.44 / 0.62 V, diode 58.7 / 63.9 / 55.6 pC; after (extracted, run 5, 13 pF of decap) rail 0.34 / 0.30 / 0.38 V (0.26 / 0.24 / 0.28 in run 4 with 30 pF), diode 40.5 / 41.7 / 38.6 pC at typical / slow / fast; overshoot 0.87-0.99 / 1.01-1.08 / 0.71-0.89 V
    * - P
      - The whole-channel transient is too slow
      - 1 us of circuit time a minute; dcgain 26 min a run
@@ -138,7 +138,7 @@ stake), low (a statement or a record).
      - A gate strap on li1 from one end delays far fingers by 2.3 ns; metal buses add 0.4 ohm to 0.64 ohm
      - high
      - Gate straps in metal over every row, fed from both ends; source and drain to m4/m5 plates; every strap's R or RC stated in layout/half_bridge.tcl; the merge sums junction areas
-     - layout/half_bridge.tcl's strap figures (output path 17.6 mOhm PMOS, 50.8 mOhm NMOS, gate bars 2-3 ps, buses 1.3-9 ps); Ron with metal 0.66 / 0.695 ohm at typical (README, run 4); the merged-against-unmerged run: Ron alike, the whole stage run open (merge_vs_fingers)
+     - layout/half_bridge.tcl's strap figures (output path 17.6 mOhm PMOS, 50.8 mOhm NMOS, gate bars 2-3 ps, buses 1.3-9 ps); Ron with metal 0.66 / 0.695 ohm at typical (README, run 5); the merged-against-unmerged run: Ron alike, the whole stage run open (merge_vs_fingers)
    * - U
      - The DC-gain correction used the nominal RC
      - -0.55..+0.75% over 40 samples at RC x0.76 on the ideal loop
@@ -156,4 +156,16 @@ stake), low (a statement or a record).
      - 274 process-minutes in 28 min; the next steps add about 130
      - high
      - The channel's speed (P); faults aimed at quant's no_bubbles and at LVS, never at a whole-channel bench or a mismatch row; each bench's time recorded
-     - run 4 (`.ci/run` on a clean clone of 2d2bba7): 20.0 min in all, about 110 process-minutes against 232 (README, bench times)
+     - run 5 (`.ci/run` on a clean clone of 4eca41d): 9.9 min in all, about 55 process-minutes against 232 (run 4, on a loaded machine: 20.0 min, about 110) (README, bench times)
+   * - X
+     - The quantizer's bus sat above the taps' common mode, moving the comparators' trips in the channel (found in this project's records)
+     - Slow dcgain records: comparators 5, 6 and 1, 2 tripped 43 to 75 mV inside their taps (26 % of their thresholds); the bus 39.8 mV above VCM2; the quant bench, which holds the bus at VCM2, saw +-5 mV
+     - medium
+     - OTA bias mirrors' references at the tail's \|Vds\| (a drain-shifting PMOS under each) and the CMFB tail's reference under a replica of the CMFB pair (notes/ota-cm-offset.md); benches/tripcm.sp and meas/decisions.py's common-mode print show the sensitivity (notes/quant-in-channel-decisions.md)
+     - stb .op: OTA2's output common mode +0.1 / -1.6 / -2.4 mV from VCM2 at slow / typical / fast (+39.3 / +27.2 / +22.0 before, schematic); slow records: gap +0.1 mV, no decision wrong by over 10 mV (33 and 32 before); run 5's stb rows
+   * - Y
+     - The drawn half bridge over its area budget (found in this project's drawing)
+     - 0.0384 mm2 against the architecture's 0.03 mm2; the decap's strip about 0.017 mm2
+     - low
+     - Decap cut from 112 to 49 units (30 to 13 pF) behind the same 15 ohm, the ring's damping rather than charge setting it (notes/half-bridge-area.md)
+     - `make` (build/layout/draw.log): 0.0298 mm2; run 5's power_stage (DRC, LVS, stage, fault); pulse at the six crossings (doc/crossings.md): rail dip 0.25 to 0.48 V against 0.20 to 0.39 V, the ring gone within 10 ns

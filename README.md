@@ -33,29 +33,29 @@ peak at the bridge; the inductors' 2.08 ohm sit outside the loop, so the 32 ohm 
 
 ## Results
 
-The figures below come from **run 4**: `bash .ci/run` on a clean clone of commit 2d2bba7 with an empty
-HOME, 2026-12-21, on this machine's 8 cores: 20.0 min in all. Inside it `signoff run
-signoff/classd.toml` ended **SIGNOFF OPEN** (every failed item is a part not yet built, on
-signoff/pending) and `signoff run signoff/power_stage.toml` ended **SIGNOFF PASS**. The whole-channel
-benches (dcgain, idle, eff) and the pulse and stage benches simulate the **extracted** half bridge
-(layout/half_bridge.tcl, Magic's capacitance extraction with its fingers merged, build/layout/); every
-other block in them (OTAs, comparators, level shifters, kit cells) is its **schematic** with estimated
-wire loads, and stb, noise and quant are **schematic** throughout. Typical: tt, 1.8 V, 27 C, PVDD 3.3 V;
-slow: ss, 1.62 V, -40 C, PVDD 3.0 V, res and cap high; fast: ff, 1.98 V, 85 C, PVDD 3.6 V, res and cap
-low.
+The figures below come from **run 5**: `bash .ci/run` on a clean clone of commit 4eca41d with an empty
+HOME, 2026-12-21, on this machine's 8 cores: 9.9 min in all (beside it, one ngspice run of a record
+outside CI took one core). Inside it `signoff run signoff/classd.toml` ended **SIGNOFF OPEN** (every
+failed item is a part not yet built, on signoff/pending) and `signoff run signoff/power_stage.toml`
+ended **SIGNOFF PASS**. The whole-channel benches (dcgain, idle, eff) and the pulse and stage benches
+simulate the **extracted** half bridge (layout/half_bridge.tcl, Magic's capacitance extraction with
+its fingers merged, build/layout/); every other block in them (OTAs, comparators, level shifters, kit
+cells) is its **schematic** with estimated wire loads, and stb, noise and quant are **schematic**
+throughout. Typical: tt, 1.8 V, 27 C, PVDD 3.3 V; slow: ss, 1.62 V, -40 C, PVDD 3.0 V, res and cap
+high; fast: ff, 1.98 V, 85 C, PVDD 3.6 V, res and cap low.
 
 | row (locked limit) | figure | typical | slow | fast | source | met |
 |---|---|---|---|---|---|---|
-| dc_gain, dc_gain_typical (+-2 %) | gain_err_pct at +0.5 V / -0.5 V | -0.348 / -0.347 | -0.301 / -0.296 | -0.381 / -0.355 | extracted bridge | yes |
-| idle_power (<= 8 mW, typical) | power_mw | 4.13 (AVDD 2.11, DVDD 0.01, PVDD 2.01) | | | extracted bridge | yes |
-| efficiency (stretch, >= 85 %, typical) | eff_pct | 87.6 | | | extracted bridge | yes |
-| min_pulse (>= 90 %, slow) | peak_pct (held level) OUTP / OUTN | 100.39 / 99.98 | 100.37 / 99.99 | 100.40 / 99.98 | extracted bridge | yes |
-| power_stage min_pulse (>= 90 %, slow) | stage.peak_pct | | 100.36 / 99.99 | | extracted bridge | yes |
-| no_cross_conduction (> 0 ns) | dead_ns | 1.67 | 1.77 | 1.55 | extracted bridge | yes |
-| ota1_phase_margin (>= 55 deg) | pm1_deg | 75.2 | 87.7 | 63.2 | schematic | yes |
-| ota2_phase_margin (>= 55 deg) | pm2_deg | 77.7 | 92.1 | 65.8 | schematic | yes |
-| cmfb1_phase_margin (>= 45 deg) | cmpm1_deg | 71.1 | 74.7 | 66.9 | schematic | yes |
-| cmfb2_phase_margin (>= 45 deg) | cmpm2_deg | 67.9 | 72.1 | 63.5 | schematic | yes |
+| dc_gain, dc_gain_typical (+-2 %) | gain_err_pct at +0.5 V / -0.5 V | -0.348 / -0.348 | -0.310 / -0.310 | -0.342 / -0.383 | extracted bridge | yes |
+| idle_power (<= 8 mW, typical) | power_mw | 3.98 (AVDD 2.09, DVDD 0.01, PVDD 1.88) | | | extracted bridge | yes |
+| efficiency (stretch, >= 85 %, typical) | eff_pct | 87.3 | | | extracted bridge | yes |
+| min_pulse (>= 90 %, slow) | peak_pct (held level) OUTP / OUTN | 100.39 / 99.98 | 100.37 / 99.98 | 100.39 / 99.97 | extracted bridge | yes |
+| power_stage min_pulse (>= 90 %, slow) | stage.peak_pct | | 100.36 / 99.98 | | extracted bridge | yes |
+| no_cross_conduction (> 0 ns) | dead_ns | 1.67 | 1.77 | 1.56 | extracted bridge | yes |
+| ota1_phase_margin (>= 55 deg) | pm1_deg | 74.3 | 87.2 | 62.0 | schematic | yes |
+| ota2_phase_margin (>= 55 deg) | pm2_deg | 76.9 | 91.7 | 64.8 | schematic | yes |
+| cmfb1_phase_margin (>= 45 deg) | cmpm1_deg | 70.6 | 74.1 | 66.6 | schematic | yes |
+| cmfb2_phase_margin (>= 45 deg) | cmpm2_deg | 67.1 | 70.8 | 62.9 | schematic | yes |
 | output_noise (<= 60 uVrms) | out_noise_uv (.noise estimate) | 23.2 | 21.1 | 24.4 | schematic | yes |
 | comparator_offset (+-30 mV, 20 samples) | offset_mv | -4.9..+5.3 nominal; -12.7..+18.7 over the 20 samples | -3.6..+3.6 | -4.6..+5.4 | schematic | yes |
 | no_bubbles, no_bubbles_mismatch (0) | bubbles | 0; 0 in all 20 samples | 0 | 0 | schematic | yes |
@@ -63,17 +63,21 @@ low.
 | thdn, thdn_stretch, model_dc_gain | model | not built (next step) | | | | pending |
 | logic_bench, logic_reset, logic_slack, logic_routed | logic | not built (next step) | | | | pending |
 
-Other figures of run 4:
-- Loop on transistors (dcgain): codes 5..7 at +0.5 V and 1..3 at -0.5 V; X1 peak 0.29 / 0.20 / 0.45 V,
-  X2 peak 0.35 / 0.27 / 0.45 V differential at typical / slow / fast; at idle (typical) codes 3..5, X1
-  0.31 V, X2 0.14 V. The correction's Rfb1 and C1 from the bench's own unit runs: 60.00 / 65.86 / 53.26
-  kohm and 30.08 / 33.59 / 26.72 pF.
-- efficiency: 98.6 mW in the load, the losses split as bridge and supply path 7.4 mW and inductor
-  resistance 6.5 mW, the filter's change of stored energy 0.85 mW (taken off the PVDD power).
-- Pulse bench (extracted bridge): dead_max_ns 1.98 / 2.17 / 1.84 (target 1 to 3 ns); overshoot above the
-  chip's PVDD 0.87..0.99 / 1.02..1.08 / 0.72..0.89 V and undershoot below its PVSS 0.67..0.72 / 0.79..0.82
+Two of the architecture's budgets are not met, and stand on signoff/pending: AVDD at idle 2.09 mW
+against 2.0 mW (the total, 3.98 mW, against 6), and X1's peak at fast, 0.43 V differential in the
+dcgain bench against +-0.35 V (OTA1's gain at +-0.45 V a side is 69.6 dB there).
+
+Other figures of run 5:
+- Loop on transistors (dcgain): codes 5..7 at +0.5 V and 1..3 at -0.5 V (1..2 at slow); X1 peak 0.29 /
+  0.21 / 0.43 V, X2 peak 0.38 / 0.34 / 0.45 V differential at typical / slow / fast; at idle (typical)
+  code 4 throughout, X1 0.25 V, X2 0.13 V. The correction's Rfb1 and C1 from the bench's own unit
+  runs: 60.00 / 65.86 / 53.26 kohm and 30.08 / 33.59 / 26.72 pF.
+- efficiency: 98.6 mW in the load, the losses split as bridge and supply path 7.8 mW and inductor
+  resistance 6.6 mW, the filter's change of stored energy 1.3 mW (taken off the PVDD power).
+- Pulse bench (extracted bridge): dead_max_ns 1.98 / 2.17 / 1.85 (target 1 to 3 ns); overshoot above the
+  chip's PVDD 0.87..0.99 / 1.01..1.08 / 0.71..0.89 V and undershoot below its PVSS 0.67..0.72 / 0.79..0.82
   / 0.59..0.64 V (a body diode clamping the node while the inductor current opposes the edge); largest
-  body-diode charge of an edge 40.5 / 41.7 / 38.6 pC; the chip's rail deviation 0.26 / 0.24 / 0.28 V;
+  body-diode charge of an edge 40.5 / 41.7 / 38.6 pC; the chip's rail deviation 0.34 / 0.30 / 0.38 V;
   one-slot widths at 50 % 33.8 and 32.0 ns (OUTP, OUTN) at typical; level-shifter skew -0.15 ns;
   PVDD power of both legs at idle 1.49 / 1.15 / 1.88 mW.
 - Ron of the switches (pulse bench; only capacitance is extracted, so the devices alone): PMOS 0.643 /
@@ -81,8 +85,9 @@ Other figures of run 4:
   layout/half_bridge.tcl's strap figures (17.6 mOhm PMOS, 50.8 mOhm NMOS, rails from both edges) 0.66 /
   0.63 / 0.67 and 0.695 / 0.62 / 0.75 ohm at typical / slow / fast (the architecture's 0.7 ohm at
   typical is met by both, with 5 mOhm to spare on the NMOS).
-- Operating points (stb): summing nodes 0.50 / 0.48 / 0.52 V (INT1) and 0.50 / 0.47 / 0.53 V (INT2).
-  Noise parts at typical: resistors 17.5 uVrms, OTA1 15.3 uVrms.
+- Operating points (stb): summing nodes 0.50 / 0.48 / 0.52 V (INT1) and 0.50 / 0.47 / 0.53 V (INT2);
+  each OTA's output common mode within 2.7 mV of its VCM (the .op, notes/ota-cm-offset.md). Noise
+  parts at typical: resistors 17.5 uVrms, OTA1 15.2 uVrms.
 - The bridge's 1.5 V at -6 dBFS is 1.41 V at the load (32/34.08): the dcgain bench's bridge mean at
   +0.5 V is 1.50 V and doc/wave.png (`make wave`, its own 8 us run at typical) shows the load at 1.41 V
   with the loop's shaped noise near 100 kHz on it.
@@ -100,10 +105,11 @@ Other figures of run 4:
   minimum, meas/pulse.py); run 2's peak was 127.6 / 106.5 % at typical, the held level is 100.39 / 99.98 %.
 - Rails and edges (finding O): the decoupling sits behind 15 ohm (notes/rail-ring-damping.md) and the
   dead time is 1.6 to 2.2 ns on the drawn core (notes/layout-dead-time.md). Pulse bench at typical /
-  slow / fast: the chip's rail deviation 0.55 / 0.44 / 0.62 V before (schematic, commit 8cb588b) and
-  0.26 / 0.24 / 0.28 V in run 4; diode charge 58.7 / 63.9 / 55.6 pC before, 40.5 / 41.7 / 38.6 pC
-  after; overshoot 0.93..0.95 / 1.04..1.05 / 0.83..0.84 V before, 0.87..0.99 / 1.02..1.08 / 0.72..0.89
-  V after (the diode's clamp, which damping does not move).
+  slow / fast: the chip's rail deviation 0.55 / 0.44 / 0.62 V before (schematic, commit 8cb588b),
+  0.26 / 0.24 / 0.28 V in run 4 (30 pF of decap) and 0.34 / 0.30 / 0.38 V in run 5 (13 pF, below);
+  diode charge 58.7 / 63.9 / 55.6 pC before, 40.5 / 41.7 / 38.6 pC in run 5; overshoot 0.93..0.95 /
+  1.04..1.05 / 0.83..0.84 V before, 0.87..0.99 / 1.01..1.08 / 0.71..0.89 V in run 5 (the diode's clamp,
+  which damping does not move).
 - Channel transient speed (finding P): XSPICE had cut ngspice's trtol to 1; the channel decks set
   `xtrtol=5` (notes/channel-sim-speed.md). The dcgain deck at typical, +0.5 V, plain ngspice on one
   thread, side by side with the deck of commit f3617ea on this machine: 4.54 us of circuit time a
@@ -123,15 +129,27 @@ Other figures of run 4:
   slow record -0.408 / -0.310 % and a fast one -0.742 / -0.354 % (notes/dcgain-corner-rc.md).
 - The drawn core (findings J, T, V): below. Faults: tests/faults/swapped_taps.patch (comparator 5's
   taps swapped, caught by no_bubbles at every corner: 49 bubbles) and tests/faults/pmos_ring_on_pvdd.patch
-  (caught by LVS); both caught in run 4.
-- Open observation: comparator decisions in the channel at slow against the bus read just before the
-  strobe (notes/quant-in-channel-decisions.md).
+  (caught by LVS); both caught in run 5.
+- In-channel comparator trips (found in this step's own records): on slow dcgain records the outer
+  comparators tripped 43 to 75 mV inside their taps (26 % of their thresholds), while the quant bench,
+  which holds the bus at VCM2, gave +-5 mV. Cause: OTA2's output common mode, the quantizer's bus, sat
+  +39 / +27 / +22 mV above VCM2 at slow / typical / fast, and a dual-difference comparator trips at its
+  taps only when bus and taps share a common mode (benches/tripcm.sp: about 2 mV of trip a mV of gap
+  for comparator 7; notes/quant-in-channel-decisions.md). Fix in the OTA (notes/ota-cm-offset.md): its
+  bias mirrors' references sit at the tail's |Vds| (a drain-shifting PMOS, gate at AVSS, under each)
+  and the CMFB tail's reference under a replica of the CMFB pair: output common mode +0.1 / -1.6 /
+  -2.4 mV from VCM2 (stb .op, schematic); on the slow records the bus sits +0.1 mV from the taps'
+  centre and no decision is wrong by more than 10 mV (33 and 32 before, at +0.5 and -0.5 V).
+- Half bridge area: the decap cut from 112 units (30 pF) to 49 (13 pF) behind the same 15 ohm, the
+  ring's damping rather than charge setting it: 0.0384 -> 0.0298 mm2 against the architecture's 0.03
+  (notes/half-bridge-area.md); the rails' first dip at an edge rises by 0.05 to 0.11 V (pulse bench at
+  the six crossings, doc/crossings.md); its other figures moved by 0.02 ns, 0.02 V and 1.7 pC at most.
 
 ## The drawn half bridge
 
 layout/half_bridge.tcl draws the half_bridge cell in Magic from the kit's device generators, with its
 straps placed by coordinates (`make`: build/layout/half_bridge.gds); layout/extract.tcl extracts it
-flat with capacitance (one device a finger, 3,150 devices) and layout/merge.py merges the parallel
+flat with capacitance (one device a finger, 3,087 devices) and layout/merge.py merges the parallel
 fingers (27 devices, junction areas summed; tests/test_merge.py). doc/half_bridge_layout.png shows it
 (`make layout-png`). From the top: the PMOS switch (25 rows of 4 x 22 unit fingers 5/0.5 um, an n+ ring
 on PVDD and a p+ ring on PVSS), the drivers band (input buffer, non-overlap logic, pre-drivers and
@@ -143,7 +161,7 @@ within 15 um of every diffusion.
 - Size: 90.38 x 329.93 um, 0.0298 mm2 against the architecture's 0.03 mm2 (`make`, build/layout/draw.log).
   The first drawing, with 112 decap units (30 pF), was 0.0384 mm2; the decap was cut to the ring's
   damping (notes/half-bridge-area.md).
-- Run 4 (`signoff run signoff/power_stage.toml` inside `.ci/run`): SIGNOFF PASS in 6.0 min. DRC: no
+- Run 5 (`signoff run signoff/power_stage.toml` inside `.ci/run`): SIGNOFF PASS in 3.1 min. DRC: no
   violation in the kit's KLayout deck or Magic's full rules. LVS: 27 devices and 4 ports match. The
   layout fault (tests/faults/pmos_ring_on_pvdd.patch, the PMOS array's outer p+ ring tied to PVDD) is
   caught by LVS: "the ports PVDD and PVSS are shorted (that net is the substrate's)".
@@ -188,31 +206,31 @@ what the run uses and calls `make test`.
 
 ![bridge nodes and load at typical](doc/wave.png)
 
-doc/wave.png is generated by meas/wave.py (`make wave`) from its own short run, benches/wave.sp: the
-dcgain deck's conditions at typical, +0.5 V input, cut to 8 us (made after run 4 on its commit's
-drawing: the extracted half bridge, the other blocks schematic).
+doc/wave.png is generated by meas/wave.py (`make wave`, 1.6 min) from its own short run, benches/wave.sp:
+the dcgain deck's conditions at typical, +0.5 V input, cut to 8 us (made on commit 4eca41d, run 5's:
+the extracted half bridge, the other blocks schematic).
 
 ## Bench times
 
-Wall time of each bench in run 4 (the whole run on 8 cores, up to about twelve ngspice runs at once,
+Wall time of each bench in run 5 (the whole run on 8 cores, up to about twelve ngspice runs at once,
 each on one thread), from its run folder's first and last file, and the process-minutes against the
 architecture's budget (design-review finding W):
 
 | bench | runs | wall time a run | process-min | budget |
 |---|---|---|---|---|
-| dcgain | 3 corners x 2 polarities side by side (18 us each) | 7.2 / 7.8 / 8.0 min (typical / slow / fast) | 46 | 60 |
-| idle, eff | 1 + 1 (16 and 15 us) | 6.7, 6.1 min | 13 | 20 |
-| pulse, stage | 3 + 1 | 3.7 to 4.0 min; 3.4 min | 15 | 25 |
-| quant | 3 + 20 mismatch samples | 0.8 to 0.9 min; a sample 1.2 min (1.7 at most) | 26 | 40 |
-| stb, noise | 3 + 3 | 3 to 4 s, under 2 s | 0.3 | 2 |
-| faults (2) | quant at 3 corners; a layout rebuild and LVS | 58 s; 155 s (check wall time) | about 6 | 40 |
-| DRC, LVS, pex of the drawn core | 1 each | 1.1, 1.5, 1.4 min | about 4 | (22 for the drawn core) |
+| dcgain | 3 corners x 2 polarities side by side (18 us each), after the unit-resistor and MIM runs | 3.3 / 3.4 / 3.9 min (typical / slow / fast) | 21 | 60 |
+| idle, eff | 1 + 1 (16 and 15 us) | 3.0, 2.7 min | 6 | 20 |
+| pulse, stage | 3 + 1 | 1.3 to 1.5 min; 0.9 min | 5 | 25 |
+| quant | 3 + 20 mismatch samples | 0.5 min; a sample 0.6 min (0.8 at most) | 14 | 40 |
+| stb, noise | 3 + 3 | 3 to 4 s, under 1 s | 0.2 | 2 |
+| faults (2) | quant at 3 corners; a layout rebuild and LVS | 0.5 min; 1.4 min | about 3 | 40 |
+| DRC, LVS, pex of the drawn core; netlists and cells | 1 each; both configurations | 0.6, 0.8, 0.8 min; 0.8 min each | about 6 | (22 for the drawn core) |
 
-About 110 process-minutes in all, against the architecture's 232. `signoff run
-signoff/classd.toml` took 12.4 min and `signoff run signoff/power_stage.toml` 6.0 min; the whole
-`.ci/run` 20.0 min (run 2: 28.0 min, with dcgain at 26.3 min a corner on the schematic bridge). A
-whole-channel run advances about 2.3 to 2.5 us of circuit time a minute inside that loaded run (18 us
-in 7.2 to 8 min), 4.5 us a minute alone on a core; `make wave` takes 1.7 min.
+About 55 process-minutes in all, against the architecture's 232. `signoff run signoff/classd.toml`
+took 5.8 min and `signoff run signoff/power_stage.toml` 3.1 min; the whole `.ci/run` 9.9 min (run 4:
+20.0 min, on a machine loaded by other work; run 2: 28.0 min, with dcgain at 26.3 min a corner on the
+schematic bridge). A whole-channel run advances about 4.6 to 5.5 us of circuit time a minute inside
+run 5 (18 us in 3.3 to 3.9 min); alone on a core, 4.5 us a minute at typical (the speed record above).
 
 ## Layout of the tree
 
