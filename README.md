@@ -119,6 +119,10 @@ Other figures of run 5:
   0.346 / 0.346 and 0.338 / 0.341 V; idle 3.7462 / 3.7466 mW; eff 87.813 / 87.814 %, loss split 7.075 /
   7.073 and 6.530 / 6.530 mW (schematic). The latches' decisions were checked at slow with
   meas/decisions.py: none wrong by more than 100 mV at xtrtol 5 (19 at 7 with the first-cut comparator).
+  Again after run 5, side by side on a lighter-loaded machine (`signoff sim signoff/classd.toml dcgain
+  --corner typical -j 2` in a worktree of f3617ea and in run 5's tree): at +0.5 V, 58,529 time points
+  in 211 s (5.1 us a minute, the schematic bridge) against 29,938 in 121 s (8.9 us a minute, the
+  extracted bridge with its parasitic capacitors): 1.74 times, with half the time points.
 - Comparator (findings R, S): input devices 8/1 um and latch NMOS 4/0.3 um, taps and bus capacitance
   doubled (notes/quant-offset-sigma.md): sigma 7.0 -> 4.95 mV (signoff's figure over the 20 samples),
   worst sample 25.4 -> 18.7 mV. Decision time at 1 mV overdrive, slow, strobe to the receiver's output:
