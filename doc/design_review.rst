@@ -77,7 +77,7 @@ stake), low (a statement or a record).
      - CI time cannot close with extracted finger arrays
      - 2,300-4,600 gates a leg extracted one device each: a 4-6 min run becomes 40-90 min
      - high
-     - layout/merge.py merges Magic's parallel fingers into one device per group (3,150 devices into 27 a leg, every capacitor kept), built by make
+     - layout/merge.py merges Magic's parallel fingers into one device per group (3,087 devices into 27 a leg on the drawing with 49 decap units, every capacitor kept), built by make
      - tests/test_merge.py; run 5: dcgain 3.3-3.9 min a corner on the merged core (README, bench times); the unmerged netlist agrees on the stage bench's Ron to seven digits (871 s against 0.39 s), but its whole stage run did not finish in 120 min: that comparison stays open (signoff/pending: merge_vs_fingers)
    * - K
      - The THD+N target could not close with the noise budget
