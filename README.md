@@ -185,7 +185,12 @@ within 15 um of every diffusion.
   7,304 s), and a second run given 600 min was stopped unfinished after 45 min of ngspice. The bench's
   Ron part alone (its two held-on half bridges at slow, an operating point, run by hand with the same
   models and netlists) took 871 s unmerged against 0.39 s merged and gave the same Ron to seven digits,
-  0.6094844 and 0.5698704 ohm. So the comparison of the whole stage bench stands unmade: the merge is
+  0.6094844 and 0.5698704 ohm. A third try, on the drawing of commit 37417b1 (112 decap units, 3,150
+  devices a half bridge), given 265 min on one thread beside the other work of 2026-12-21, was stopped
+  by its time-out unfinished (15,900 s); the merged netlist of the same drawing ran the bench in 101 s
+  of ngspice (peak_pct 99.986 / 100.36 %, dead_ns 1.7745, diode_pc 42.1 pC, rail_dev_v 0.241 V).
+  Cut to 0.3 us of circuit time, the unmerged deck had not finished after 30 min with ngspice's
+  default solver or with KLU. So the comparison of the whole stage bench stands unmade: the merge is
   shown equal on the operating point only (listed on signoff/pending as merge_vs_fingers).
 
 ## Tools this project needs
