@@ -11,7 +11,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SO := build/pwm_cosim.so
-RTL := rtl/pwm_cosim.v rtl/pwm_gen.sv
+RTL := rtl/pwm_cosim.v rtl/pwm_gen.sv rtl/overload.sv
 LAYOUT := build/layout/half_bridge.gds
 FINGERS := build/layout/half_bridge_fingers.spice
 MERGED := build/layout/half_bridge_merged.spice
@@ -24,7 +24,7 @@ all: $(SO) $(MERGED)
 $(SO): $(RTL)
 	rm -rf build/pwm_cosim_obj_dir $(SO)
 	mkdir -p build
-	cd build && ngspice vlnggen ../rtl/pwm_cosim.v ../rtl/pwm_gen.sv > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	cd build && ngspice vlnggen ../rtl/pwm_cosim.v ../rtl/pwm_gen.sv ../rtl/overload.sv > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $(SO) || (cat build/vlnggen.log; echo "vlnggen made no $(SO)"; exit 1)
 
 # The half bridge: drawn by Magic from the kit's generators, extracted flat with capacitance (one
