@@ -1,15 +1,4 @@
-* classd: the squarewave-driver audio output channel, the top (a parent: .included by the decks).
-* A differential analog input VINP/VINN is turned, by a second-order CIFB delta-sigma loop (two
-* active-RC integrators, loop_filter), a 9-level flash quantizer (quantizer) and double-sided PWM logic
-* (rtl/pwm_gen.sv, simulated through d_cosim), into the drive of two PVDD half bridges whose nodes
-* OUTP/OUTN feed an off-chip LC filter and a 32 ohm speaker. OUTP-OUTN follows +3 (VINP-VINN).
-* Ports: VINP VINN CLK EN IBIAS AVDD DVDD AVSS PVDD PVSS OUTP OUTN
-*   CLK 32 MHz (DVDD levels), EN active high (low: both bridge nodes at PVSS, integrators reset),
-*   IBIAS 10 uA flowing into the pin, AVDD = DVDD 1.62..1.98 V, PVDD 3.0..3.6 V.
-* Operating point: AVDD about 1 mA (two OTAs), ladder from PVDD about 30 uA, bridge idle at code 4.
-* Everything below is transistors, kit resistors and MIM, and kit standard cells, but for the PWM
-* logic, which is RTL through d_cosim with Verilator: it is entered and left through XSPICE bridges,
-* each behind a kit standard cell (receiver) or in front of one (driver), with set delays.
+* classd: the channel's top
 
 * The parents it places (leaf cells come from the sign-off configuration's [library]):
 .include loop_filter.spice
