@@ -6,6 +6,9 @@
 #   make test       the short tests of the measurement code, then the whole sign-off run
 #   make signoff    the whole sign-off run alone
 #   make layout-png draw doc/half_bridge_layout.png from the drawn half bridge
+#   make build/model/Vtb_model   the real-number model's testbench, Verilator (model/*.sv, rtl/*.sv)
+#   make build/model/tb_model.vvp the same in Icarus Verilog
+#   make model-first-run          the model against the ideal loop, then at plausible typical values
 
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
@@ -16,7 +19,7 @@ LAYOUT := build/layout/half_bridge.gds
 FINGERS := build/layout/half_bridge_fingers.spice
 MERGED := build/layout/half_bridge_merged.spice
 
-.PHONY: all model wave test unit signoff clean layout-png
+.PHONY: all model wave test unit signoff clean layout-png model-first-run
 
 all: $(SO) $(MERGED)
 
@@ -48,12 +51,30 @@ layout-png: $(LAYOUT)
 model:
 	$(PYTHON) model/loop_design.py --search
 
+# The real-number model: its package first, then its blocks, the testbench and the PWM logic's RTL.
+MODEL_SV := model/expm2.sv $(filter-out model/expm2.sv,$(sort $(wildcard model/*.sv)))
+RTL_SV := $(sort $(wildcard rtl/*.sv))
+VERILATOR_MODEL := --binary -j 2 -O3 --x-assign fast --x-initial fast --no-sched-zero-delay --timescale 1ns/1fs
+
+build/model/Vtb_model: $(MODEL_SV) $(RTL_SV)
+	rm -rf build/model/obj
+	mkdir -p build/model
+	verilator $(VERILATOR_MODEL) --top-module tb_model --Mdir build/model/obj $(MODEL_SV) $(RTL_SV) \
+	  -o ../Vtb_model > build/model/verilator.log 2>&1 || (cat build/model/verilator.log; exit 1)
+
+build/model/tb_model.vvp: $(MODEL_SV) $(RTL_SV)
+	mkdir -p build/model
+	iverilog -g2012 -s tb_model -o $@ $(MODEL_SV) $(RTL_SV)
+
+model-first-run: build/model/Vtb_model
+	$(PYTHON) model/first_run.py
+
 wave: $(SO) $(MERGED)
 	signoff sim signoff/classd.toml wave --corner typical --out build/wave
 	mkdir -p doc
 	$(PYTHON) -m meas.wave build/wave/spec/wave/typical doc/wave.png
 
-unit:
+unit: build/model/Vtb_model build/model/tb_model.vvp
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(SO) $(MERGED)
