@@ -52,7 +52,7 @@ model:
 	$(PYTHON) model/loop_design.py --search
 
 # The real-number model: its package first, then its blocks, the testbench and the PWM logic's RTL.
-MODEL_SV := model/expm2.sv $(filter-out model/expm2.sv,$(sort $(wildcard model/*.sv)))
+MODEL_SV := model/expm2.sv $(filter-out model/expm2.sv model/tb_logic.sv model/tb_reset.sv model/pwm_check.sv,$(sort $(wildcard model/*.sv)))
 RTL_SV := $(sort $(wildcard rtl/*.sv))
 VERILATOR_MODEL := --binary -j 2 -O3 --x-assign fast --x-initial fast --no-sched-zero-delay --timescale 1ns/1fs
 

@@ -1,6 +1,6 @@
 // overload detector
 module overload #(
-    parameter int RUN = 32  // samples of code 0 or 8 in a row; longest run at full scale, PVDD 3.0 V, well below (doc/datasheet.md)
+    parameter int RUN = 40000  // samples of code 0 or 8 in a row that fire it
 ) (
     input  logic       clk,
     input  logic       en,

@@ -1,7 +1,7 @@
 // PWM logic: 9-level code to double-sided PWM
 module pwm_gen #(
     parameter int STROBE_SLOT = 7,  // strobe at the falling edge in this slot (model/loop_design.py)
-    parameter int OVL_RUN     = 32  // overload detector's run of codes 0 or 8 (rtl/overload.sv)
+    parameter int OVL_RUN     = 40000  // twice the longest run of codes 0 or 8 at full scale, 20 Hz, PVDD 3.0 V (doc/datasheet.md)
 ) (
     input  logic       clk,    // 32 MHz slot clock
     input  logic       en,     // enable, asynchronous, active high

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""compare bench (make compare; no row uses it): the model against the transistors at one corner
+(design-review finding E).
+
+Side by side at the bench's corner: the model's block runs (model/params.py) and the whole channel on
+transistors, benches/dcgain.sp run to TSTOP at idle (0 V) and at +0.5 V (the -6 dBFS peak, held: a
+20 us run spans 2 % of a 1 kHz period). Then the model at the same inputs with the block runs'
+parameters. For each input, over the samples from SETTLE after switching starts: the code histogram
+(codes read from the comparators' outputs after each strobe; the model's decided codes) and the X1
+and X2 peaks. Prints both side by side and a line 'MISMATCH ...' wherever they part by more than
+the limits below; a mismatch is recorded in notes/, not passed over.
+"""
+
+import os
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from meas import dcgain  # noqa: E402
+from meas.common import MeasureError, main, read_wrdata  # noqa: E402
+from meas.signal import strobe_edges, switching_start  # noqa: E402
+from meas.spicerun import deck_text, simulate  # noqa: E402
+from model import params, run as model  # noqa: E402
+
+INPUTS = {"idle": 0.0, "peak": 0.5}
+TSTOP = 22e-6       # s: about 20 us of switching
+SETTLE = 1e-6       # s after switching starts
+TEN = 2e-6
+MINUTES = 40
+HIST_LIMIT = 0.10   # largest difference of a code's share
+PEAK_LIMIT = 0.25   # largest relative difference of an X1 or X2 peak
+
+
+def transistor_texts(folder):
+    texts = {}
+    for name, vdiff in INPUTS.items():
+        text = deck_text("dcgain.sp", f"compare: transistors at vdiff = {vdiff} V", {"vdiff": vdiff})
+        cut = text.replace(".tran 0.5n 18u 0 5n", f".tran 0.5n {TSTOP * 1e6:g}u 0 5n")
+        if cut == text:
+            raise MeasureError("benches/dcgain.sp has no '.tran 0.5n 18u 0 5n' line to cut")
+        texts[folder / f"tr_{name}"] = cut
+    return texts
+
+
+def transistor_reading(path):
+    d = read_wrdata(path, dcgain.NAMES)
+    t = d["scale"]
+    strobes, level = strobe_edges(t, d["clkc"])
+    start = switching_start(t, d["vbr"]) + SETTLE
+    strobes = strobes[strobes >= start]
+    codes = dcgain.codes_at(t, [d[f"dq{i}"] for i in range(8)], strobes, level)
+    inside = t >= start
+    return codes, float(np.max(np.abs(d["x1"][inside]))), float(np.max(np.abs(d["x2"][inside])))
+
+
+def model_reading(rec):
+    keep = rec["scale"] > model.switching_start(rec) + SETTLE
+    return (rec["code"][keep].astype(int), float(np.max(np.abs(rec["x1_v"][keep]))),
+            float(np.max(np.abs(rec["x2_v"][keep]))))
+
+
+def histogram(codes):
+    counts = np.bincount(np.asarray(codes, int), minlength=9)[:9]
+    return counts / max(1, counts.sum())
+
+
+def run():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    texts = transistor_texts(folder)
+    errors = []
+
+    def transistors():
+        try:
+            simulate(texts, "dcgain.txt", MINUTES)
+        except MeasureError as error:
+            errors.append(error)
+
+    thread = threading.Thread(target=transistors)
+    thread.start()
+    p, _ = params.block_runs(folder)
+    thread.join()
+    if errors:
+        raise errors[0]
+    params.write_params(p, folder / "model.params")
+    mismatches = 0
+    for name, vdiff in INPUTS.items():
+        tr_codes, tr_x1, tr_x2 = transistor_reading(folder / f"tr_{name}" / "dcgain.txt")
+        rec, _ = model.simulate(folder / "model.params", folder / f"model_{name}", TSTOP, vdc=vdiff, ten=TEN)
+        md_codes, md_x1, md_x2 = model_reading(rec)
+        ht, hm = histogram(tr_codes), histogram(md_codes)
+        print(f"{name} ({vdiff:+.1f} V): {len(tr_codes)} transistor samples, {len(md_codes)} model samples")
+        print("  code        " + " ".join(f"{k:6d}" for k in range(9)))
+        print("  transistors " + " ".join(f"{v:6.3f}" for v in ht))
+        print("  model       " + " ".join(f"{v:6.3f}" for v in hm))
+        print(f"  X1 peak: transistors {tr_x1:.3f} V, model {md_x1:.3f} V; X2 peak: transistors {tr_x2:.3f} V, model {md_x2:.3f} V")
+        worst = float(np.max(np.abs(ht - hm)))
+        if worst > HIST_LIMIT:
+            mismatches += 1
+            print(f"  MISMATCH: a code's share differs by {worst:.3f} (limit {HIST_LIMIT})")
+        for label, a, b in (("X1", tr_x1, md_x1), ("X2", tr_x2, md_x2)):
+            if abs(b - a) > PEAK_LIMIT * a:
+                mismatches += 1
+                print(f"  MISMATCH: {label} peak differs by {100 * (b - a) / a:+.0f} % (limit {100 * PEAK_LIMIT:.0f} %)")
+    print(f"compare: {mismatches} mismatches")
+
+
+if __name__ == "__main__":
+    main(run)

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""model_gain bench: the model's closed-loop DC gain against the transistors' at the same corner.
+
+At the bench's corner, side by side: the block runs of model/params.py (which include the unit
+resistor and MIM run) and the whole channel on transistors, benches/dcgain.sp cut to TSTOP, at +0.5 V
+and -0.5 V. Then the model with the block runs' parameters at the same inputs, through the same
+50 ohm source and with EN at the same time. Both are averaged over the same window (WINDOW samples
+from SETTLE after the bridge starts to switch) and corrected for the first integrator's change of
+state with the corner's own Rfb1*C1 (design-review finding U). Prints each gain error, then
+agree_pct = model's - transistors' (percentage points), for +0.5 V and then -0.5 V.
+"""
+
+import os
+import sys
+import threading
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from meas import dcgain  # noqa: E402
+from meas.common import MeasureError, figure, main, read_wrdata  # noqa: E402
+from meas.spicerun import deck_text, simulate  # noqa: E402
+from model import params, run as model  # noqa: E402
+
+POLARITIES = {"pos": 0.5, "neg": -0.5}
+TSTOP = 8e-6        # s: switching from about 2.6 us, then SETTLE and WINDOW samples
+SETTLE = 1e-6       # s after the bridge starts to switch
+WINDOW = 16         # samples (4 us): with the corner's own Rfb1*C1 the ideal loop leaves 0.000 % (finding U)
+TEN = 2e-6          # s, EN's rising edge, as benches/dcgain.sp
+MINUTES = 20
+
+
+def transistor_runs(folder):
+    """dcgain.sp cut to TSTOP at both polarities; returns the wrdata files."""
+    runs = {name: folder / f"tr_{name}" for name in POLARITIES}
+    texts = {}
+    for name, vdiff in POLARITIES.items():
+        text = deck_text("dcgain.sp", f"model_gain: transistors at vdiff = {vdiff} V", {"vdiff": vdiff})
+        cut = text.replace(".tran 0.5n 18u 0 5n", f".tran 0.5n {TSTOP * 1e6:g}u 0 5n")
+        if cut == text:
+            raise MeasureError("benches/dcgain.sp has no '.tran 0.5n 18u 0 5n' line to cut")
+        texts[runs[name]] = cut
+    return runs, texts
+
+
+def run():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    runs, texts = transistor_runs(folder)
+    # transistor runs and block runs side by side
+    errors = []
+
+    def transistors():
+        try:
+            simulate(texts, "dcgain.txt", MINUTES)
+        except MeasureError as error:
+            errors.append(error)
+
+    thread = threading.Thread(target=transistors)
+    thread.start()
+    p, _ = params.block_runs(folder)
+    thread.join()
+    if errors:
+        raise errors[0]
+    rfb1, c1 = p["rfb1_ohm"], p["c1_f"]
+    params.write_params(p, folder / "model.params")
+    agree = []
+    for name, vdiff in POLARITIES.items():
+        tr = dcgain.measure_dc(read_wrdata(runs[name] / "dcgain.txt", dcgain.NAMES), rfb1, c1,
+                               settle=SETTLE, samples=WINDOW)
+        if len(tr) != 1:
+            raise MeasureError(f"transistor run {name}: {len(tr)} input segments, one expected")
+        tr = tr[0]
+        md = model.dc_gain(folder / "model.params", folder / f"model_{name}", vdiff, TEN, TSTOP,
+                           SETTLE, WINDOW, rfb1, c1)
+        print(f"input {vdiff:+.1f} V: transistors {tr['err_pct']:+.4f} % (codes {tr['code_min']}..{tr['code_max']}, "
+              f"X1 peak {tr['x1_peak']:.3f} V), model {md['err_pct']:+.4f} % (codes {md['code_min']}..{md['code_max']}, "
+              f"X1 peak {md['x1_peak']:.3f} V)")
+        agree.append(md["err_pct"] - tr["err_pct"])
+    for value in agree:
+        figure("agree_pct", value)
+
+
+if __name__ == "__main__":
+    main(run)

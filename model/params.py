@@ -1,0 +1,178 @@
+"""Block runs of the model benches: the channel's blocks simulated at the bench's own corner, and the
+model's parameters taken from them.
+
+Five decks at the corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; meas/spicerun.py), side by side:
+  rcunit.sp   one unit resistor of Rin's geometry and one MIM of C1's geometry: every loop resistor
+              scales with the unit (one res_high_po width), C2 with C1 (one MIM)
+  model/ota.sp  each OTA's open-loop DC gain, unity-gain frequency and differential output limits,
+              in its integrator's load
+  quant.sp    the eight comparators' trip points in place on the ladder (the bus's differential
+              at each decision), which are the model's thresholds
+  pulse.sp    each half bridge's Ron (high and low side), its dead time and the delay from the
+              logic's edge to the bridge node's edge
+  noise.sp    the .noise estimate's spectrum at the load, for the seeded noise sequence
+Nothing is kept between benches; the parameter file and the noise table are written in the bench's
+own folder.
+"""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from meas import dcgain, pulse, quant
+from meas.common import MeasureError, read_wrdata
+from meas.signal import crossings
+from meas.spicerun import ROOT, deck_text, simulate
+
+MINUTES = 10
+LOOP_FILTER = ROOT / "spice" / "loop_filter.spice"
+# bench conditions (benches/channel.inc): source, package, filter, load; the model's time step
+BENCH = {"rs_ohm": 50.0, "rpk_pvdd_ohm": 0.05, "rpk_pvss_ohm": 0.05, "lf_h": 22e-6, "rl_ohm": 1.04,
+         "cf_f": 25.6e-9, "rload_ohm": 32.0, "step_s": 31.25e-9 / 8}
+# comparator delay, strobe edge to decision at 1 mV (decide bench, notes/quant-decision-time.md); fast
+# was not measured: typical's, the longer
+TCMP = {"typical": 1.0e-9, "slow": 1.9e-9, "fast": 1.0e-9}
+TBUS = 10.4e-9   # s, the quantizer's input bus: 1.58 k + OTA2's about 1 k into 4 pF (spice/quantizer.spice)
+VDIODE = 0.8     # V, a g5v0d10v5 body diode at the inductor's current
+
+
+def loop_values(path=LOOP_FILTER):
+    """The loop filter's .param values (lf_*), in ohm and pF, evaluated in file order."""
+    values = {}
+    for line in Path(path).read_text().split("\n"):
+        match = re.match(r"\s*\.param\s+(lf_\w+)\s*=\s*(.+?)\s*$", line, re.I)
+        if not match:
+            continue
+        expr = match[2].strip("{}").replace("k", "e3") if re.fullmatch(r"[\d.]+k", match[2]) else match[2].strip("{}")
+        try:
+            values[match[1]] = float(eval(expr, {"__builtins__": {}}, dict(values)))  # noqa: S307
+        except Exception as error:  # a garbled value is an error, never a default
+            raise MeasureError(f"{path}: .param {match[1]} = {match[2]}: {error}") from None
+    for name in ("lf_rin", "lf_rff", "lf_r12", "lf_c1_pf", "lf_c2_pf", "lf_rcm1", "lf_rcm2"):
+        if name not in values:
+            raise MeasureError(f"{path}: no .param {name}")
+    return values
+
+
+def log_figures(path, names):
+    """Figures 'name = number' from an ngspice log: each must appear once and be finite."""
+    text = Path(path).read_text(errors="replace") if Path(path).is_file() else None
+    if text is None:
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for name in names:
+        match = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.M)
+        if len(match) != 1:
+            raise MeasureError(f"{path}: {len(match)} lines '{name} = number', one needed")
+        try:
+            found[name] = float(match[0])
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {match[0]!r} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{path}: {name} is {found[name]}")
+    return found
+
+
+def ota_values(log):
+    """OTA1 and OTA2: DC gain (dB), unity-gain frequency in the integrator's load (Hz), differential
+    output limit (V, the smaller magnitude of the two open-loop limits)."""
+    names = [f"a{i}_{k}" for i in (1, 2) for k in ("gain_db", "ugf_hz", "vmax_v", "vmin_v")]
+    f = log_figures(log, names)
+    out = {}
+    for i in (1, 2):
+        out[f"ota{i}_gain_db"] = f[f"a{i}_gain_db"]
+        out[f"ota{i}_gbw_hz"] = f[f"a{i}_ugf_hz"]
+        out[f"ota{i}_xmax_v"] = min(abs(f[f"a{i}_vmax_v"]), abs(f[f"a{i}_vmin_v"]))
+        if out[f"ota{i}_gain_db"] < 20 or out[f"ota{i}_xmax_v"] < 0.05:
+            raise MeasureError(f"{log}: OTA{i} gain {out[f'ota{i}_gain_db']:.3g} dB or limit "
+                               f"{out[f'ota{i}_xmax_v']:.3g} V is no amplifier")
+    return out
+
+
+def trip_points(path):
+    """The eight comparators' trip points, volts differential at the bus, in the order of the code."""
+    data = read_wrdata(path, quant.INPUTS + quant.TAPS + quant.BITS)
+    clk = data["v(clkc)"]
+    edges = quant.strobe_edges(clk)
+    level = (float(np.max(clk)) + float(np.min(clk))) / 2
+    bits = np.column_stack([data[name] for name in quant.BITS])
+    code_bits = quant.decisions(bits, edges, level)
+    at = quant.read_points(edges[:-1])
+    vin = (data["v(xq.bp)"] - data["v(xq.bn)"])[at]
+    trips = []
+    for i in range(8):
+        n1 = int(np.argmax(code_bits[:, i]))
+        if n1 == 0 or not code_bits[n1, i]:
+            raise MeasureError(f"{path}: comparator {i} never trips in the ramp")
+        trips.append(float((vin[n1 - 1] + vin[n1]) / 2))
+    if any(b <= a for a, b in zip(trips, trips[1:])):
+        raise MeasureError(f"{path}: trip points not in order: {trips}")
+    return trips
+
+
+def bridge_values(folder):
+    """Ron of each side (ohm, from the deck's .meas), the dead time (mean of the least and largest
+    over every edge, s) and the delay from the pattern's edge to the node at half PVDD (s, mean of
+    rise and fall over both legs)."""
+    f = log_figures(folder / "run.log", ["ron_p_ohm", "ron_n_ohm"])
+    d = read_wrdata(folder / "pulse.dat", pulse.VECTORS)
+    t = d["scale"]
+    pvdd = float(np.mean(d["pvdd_nom"]))
+    dead, delay = [], []
+    for leg in ("p", "n"):
+        dead += pulse.leg_dead_times(t, d["gp_" + leg], d["gn_" + leg], d["pvdd_chip"], d["pvss_chip"], 0.1 * pvdd)
+        half = 0.5 * float(np.max(d["pat_" + leg]))
+        for rising in (True, False):
+            delay += pulse.delays(t, d["pat_" + leg], half, d["out_" + leg], 0.5 * pvdd, rising)
+    if len(dead) < 4 or len(delay) < 4:
+        raise MeasureError(f"{folder}: {len(dead)} dead times and {len(delay)} delays, too few")
+    return {"ron_hs_ohm": f["ron_p_ohm"], "ron_ls_ohm": f["ron_n_ohm"],
+            "tdead_s": 0.5 * (min(dead) + max(dead)), "tdel_s": float(np.mean(delay))}
+
+
+def noise_table(path):
+    """(frequency, V/sqrt(Hz) at the load) of the .noise estimate."""
+    data = read_wrdata(path, ["onoise_spectrum"])
+    return data["scale"], data["onoise_spectrum"]
+
+
+def corner():
+    """The bench's corner name and PVDD from signoff's environment."""
+    name, pvdd = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_PVDD")
+    if not name or not pvdd:
+        raise MeasureError("SIGNOFF_CORNER and SIGNOFF_PVDD must be set (run through signoff)")
+    return name, float(pvdd)
+
+
+def block_runs(folder):
+    """Run the five block decks at the corner in folder/blocks/*; return (parameters, noise table).
+    The parameters are the model's, in SI units, keyed as model/tb_model.sv reads them."""
+    name, pvdd = corner()
+    runs = {"rc": "rcunit.sp", "ota": "model/ota.sp", "quant": "quant.sp", "pulse": "pulse.sp", "noise": "noise.sp"}
+    blocks = {key: folder / "blocks" / key for key in runs}
+    simulate({blocks[key]: deck_text(deck, f"{key} block run for the model") for key, deck in runs.items()},
+             None, MINUTES)
+    lf = loop_values()
+    rfb1, c1 = dcgain.read_rc(blocks["rc"] / "run.log")
+    scale = rfb1 / (3 * lf["lf_rin"])          # every loop resistor is res_high_po of one width
+    rres = lf.get("lf_rres", 0.0) * scale
+    p = {"pvdd_v": pvdd, **BENCH,
+         "rin_ohm": lf["lf_rin"] * scale, "rfb1_ohm": rfb1, "r12_ohm": lf["lf_r12"] * scale,
+         "rff_ohm": lf["lf_rff"] * scale, "rfb2_ohm": 3 * lf["lf_rff"] * scale,
+         "rcm1_ohm": lf["lf_rcm1"] * scale, "rcm2_ohm": lf["lf_rcm2"] * scale,
+         "gres_s": 1.0 / rres if rres > 0 else 0.0,
+         "c1_f": c1, "c2_f": c1 * lf["lf_c2_pf"] / lf["lf_c1_pf"],
+         "tbus_s": TBUS * scale * c1 / (lf["lf_c1_pf"] * 1e-12), "tcmp_s": TCMP.get(name, max(TCMP.values())),
+         "vdiode_v": VDIODE}
+    p.update(ota_values(blocks["ota"] / "run.log"))
+    p.update({f"thr{i}_v": v for i, v in enumerate(trip_points(blocks["quant"] / "quant.dat"))})
+    p.update(bridge_values(blocks["pulse"]))
+    return p, noise_table(blocks["noise"] / "noise_spectra.txt")
+
+
+def write_params(p, path):
+    """The key = value file that the model's bench top reads (+params=)."""
+    Path(path).write_text("".join(f"{key} = {value:.9g}\n" for key, value in p.items()))
