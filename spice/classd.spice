@@ -16,11 +16,13 @@ XMB2 IB2 IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd
 * estimated wire load: the bias line runs to both OTAs, about 200 um of metal 2
 Cw_ib IBIAS AVSS 20f
 
-* ---- VCM1: OTA1's output common mode, AVDD/2 from two equal res_high_po (18 uA at 1.8 V) -------
-* two equal bodies (w 0.69, l 100: about 47 k each), so the ratio holds over corners
-XRV1 AVDD VCM1 AVSS sky130_fd_pr__res_high_po w=0.69 l=100
-XRV2 VCM1 AVSS AVSS sky130_fd_pr__res_high_po w=0.69 l=100
-* MIM decoupling, 30 x 30 um (1.8 pF): the CMFB's reference stays quiet against AVDD ripple
+* ---- VCM1: OTA1's output common mode, AVDD/2 from two equal res_high_po (4.8 uA at 1.8 V) ------
+* two equal bodies (w 0.69, l 400: about 188 k each), so the ratio holds over corners; only gates
+* hang on VCM1, so 4.8 uA does (AVDD budget, notes/avdd-idle-budget.md)
+XRV1 AVDD VCM1 AVSS sky130_fd_pr__res_high_po w=0.69 l=400
+XRV2 VCM1 AVSS AVSS sky130_fd_pr__res_high_po w=0.69 l=400
+* MIM decoupling, 30 x 30 um (1.8 pF): the CMFB's reference stays quiet against AVDD ripple (pole
+* 0.9 MHz, tau 0.17 us against EN at 2 us)
 XCV1 VCM1 AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---- the analog loop: integrators, then the flash quantizer --------------------------------------

@@ -33,20 +33,22 @@ XM3 N1 NB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=270 l=20 nf=18 ad=39.15 as=43.5 p
 XM4 N2 NB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=270 l=20 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
 
 * second stage
-* common source, 150 uA: gm6 2.4 mS puts the output pole near 110 MHz, twice the loop's crossover
+* common source, 120 uA: gm6 2.05 mS puts the output pole near 95 MHz, twice the loop's crossover
 XM6A OUTP N1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.7 ps=82.3
 XM6B OUTN N2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.7 ps=82.3
-* loads, 140 uA: 14 units; Vdsat 0.12 V leaves the +0.45 V swing 0.24 V at 1.62 V
-XM7A OUTP IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=224 l=1 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
-XM7B OUTN IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=224 l=1 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
+* loads, 120 uA: 12 units (AVDD budget, notes/avdd-idle-budget.md); Vdsat 0.12 V leaves the +0.45 V
+* swing 0.24 V at 1.62 V
+XM7A OUTP IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=192 l=1 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
+XM7B OUTN IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=192 l=1 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
 
 * Miller compensation
 * Cc 3.3 pF: GBW gm1/(2 pi Cc) about 60 MHz, the integrator loop crossing near 50 MHz
 XCCA ZA OUTP sky130_fd_pr__cap_mim_m3_1 w=30 l=55
 XCCB ZB OUTN sky130_fd_pr__cap_mim_m3_1 w=30 l=55
-* nulling resistor 0.9 kohm = (1 + CL/Cc)/gm6: the zero onto the output pole
-XRZA N1 ZA AVSS sky130_fd_pr__res_high_po w=1.41 l=2.7
-XRZB N2 ZB AVSS sky130_fd_pr__res_high_po w=1.41 l=2.7
+* nulling resistor 1.08 kohm, about 1.1 x (1 + CL/Cc)/gm6: the zero just under the output pole
+* (fast 63 deg; 1.2 kohm runs slow's crossing to 98 MHz)
+XRZA N1 ZA AVSS sky130_fd_pr__res_high_po w=1.41 l=3.5
+XRZB N2 ZB AVSS sky130_fd_pr__res_high_po w=1.41 l=3.5
 
 * common-mode feedback
 * CMFB pair, 10 uA each: gm/Id 23, Vgs 0.70 V at ss leaves the tail 0.12 V at VCM 0.81 V
