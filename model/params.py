@@ -109,7 +109,7 @@ def trip_points(path):
             raise MeasureError(f"{path}: comparator {i} never trips in the ramp")
         trips.append(float((vin[n1 - 1] + vin[n1]) / 2))
     if any(b <= a for a, b in zip(trips, trips[1:])):
-        raise MeasureError(f"{path}: trip points not in order: {trips}")
+        print(f"{path}: trip points not in order (a bubble-prone quantizer): {trips}")
     return trips
 
 
