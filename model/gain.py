@@ -24,8 +24,8 @@ from meas.spicerun import deck_text, simulate  # noqa: E402
 from model import params, run as model  # noqa: E402
 
 POLARITIES = {"pos": 0.5, "neg": -0.5}
-TSTOP = 8e-6        # s: switching from about 2.6 us, then SETTLE and WINDOW samples
-SETTLE = 1e-6       # s after the bridge starts to switch
+TSTOP = 9.5e-6      # s: switching from about 2.55 us, then SETTLE and WINDOW samples
+SETTLE = 2.5e-6     # s after the bridge starts to switch: 1 us left up to 0.7 % (notes/model-gain-settle.md)
 WINDOW = 16         # samples (4 us): with the corner's own Rfb1*C1 the ideal loop leaves 0.000 % (finding U)
 TEN = 2e-6          # s, EN's rising edge, as benches/dcgain.sp
 MINUTES = 20
