@@ -6,6 +6,8 @@
 #   make test       the short tests of the measurement code, then the whole sign-off run
 #   make signoff    the whole sign-off run alone
 #   make layout-png draw doc/half_bridge_layout.png from the drawn half bridge
+#   make plots      the datasheet's model plots (model/plots.py); EFF=RUN_FOLDER adds doc/loss_split.png
+#   make compare    the model against a 22 us transistor run at typical (model/compare.py, finding E)
 #   make build/model/Vtb_model   the real-number model's testbench, Verilator (model/*.sv, rtl/*.sv)
 #   make build/model/tb_model.vvp the same in Icarus Verilog
 #   make model-first-run          the model against the ideal loop, then at plausible typical values
@@ -85,3 +87,16 @@ test: $(SO) $(MERGED) unit signoff
 
 clean:
 	rm -rf build
+
+# The datasheet's model plots (model/plots.py at typical: the block runs, then the model), copied into
+# doc/; with EFF=RUN_FOLDER (an eff bench's run folder) also doc/loss_split.png from its figures.
+.PHONY: plots
+plots: $(MERGED) build/model/Vtb_model
+	signoff sim signoff/classd.toml plots --corner typical --out build/plots
+	cp build/plots/spec/plots/typical/model_spectrum.png build/plots/spec/plots/typical/model_thdn_level.png doc/
+	if [ -n "$(EFF)" ]; then $(PYTHON) model/plots.py --eff $(EFF) --out doc/loss_split.png; fi
+
+# The model against the transistors: code histograms and X1, X2 peaks at idle and +0.5 V (finding E).
+.PHONY: compare
+compare: $(SO) $(MERGED) build/model/Vtb_model
+	signoff sim signoff/classd.toml compare --corner typical --out build/compare
