@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas import dcgain  # noqa: E402
-from meas.common import MeasureError, main, read_wrdata  # noqa: E402
+from meas.common import MeasureError, figure, main, read_wrdata  # noqa: E402
 from meas.signal import strobe_edges, switching_start  # noqa: E402
 from meas.spicerun import deck_text, simulate  # noqa: E402
 from model import params, run as model  # noqa: E402
@@ -31,6 +31,7 @@ INPUTS = {"idle": 0.0, "peak": 0.5}
 TSTOP = 22e-6       # s: about 20 us of switching
 SETTLE = 1e-6       # s after switching starts
 TEN = 2e-6
+START = 0.55e-6     # s from EN to switching: two synchronising flops and two samples
 MINUTES = 40
 HIST_LIMIT = 0.10   # largest difference of a code's share
 PEAK_LIMIT = 0.25   # largest relative difference of an X1 or X2 peak
@@ -58,10 +59,13 @@ def transistor_reading(path):
     return codes, float(np.max(np.abs(d["x1"][inside]))), float(np.max(np.abs(d["x2"][inside])))
 
 
-def model_reading(rec):
-    keep = rec["scale"] > model.switching_start(rec) + SETTLE
-    return (rec["code"][keep].astype(int), float(np.max(np.abs(rec["x1_v"][keep]))),
-            float(np.max(np.abs(rec["x2_v"][keep]))))
+def model_reading(rec, out, tsettle):
+    """Codes of the samples from tsettle on (the record), and the X1 and X2 peaks over every step from
+    tsettle on (the model's own printout), as the transistors' are read over their waveform."""
+    if model.switching_start(rec) + SETTLE > tsettle + 0.25e-6:
+        raise MeasureError(f"the model started switching later than {tsettle - SETTLE:.3g} s")
+    keep = rec["scale"] > tsettle
+    return rec["code"][keep].astype(int), out["x1_peak_v"], out["x2_peak_v"]
 
 
 def histogram(codes):
@@ -90,8 +94,10 @@ def run():
     mismatches = 0
     for name, vdiff in INPUTS.items():
         tr_codes, tr_x1, tr_x2 = transistor_reading(folder / f"tr_{name}" / "dcgain.txt")
-        rec, _ = model.simulate(folder / "model.params", folder / f"model_{name}", TSTOP, vdc=vdiff, ten=TEN)
-        md_codes, md_x1, md_x2 = model_reading(rec)
+        tsettle = TEN + START + SETTLE
+        rec, out = model.simulate(folder / "model.params", folder / f"model_{name}", TSTOP, vdc=vdiff, ten=TEN,
+                                  tsettle=tsettle)
+        md_codes, md_x1, md_x2 = model_reading(rec, out, tsettle)
         ht, hm = histogram(tr_codes), histogram(md_codes)
         print(f"{name} ({vdiff:+.1f} V): {len(tr_codes)} transistor samples, {len(md_codes)} model samples")
         print("  code        " + " ".join(f"{k:6d}" for k in range(9)))
@@ -106,7 +112,7 @@ def run():
             if abs(b - a) > PEAK_LIMIT * a:
                 mismatches += 1
                 print(f"  MISMATCH: {label} peak differs by {100 * (b - a) / a:+.0f} % (limit {100 * PEAK_LIMIT:.0f} %)")
-    print(f"compare: {mismatches} mismatches")
+    figure("mismatches", mismatches)
 
 
 if __name__ == "__main__":
