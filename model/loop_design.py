@@ -11,16 +11,28 @@ falling clock edge in the middle of slot 7) against the
 thresholds (i - 3.5) LSB, LSB = 125 mV * PVDD/3.3 V; the code k (0..8) is taken at the next sample's
 slot 0 and the bridge gives Vbr = +PVDD in k slots and -PVDD in the others, ones first in even samples,
 last in odd ones, delayed by the output delay TD. Between slot edges Vin and Vbr are constant, so
-X1 is a line and X2 a parabola: the model integrates each piece exactly.
+X1 is a line and X2 a parabola (sines with a resonator): the model integrates each piece exactly.
 
 The loop is not an NRZ DAC: the carrier ripple on X2 at the strobe depends on code and sample parity.
 This script (1) computes that sampled ripple with the codes held, (2) linearises the loop about a code
 (a code step of +1 adds one slot of 2 PVDD at the slot edge it moves, by parity), giving the loop
-filter's pulse response at the strobes, its loop gain at 20 kHz and the NTF, and (3) runs the loop in
-time at idle and at -6 dBFS for the code ranges and the X1, X2 peaks. It prints the chosen values,
-which are the ones in spice/loop_filter.spice and rtl/pwm_gen.sv.
+filter's pulse response at the strobes, its loop gain at 20 kHz and the NTF, (3) runs the loop in
+time at idle and at -6 dBFS for the code ranges and the X1, X2 peaks, and (4) measures the ideal loop's
+THD+N at 1 kHz, -6 dBFS on the bridge waveform (finding Q). For (4) the loop runs strobe to strobe as one
+exact affine map a sample (strobe_map, run_fast), and the bridge waveform is read one value a slot: Vbr
+is constant over each slot, so that sequence's spectrum is the waveform's own in the audio band (a
+per-sample average is not: it aliases the PWM sidebands near 4 and 8 MHz into the band). It prints the
+values in use, which are the ones in spice/loop_filter.spice and rtl/pwm_gen.sv.
 
-Run: python3 model/loop_design.py            (numpy only; a few seconds)
+A resonator pair (Rres, X2 to INT1's summing nodes, crossed like Rfb1) adds -X2/(Rres C1) to dX1/dt and
+an NTF zero pair at 1/(2 pi sqrt(Rres C1 R12 C2)); the model carries it (Loop(rres=...)), the values in
+use have none, and PROPOSAL holds the one proposed in notes/loop-resonator-proposal.md (not built).
+
+Run: python3 model/loop_design.py                     (numpy only; a few seconds)
+     python3 model/loop_design.py --proposal          the same figures for the resonator proposal
+     python3 model/loop_design.py --search            plus the linear search (choose())
+     python3 model/loop_design.py --thdn-search       THD+N over c1, c2 and strobe (2 processes, 5-15 min)
+     python3 model/loop_design.py --resonator-search  THD+N with a resonator (2 processes, 3-5 min)
 """
 
 import sys
@@ -56,22 +68,40 @@ RFF = RFB2 / 3            # ohm: cancels Rfb2's in-band current, so X1 carries n
 STROBE = 7.5              # strobe phase in slots: the falling clock edge in the middle of slot 7
 
 
-class Loop:
-    """The loop's two integrators with exact piecewise integration."""
+# The design in use as one set, and the resonator proposal (notes/loop-resonator-proposal.md): NOT built,
+# to be reviewed first. Coefficients and strobe alone do not reach -90 dB THD+N at every RC spread
+# with -6 dBFS codes within 1..7 (notes/loop-thdn-headroom.md).
+IN_USE = dict(r12=R12, rfb2=RFB2, c1=C1, c2=C2, strobe=STROBE, rres=None)
+PROPOSAL = dict(r12=40e3, rfb2=180e3, c1=27e-12, c2=23e-12, strobe=7.5, rres=8e6)
 
-    def __init__(self, rc=1.0, c1=C1, c2=C2, r12=R12, rfb2=RFB2, strobe=STROBE, td=TD):
+
+class Loop:
+    """The loop's two integrators with exact piecewise integration. rres (ohm, None for none) is a
+    resonator pair from X2 to INT1's summing nodes, crossed so that dX1/dt gets -X2/(Rres C1)."""
+
+    def __init__(self, rc=1.0, c1=C1, c2=C2, r12=R12, rfb2=RFB2, strobe=STROBE, td=TD, rres=None):
         self.k1 = 1 / (RIN * c1 * rc)        # dX1/dt per volt of Vin
         self.f1 = 1 / (RFB1 * c1 * rc)       # dX1/dt per volt of Vbr
+        self.r1 = 0.0 if rres is None else 1 / (rres * c1 * rc)   # dX1/dt per volt of X2 (with a minus)
         self.g12 = 1 / (r12 * c2 * rc)       # dX2/dt per volt of X1
         self.k2 = 3 / (rfb2 * c2 * rc)       # dX2/dt per volt of Vin (Rff = Rfb2/3)
         self.f2 = 1 / (rfb2 * c2 * rc)       # dX2/dt per volt of Vbr
+        self.w0 = np.sqrt(self.r1 * self.g12)   # the resonator's angular frequency (0 without one)
         self.strobe, self.td = strobe, td
 
     def step(self, x1, x2, vin, vbr, h):
-        """Advance (X1, X2) over h seconds with Vin and Vbr held: X1 a line, X2 a parabola."""
+        """Advance (X1, X2) over h seconds with Vin and Vbr held. Without a resonator X1 is a line and
+        X2 a parabola; with one, the state matrix A = [[0, -r1], [g12, 0]] has A^2 = -w0^2 I, so
+        exp(A h) = cos(w0 h) I + sin(w0 h)/w0 A exactly (and the same for its integral)."""
         a = self.k1 * vin - self.f1 * vbr
-        b = self.g12 * x1 + self.k2 * vin - self.f2 * vbr
-        return x1 + a * h, x2 + b * h + 0.5 * self.g12 * a * h * h
+        b = self.k2 * vin - self.f2 * vbr
+        if self.r1 == 0.0:
+            return x1 + a * h, x2 + (b + self.g12 * x1) * h + 0.5 * self.g12 * a * h * h
+        w = self.w0
+        co, s = np.cos(w * h), np.sin(w * h) / w
+        q = 2 * np.sin(0.5 * w * h) ** 2 / (w * w)          # (1 - cos(w0 h)) / w0^2
+        return (co * x1 - s * self.r1 * x2 + s * a - q * self.r1 * b,
+                co * x2 + s * self.g12 * x1 + s * b + q * self.g12 * a)
 
     def edges(self):
         """Times within a sample (from its slot-0 clock edge) where something changes: the bridge
@@ -79,6 +109,12 @@ class Loop:
         events = [(j * TAU + self.td, "slot", j) for j in range(SLOTS)]
         events.append((self.strobe * TAU + T_CMP - T_BUS, "strobe", None))
         return sorted(events, key=lambda e: e[0])
+
+
+def make_loop(design, rc=1.0):
+    """The Loop of a design set (a dict like IN_USE) at RC spread rc."""
+    return Loop(rc, c1=design["c1"], c2=design["c2"], r12=design["r12"], rfb2=design["rfb2"],
+                strobe=design["strobe"], rres=design["rres"])
 
 
 def level(slot, odd, k):
@@ -117,6 +153,110 @@ def run(loop, vin_of_t, samples, x1=0.0, x2=0.0, first_code=4):
                 x2s.append(x2)
         code = next_code
     return np.array(codes), np.array(x2s), x1_peak, x2_peak
+
+
+def strobe_map(loop):
+    """The loop from one strobe to the next as one affine map. The state (X1, X2) at the strobe of sample
+    n goes to the strobe of sample n+1 as x' = Phi x + E Vin + D[c, c', n % 2], where c drives sample n,
+    c' (decided at this strobe) drives sample n+1, and Vin is held over the interval (taken at its middle).
+    The bridge waveform between the two strobes is known from (c, c', parity), so D is exact for each.
+    Returns (Phi, E, D with shape (9, 9, 2, 2), the strobe's time in the sample)."""
+    ts = loop.strobe * TAU + T_CMP - T_BUS
+    j0 = max(j for j in range(SLOTS) if j * TAU + loop.td <= ts)      # the slot running at the strobe
+    marks = [(0.0, 0, j0)]                                              # (start, which sample, slot)
+    marks += [(j * TAU + loop.td - ts, 0, j) for j in range(SLOTS) if j * TAU + loop.td > ts]
+    marks += [(T + j * TAU + loop.td - ts, 1, j) for j in range(SLOTS) if j * TAU + loop.td <= ts]
+    marks.sort()
+    resp = []                                  # (X1, X2) at the next strobe from Vbr = 1 V over one piece
+    for i, (t0, _, _) in enumerate(marks):
+        t1 = marks[i + 1][0] if i + 1 < len(marks) else T
+        x = loop.step(0.0, 0.0, 0.0, 1.0, t1 - t0)
+        resp.append(loop.step(*x, 0.0, 0.0, T - t1))
+    lev = np.empty((9, 9, 2, len(marks)))
+    for c in range(9):
+        for cn in range(9):
+            for par in range(2):
+                for i, (_, which, j) in enumerate(marks):
+                    odd = (par == 1) == (which == 0)
+                    lev[c, cn, par, i] = PVDD if level(j, odd, cn if which else c) else -PVDD
+    D = lev @ np.array(resp)
+    phi = np.array([loop.step(1.0, 0.0, 0.0, 0.0, T), loop.step(0.0, 1.0, 0.0, 0.0, T)]).T
+    return phi, np.array(loop.step(0.0, 0.0, 1.0, 0.0, T)), D, ts
+
+
+def run_fast(loops, amp, f0, samples, first_code=4, dc=0.0):
+    """Run several loops at once (each its own design and RC spread) with Vin = dc + amp sin(2 pi f0 t)
+    (dc may be one value a loop), strobe to strobe through strobe_map, from X1 = X2 = 0. Returns the
+    codes that drive each sample, shape (samples, len(loops)). The same loop as run(), to the input's
+    variation within a sample."""
+    maps = [strobe_map(lp) for lp in loops]
+    m = len(loops)
+    p11, p12, p21, p22 = (np.array([mp[0][i, j] for mp in maps]) for i, j in ((0, 0), (0, 1), (1, 0), (1, 1)))
+    e1, e2 = np.array([mp[1][0] for mp in maps]), np.array([mp[1][1] for mp in maps])
+    d1 = np.concatenate([mp[2][..., 0].ravel() for mp in maps])
+    d2 = np.concatenate([mp[2][..., 1].ravel() for mp in maps])
+    t_mid = np.array([mp[3] for mp in maps]) + T / 2
+    base = np.arange(m) * 162
+    thresholds = (np.arange(8) - 3.5) * LSB
+    x1, x2, c = np.zeros(m), np.zeros(m), np.full(m, first_code)
+    codes = np.empty((samples, m), np.int8)
+    w = 2 * np.pi * f0
+    for n in range(samples):
+        codes[n] = c
+        cn = np.searchsorted(thresholds, x2)               # = quantize(x2): thresholds below X2
+        idx = base + (c * 9 + cn) * 2 + (n & 1)
+        v = dc + amp * np.sin(w * (n * T + t_mid))
+        x1, x2 = (p11 * x1 + p12 * x2 + e1 * v + d1[idx], p21 * x1 + p22 * x2 + e2 * v + d2[idx])
+        c = cn
+    return codes
+
+
+def bridge_slots(codes, first_odd=False):
+    """The bridge waveform, one value a slot (exact: Vbr is constant over each slot, TD later), from the
+    codes that drive consecutive samples, the first one odd if first_odd."""
+    n = len(codes)
+    odd = ((np.arange(n) + int(first_odd)) % 2 == 1)[:, None]
+    j = np.arange(SLOTS)[None, :]
+    k = codes.astype(int)[:, None]
+    high = np.where(odd, j >= SLOTS - k, j < k)
+    return (PVDD * (2.0 * high - 1.0)).ravel()
+
+
+BH4 = (0.35875, 0.48829, 0.14128, 0.01168)    # 4-term Blackman-Harris
+
+
+def thdn_db(x, periods, f0=1e3, band=(20.0, 20e3)):
+    """THD+N of a record that holds exactly `periods` periods of its fundamental f0, in dB: 4-term
+    Blackman-Harris window (periodic), power in the band's bins except the fundamental's, over the power
+    in the fundamental's bins (its whole lobe, +-3 bins under coherent sampling)."""
+    n = len(x)
+    ph = 2 * np.pi * np.arange(n) / n
+    win = BH4[0] - BH4[1] * np.cos(ph) + BH4[2] * np.cos(2 * ph) - BH4[3] * np.cos(3 * ph)
+    power = np.abs(np.fft.rfft(x * win)) ** 2
+    k = np.arange(len(power))
+    f = k * f0 / periods
+    fund = np.abs(k - periods) <= 3
+    inband = (f >= band[0]) & (f <= band[1]) & ~fund
+    return 10 * np.log10(power[inband].sum() / power[fund].sum())
+
+
+THDN_F0, THDN_AMP, THDN_SETTLE = 1e3, 0.5, 4000     # 1 kHz, -6 dBFS (0.5 V peak diff), 1 ms settling
+THDN_PERIODS = (8, 16)
+
+
+def loop_thdn(loops):
+    """The ideal loop's THD+N at 1 kHz, -6 dBFS on the bridge waveform, for each loop: after 1 ms of
+    settling, records of 8 and 16 periods from the same start. Returns, for each loop, a dict with
+    the THD+N (dB) of each record length and the code range over the 16-period record."""
+    per = int(round(FS / THDN_F0))
+    codes = run_fast(loops, THDN_AMP, THDN_F0, THDN_SETTLE + max(THDN_PERIODS) * per)[THDN_SETTLE:]
+    out = []
+    for i in range(len(loops)):
+        wave = bridge_slots(codes[:, i], first_odd=THDN_SETTLE % 2 == 1)
+        fig = {p: thdn_db(wave[: p * per * SLOTS], p) for p in THDN_PERIODS}
+        fig["codes"] = (int(codes[:, i].min()), int(codes[:, i].max()))
+        out.append(fig)
+    return out
 
 
 def sampled_ripple(loop, k):
@@ -188,30 +328,32 @@ def _x2_of_pulse(loop, t0, t1, ts, height):
 def loop_gain(loop, k=4):
     """The linearised loop about code k. The code decided at strobe 0 drives sample 1, so
     seq[m] = -h[m-1]/LSB is the loop's response at strobe m to one LSB decided at strobe 0 (the minus:
-    the bridge feeds back negatively). L(z) = sum seq[m] z^-m; the double integrator makes seq a line
-    in m after a few samples, so (1 - z^-1)^2 L(z) = P(z^-1) is a polynomial, and the NTF's poles
-    are the roots of (1 - z^-1)^2 + P. Returns L as a function of frequency and those roots."""
+    the bridge feeds back negatively). L(z) = sum seq[m] z^-m. Once the pulse has passed, seq obeys the
+    integrators' own recursion, whose polynomial is Q(z^-1) = 1 - 2 cos(w0 T) z^-1 + z^-2 ((1 - z^-1)^2
+    without a resonator, a zero pair at w0 with one), so Q(z^-1) L(z) = P(z^-1) is a polynomial, and the
+    NTF's poles are the roots of Q + P. Returns L as a function of frequency and those roots."""
     h = pulse_response(loop, k, n_after=10)
     seq = -np.concatenate([[0.0], h]) / LSB
-    m = np.arange(len(seq))
-    beta, alpha = np.polyfit(m[-4:], seq[-4:], 1)  # slope first
-    if np.max(np.abs(seq[-4:] - (alpha + beta * m[-4:]))) > 1e-9 * np.max(np.abs(seq)):
-        raise RuntimeError("the pulse response is not yet a line: lengthen n_after")
-    P = np.convolve(seq, [1.0, -2.0, 1.0])[: len(seq)]
+    Q = np.array([1.0, -2.0 * np.cos(loop.w0 * T), 1.0])
+    full = np.convolve(seq, Q)
+    tail = full[len(seq) - 4: len(seq)]
+    if np.max(np.abs(tail)) > 1e-9 * np.max(np.abs(seq)):
+        raise RuntimeError("the pulse response does not yet follow the integrators' recursion: lengthen n_after")
+    P = full[: len(seq)]
     char = P.copy()
-    char[:3] += [1.0, -2.0, 1.0]
+    char[:3] += Q
 
     def L(f):
         zi = np.exp(-2j * np.pi * np.asarray(f, dtype=float) / FS)
-        return np.polyval(P[::-1], zi) / (1 - zi) ** 2
+        return np.polyval(P[::-1], zi) / np.polyval(Q[::-1], zi)
 
     return L, np.roots(char)
 
 
-def linear_figures(r12, rfb2, strobe, rc):
+def linear_figures(design, rc):
     """Loop gain at 20 kHz (dB), NTF out-of-band peak (20 kHz..fs/2), largest NTF pole radius, and the
     worst sampled X2 ripple over codes 1..7 in LSB, for one design at one RC spread."""
-    loop = Loop(rc, r12=r12, rfb2=rfb2, strobe=strobe)
+    loop = make_loop(design, rc)
     L, roots = loop_gain(loop)
     f = np.linspace(20e3, FS / 2, 1500)
     return {"lg_db": 20 * np.log10(abs(L(20e3))), "oob": float(np.max(np.abs(1 / (1 + L(f))))),
@@ -230,20 +372,114 @@ def choose():
     for strobe in np.arange(1.0, SLOTS, 0.5):
         for r12 in np.arange(20e3, 201e3, 10e3):
             for rfb2 in np.arange(120e3, 601e3, 30e3):
-                high = linear_figures(r12, rfb2, strobe, 1.27)
+                d = dict(IN_USE, r12=r12, rfb2=rfb2, strobe=strobe)
+                high = linear_figures(d, 1.27)
                 if high["radius"] >= 1 or high["lg_db"] < 45 or high["oob"] > 2.5:
                     continue
-                low = linear_figures(r12, rfb2, strobe, 0.76)
+                low = linear_figures(d, 0.76)
                 if low["radius"] >= 1 or low["oob"] > 3:
                     continue
-                nom = linear_figures(r12, rfb2, strobe, 1.0)
+                nom = linear_figures(d, 1.0)
                 if best is None or nom["ripple_lsb"] < best[3]["ripple_lsb"]:
                     best = (float(r12), float(rfb2), float(strobe), nom)
     return best
 
 
-def report(file=sys.stdout, search=False):
+# ---- the THD+N searches (behind flags; numpy and at most two processes) ------------------------------
+# The loop's codes depend on C1, R12, C2 only through C1 R12 C2 (X1 carries Vbr's integral over Rfb1 C1
+# into C2 through R12), and on Rfb2 through Rfb2 C2; the resonator adds Rres C1. So the searches run on
+# the normalised coefficients c1 = T^2 PVDD / (0.5 Rfb1 C1 R12 C2), c2 = T PVDD / (0.5 Rfb2 C2), the
+# strobe phase and the resonator's frequency at nominal RC, and a found point is then built from whole units.
+
+def norm_coefficients(design):
+    """(c1, c2, resonator frequency at nominal RC in Hz, 0 without one) of a design."""
+    c1n = T * T * PVDD / (0.5 * RFB1 * design["c1"] * design["r12"] * design["c2"])
+    c2n = T * PVDD / (0.5 * design["rfb2"] * design["c2"])
+    fres = 0.0 if design["rres"] is None else \
+        1 / (2 * np.pi * np.sqrt(design["rres"] * design["c1"] * design["r12"] * design["c2"]))
+    return c1n, c2n, fres
+
+
+def design_of(c1n, c2n, strobe, fres=0.0):
+    """A design with the given normalised coefficients (C1 and C2 as in use, R12 and Rfb2 not rounded)."""
+    r12 = T * T * PVDD / (0.5 * RFB1 * C1 * C2 * c1n)
+    rres = None if fres == 0 else 1 / ((2 * np.pi * fres) ** 2 * C1 * r12 * C2)
+    return dict(r12=r12, rfb2=T * PVDD / (0.5 * C2 * c2n), c1=C1, c2=C2, strobe=strobe, rres=rres)
+
+
+def _grid_chunk(points):
+    """THD+N (8 and 16 periods), -6 dBFS code range and idle code range of (c1, c2, strobe, fres, rc)."""
+    loops = [make_loop(design_of(*pt[:4]), pt[4]) for pt in points]
+    figs = loop_thdn(loops)
+    idle = run_fast(loops, 0.0, 0.0, 2000)[200:]
+    return [(pt, fg[8], fg[16], fg["codes"], (int(idle[:, i].min()), int(idle[:, i].max())))
+            for i, (pt, fg) in enumerate(zip(points, figs))]
+
+
+def thdn_grid(c1s, c2s, strobes, fress, processes=2):
+    """Evaluate every (c1, c2, strobe, fres) at the three RC spreads. Returns rows
+    (worst THD+N over spreads and record lengths, codes and idle within target at every spread, point,
+    {rc: (thdn8, thdn16, codes, idle)}), best first."""
+    from multiprocessing import Pool
+    spreads = tuple(RC_CORNERS.values())
+    points = [(a, b, s, f, rc) for s in strobes for f in fress for a in c1s for b in c2s for rc in spreads]
+    chunks = [points[i:i + 1600] for i in range(0, len(points), 1600)]
+    with Pool(processes) as pool:
+        results = [r for chunk in pool.map(_grid_chunk, chunks) for r in chunk]
+    by_point = {}
+    for pt, t8, t16, codes, idle in results:
+        by_point.setdefault(pt[:4], {})[pt[4]] = (t8, t16, codes, idle)
+    rows = []
+    for pt, v in by_point.items():
+        worst = max(max(t8, t16) for t8, t16, _, _ in v.values())
+        ok = all(c[0] >= 1 and c[1] <= 7 and i[0] >= 3 and i[1] <= 5 for _, _, c, i in v.values())
+        rows.append((worst, ok, pt, v))
+    return sorted(rows, key=lambda r: r[0])
+
+
+def print_grid(rows, title, n=12, file=sys.stdout):
+    print(f"  {title}: {len(rows)} points; {sum(r[1] for r in rows)} with -6 dBFS codes 1..7 and idle "
+          f"codes 3..5 at every spread. Best of those (worst THD+N over spreads and lengths first):", file=file)
+    for worst, _, (a, b, s, f), v in [r for r in rows if r[1]][:n]:
+        figs = "  ".join(f"x{rc}: {v[rc][0]:.1f}/{v[rc][1]:.1f} codes {v[rc][2][0]}..{v[rc][2][1]}" for rc in sorted(v))
+        print(f"    {worst:6.1f} dB  c1 {a:.3f} c2 {b:.3f} strobe {s} " +
+              (f"resonator {f/1e3:.1f} kHz" if f else "no resonator") + f"  | {figs}", file=file)
+    unconstrained = rows[0]
+    print(f"    (best with no code limit: {unconstrained[0]:.1f} dB at c1 {unconstrained[2][0]:.3f} "
+          f"c2 {unconstrained[2][1]:.3f} strobe {unconstrained[2][2]})", file=file)
+
+
+def thdn_search(file=sys.stdout):
+    """Coefficients and strobe alone: c1 0.20..0.70, c2 0.30..1.00, strobe 1..7.5 in half slots."""
+    rows = thdn_grid(np.round(np.arange(0.20, 0.7001, 0.025), 4), np.round(np.arange(0.30, 1.0001, 0.035), 4),
+                     np.arange(1.0, SLOTS, 0.5), (0.0,))
+    print_grid(rows, "THD+N search, coefficients and strobe", file=file)
+
+
+def resonator_search(file=sys.stdout):
+    """With a resonator pair from X2 to INT1: c1 0.24..0.32, c2 0.33..0.45, resonance 8..14 kHz, strobe 7.5."""
+    rows = thdn_grid(np.round(np.arange(0.24, 0.3201, 0.01), 4), np.round(np.arange(0.33, 0.4501, 0.01), 4),
+                     (7.5,), np.arange(8e3, 14.01e3, 500.0))
+    print_grid(rows, "THD+N search with a resonator (X2 to INT1)", file=file)
+
+
+def dc_gain_errors(design, vin=0.5, samples=40000, settle=2000):
+    """The ideal loop's gain error in % at +vin and -vin for each RC spread: the bridge's mean level over
+    `samples` after settling at a DC input, against 3 Vin. Without a resonator it is set only by X1's
+    change over the window; with one, X2's DC level feeds INT1 through Rres."""
+    spreads = list(RC_CORNERS.values())
+    loops = [make_loop(design, rc) for rc in spreads for _ in (0, 1)]
+    dc = np.array([vin, -vin] * len(spreads))
+    codes = run_fast(loops, 0.0, 0.0, settle + samples, dc=dc)[settle:]
+    mean = np.mean(PVDD * (2 * codes / SLOTS - 1), axis=0)
+    err = 100 * (mean / (3 * dc) - 1)
+    return [(err[2 * i], err[2 * i + 1]) for i in range(len(spreads))]
+
+
+def report(design=None, file=sys.stdout, search=False):
     """Print the design and its figures; True when every target below is met."""
+    design = IN_USE if design is None else design
+
     def p(*words):
         print(*words, file=file)
 
@@ -252,15 +488,18 @@ def report(file=sys.stdout, search=False):
         r12, rfb2, strobe, _ = choose()
         p(f"  search result: R12 = {r12/1e3:g} k, Rfb2 = {rfb2/1e3:g} k, strobe slot = {strobe} "
           f"({'the values in use' if (r12, rfb2, strobe) == (R12, RFB2, STROBE) else 'DIFFERS from the values in use'})")
-    p(f"  Rin = {RIN/1e3:g} k, Rfb1 = {RFB1/1e3:g} k, C1 = {C1*1e12:g} pF, R12 = {R12/1e3:g} k, "
-      f"Rfb2 = {RFB2/1e3:g} k, Rff = {RFF/1e3:.4g} k, C2 = {C2*1e12:g} pF, strobe slot = {STROBE}, "
+    res = "none" if design["rres"] is None else f"{design['rres']/1e6:g} Mohm (X2 to INT1, crossed)"
+    p(f"  {'values in use' if design is IN_USE else 'resonator PROPOSAL (not built)'}: "
+      f"Rin = {RIN/1e3:g} k, Rfb1 = {RFB1/1e3:g} k, C1 = {design['c1']*1e12:g} pF, R12 = {design['r12']/1e3:g} k, "
+      f"Rfb2 = {design['rfb2']/1e3:g} k, Rff = {design['rfb2']/3e3:.4g} k, C2 = {design['c2']*1e12:g} pF, "
+      f"resonator = {res}, strobe slot = {design['strobe']}, "
       f"output delay = {TD*1e9:g} ns, quantizer input lag = {T_BUS*1e9:g} ns")
-    c1n = (T * PVDD / (RFB1 * C1)) * (T / (R12 * C2)) / 0.5
-    c2n = T * PVDD / (RFB2 * C2) / 0.5
-    p(f"  normalised feedback coefficients (per sample, full scale 0.5 V): c1 = {c1n:.3f}, c2 = {c2n:.3f}")
+    c1n, c2n, fres = norm_coefficients(design)
+    p(f"  normalised feedback coefficients (per sample, full scale 0.5 V): c1 = {c1n:.3f}, c2 = {c2n:.3f}"
+      + (f"; resonance {fres/1e3:.2f} kHz at nominal RC (x1/rc at a spread)" if fres else ""))
     met = {}
     for name, rc in RC_CORNERS.items():
-        fig = linear_figures(R12, RFB2, STROBE, rc)
+        fig = linear_figures(design, rc)
         p(f"  {name:16s}: loop gain at 20 kHz = {fig['lg_db']:.1f} dB; NTF out-of-band gain = {fig['oob']:.2f}; "
           f"NTF pole radius = {fig['radius']:.3f}; sampled X2 ripple (worst of codes 1..7) = "
           f"{fig['ripple_lsb']*LSB*1e3:.1f} mV = {fig['ripple_lsb']:.2f} LSB")
@@ -268,7 +507,7 @@ def report(file=sys.stdout, search=False):
         met[f"loop gain >= 45 dB at {name}"] = fig["lg_db"] >= 45
         met[f"sampled ripple < 1/4 LSB at {name}"] = fig["ripple_lsb"] < 0.25
     for name, rc in RC_CORNERS.items():
-        loop = Loop(rc)
+        loop = make_loop(design, rc)
         codes, _, x1p, x2p = run(loop, lambda t: 0.0, 3000)
         c = codes[200:]
         p(f"  {name:16s}: idle codes {c.min()}..{c.max()}; X1 peak {x1p:.3f} V, X2 peak {x2p:.3f} V (differential)")
@@ -278,13 +517,28 @@ def report(file=sys.stdout, search=False):
         p(f"  {name:16s}: -6 dBFS 1 kHz codes {c.min()}..{c.max()}; X1 peak {x1p:.3f} V, X2 peak {x2p:.3f} V")
         met[f"-6 dBFS codes within 1..7 at {name}"] = c.min() >= 1 and c.max() <= 7
     for name, rc in RC_CORNERS.items():
-        ripple = x1_carrier_peak(Loop(rc))
+        ripple = x1_carrier_peak(make_loop(design, rc))
         p(f"  {name:16s}: X1 carrier ripple peak (code 4 held) = {ripple:.3f} V differential")
         met[f"X1 carrier ripple within +-0.35 V at {name}"] = ripple <= 0.35
+    p("  THD+N of the ideal loop, 1 kHz at -6 dBFS (0.5 V peak in), on the bridge waveform (exact, one value a")
+    p(f"  slot), after {THDN_SETTLE/FS*1e3:g} ms, 4-term Blackman-Harris, 20 Hz-20 kHz, fundamental's bins +-3 excluded:")
+    figs = loop_thdn([make_loop(design, rc) for rc in RC_CORNERS.values()])
+    for (name, rc), fg in zip(RC_CORNERS.items(), figs):
+        p(f"  {name:16s}: THD+N {fg[8]:.1f} dB (8 periods), {fg[16]:.1f} dB (16 periods); "
+          f"codes over the 16 periods {fg['codes'][0]}..{fg['codes'][1]}")
+        met[f"THD+N <= -90 dB (both lengths) at {name}"] = max(fg[8], fg[16]) <= -90
+        met[f"-6 dBFS codes within 1..7 over 16 periods at {name}"] = fg["codes"][0] >= 1 and fg["codes"][1] <= 7
+    for name, e in zip(RC_CORNERS, dc_gain_errors(design)):
+        p(f"  {name:16s}: DC gain error of the ideal loop at +0.5 / -0.5 V (10 ms mean) = {e[0]:+.3f} / {e[1]:+.3f} %")
     for target, ok in met.items():
         p(f"  target {target}: {'met' if ok else 'NOT MET'}")
     return all(met.values())
 
 
 if __name__ == "__main__":
-    report(search="--search" in sys.argv)
+    if "--thdn-search" in sys.argv:
+        thdn_search()
+    elif "--resonator-search" in sys.argv:
+        resonator_search()
+    else:
+        report(PROPOSAL if "--proposal" in sys.argv else IN_USE, search="--search" in sys.argv)
