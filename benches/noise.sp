@@ -34,7 +34,9 @@ IIB IB1 0 10u
 XBR 0 0 0 AVDD AVDD RST sky130_fd_sc_hd__buf_1
 XBRB AVDD 0 0 AVDD AVDD RSTB sky130_fd_sc_hd__buf_1
 
-XNET VINP VINN OUTP OUTN SP1 SN1 X1P X1N RST RSTB AVDD 0 lf_int1
+* X2 (OTA2's outputs) held at VCM2: the resonator's far end at an AC ground
+VX2Q X2Q 0 dc {0.2727*pvdd}
+XNET VINP VINN OUTP OUTN X2Q X2Q SP1 SN1 X1P X1N RST RSTB AVDD 0 lf_int1
 XOTA1 SP1 SN1 X1P X1N VCM1 IB1 AVDD 0 ota
 * X1 route to INT2's R12 (as in loop_filter), and R12 itself to INT2's summing node at lf_vsum (0.5 V)
 Cw_X1P X1P 0 20f

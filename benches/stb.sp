@@ -49,7 +49,9 @@ IIB IB 0 10u
 * resets open
 XBR 0 0 0 AVDD AVDD RST sky130_fd_sc_hd__buf_1
 XBRB AVDD 0 0 AVDD AVDD RSTB sky130_fd_sc_hd__buf_1
-XNET VINP VINN OUTP OUTN SP SN XP XN RST RSTB AVDD 0 lf_int1
+* X2 (OTA2's outputs) held at VCM2: the resonator's far end at an AC ground
+VX2Q X2Q 0 dc {0.2727*pvdd}
+XNET VINP VINN OUTP OUTN X2Q X2Q SP SN XP XN RST RSTB AVDD 0 lf_int1
 * the cell ota split at its output (ota = ota_core + ota_cmsense, as in spice/ota.spice): the probe
 * sits between the core's output stage and every load, its own CM sense included
 XOTA SP SN OP ON S VCM IB AVDD 0 ota_core

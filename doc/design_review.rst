@@ -2,7 +2,8 @@ Design review table
 ===================
 
 One row per finding of the two design reviews (A to M before the first circuit, N to W on the first
-circuit), and two rows for faults this project found in its own runs (X, Y): the failing case, its severity, the fix or the reason for none, and the test or the run
+circuit), rows for faults this project found in its own runs (X, Y, Z), and the review of the
+resonator before it was built (Q1 to Q12, in the second table): the failing case, its severity, the fix or the reason for none, and the test or the run
 that covers it. Figures name their run and say whether they come from the model, the schematic or
 the extracted core. "Run N" is a whole `.ci/run` recorded in README.md.
 
@@ -47,8 +48,8 @@ stake), low (a statement or a record).
      - The model's one agreement figure cannot see ripple or overload
      - A model with NRZ feedback and no swing limits agrees on DC gain while the transistors overload
      - medium
-     - Not built yet: the real-number model comes with the next issue; model/loop_design.py already carries the slot-timed waveform, strobe and output delay
-     - Pending (signoff/pending: real_number_model): the recorded comparison of code histograms and X1/X2 peaks, model against a transistor run
+     - The real-number model (model/, SystemVerilog) carries the slot-timed DS-PWM waveform (rtl/pwm_gen.sv itself), the strobe and the comparators' delay, the bus lag, each half bridge's delay, dead time, Ron and package, and both OTAs' gain, pole and output limit, all from block runs at the bench's corner (model/params.py)
+     - `make compare` (model/compare.py, typical, 22 us transistor runs with the extracted bridge against the model): code shares within 0.03 at idle and +0.5 V, X1 peak 0.212 / 0.254 V and 0.374 / 0.395 V, X2 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors), 0 mismatches (notes/compare-peaks-at-strobes.md); the model_dc_gain row (run 6)
    * - F
      - Supply crossings move the loop; a ratiometric ladder fails the offset row
      - Ladder on AVDD moves the thresholds 31-44 mV at +-10% AVDD
@@ -59,8 +60,8 @@ stake), low (a statement or a record).
      - A stopped clock leaves PVDD across the speaker
      - OUTN the complement of OUTP: a frozen bridge puts up to 3.6 V across 35 ohm
      - high
-     - EN low clears the output flops asynchronously (rtl/pwm_gen.sv); the clock-loss detector is the first work beyond the specification
-     - Pending (signoff/pending: logic_reset): the Icarus reset test with the clock stopped comes with the next issue
+     - EN low clears the output flops and closes the resets asynchronously (rtl/pwm_gen.sv); the clock-loss detector is the first work beyond the specification
+     - logic_reset (model/tb_reset.sv in Icarus with the model: every flop unknown, EN from unknown to 0, the clock stopped, then running): reset_unknowns 0; logic_bench's checks of EN low with the clock running and stopped (run 6)
    * - H
      - PVDD before DVDD leaves the level-shifter latches to mismatch
      - Both NMOS legs off, each leg picks a state; unequal states put 103 mA DC in the speaker
@@ -71,8 +72,8 @@ stake), low (a statement or a record).
      - Integrators wind up while the loop is open, so enable pops
      - A 2 mV OTA1 offset rails X1 in about 40 us; at EN rise a roughly 3 V pop
      - high
-     - Differential resets of both integrators while EN is low, released one sample before switching; the overload detector comes with the logic (next issue)
-     - benches/enable.sp at typical with a 1 kHz, -6 dBFS input: the load rises to the signal with 139 mV of overshoot, no wind-up (doc/powerup.md, schematic); the overload-recovery run on the model is pending
+     - Resets while EN is low, released one sample before switching; an overload detector (rtl/overload.sv): 40000 samples of code 0 or 8 in a row close the resets for one sample, twice the longest run at full scale, 20 Hz, PVDD 3.0 V on the model (18,911 samples)
+     - benches/enable.sp (doc/powerup.md); the logic bench around the model (run 6): case fullscale at PVDD 3.0 V, 1 kHz and 20 Hz, never fires; case run, 2x overload held 25 ms, fires twice, codes back within 1..7 4.56 us after it ends
    * - J
      - CI time cannot close with extracted finger arrays
      - 2,300-4,600 gates a leg extracted one device each: a 4-6 min run becomes 40-90 min
@@ -119,8 +120,8 @@ stake), low (a statement or a record).
      - The loop itself limits THD+N
      - The ideal loop gives about -85 / -94 / -87 dB at nominal / RC-low / RC-high
      - high
-     - Not addressed in this issue: loop_design.py's THD+N printout and the choice of coefficients or a resonator come with the next issue
-     - Pending (signoff/pending: classd:spec:thdn)
+     - The ideal loop's THD+N printed by model/loop_design.py; coefficients and strobe alone reach -87.8 dB at the worst RC spread (notes/loop-thdn-headroom.md); a resonator pair X2 to INT1 (an NTF zero at 11.3 kHz), reviewed before it was built (rows Q1 to Q12 below) and built as a res_high_po T with C1 27 pF and C2 23 pF (notes/loop-resonator-build.md)
+     - `python3 model/loop_design.py` (ideal model): -95.0 / -90.7 / -90.9 dB at RC x0.76 / nominal / x1.27 (8 periods); the thdn row on the model with the block runs and the .noise estimate (run 6); the thdn_stretch row (-90 dB) stays missed, on signoff/pending
    * - R
      - The comparator offset row has thin margin
      - Sigma 7.0 mV against the 6 mV target; worst of 20 samples 25.4 mV against +-30 mV
@@ -131,8 +132,8 @@ stake), low (a statement or a record).
      - The code capture misses timing at slow, and no run sees it
      - d must settle within 8.9 ns of the strobe against a comparator allowed 10 ns
      - high
-     - The comparator's decision time measured (benches/decide.sp); the registered capture and the flow's constraint come with the logic (next issue)
-     - `signoff sim signoff/classd.toml decide --corner slow`: 1.45 to 1.91 ns at 1 mV overdrive, strobe to the receiver's output (notes/quant-decision-time.md, schematic)
+     - d registered at the capture edge; slot 0's level from one gate of the raw bits (any bit set on even samples, all on odd ones), slots 1 to 7 from the registered count (rtl/pwm_gen.sv); the flow constrains d from the falling edge: 1.91 ns decision time + 1.4 ns strobe buffer + 2.0 ns clkc path (flow/pwm_gen.sdc, notes/flow-code-capture.md)
+     - `signoff sim signoff/classd.toml decide --corner slow`: 1.45 to 1.91 ns (schematic); the flow bench (logic_slack, logic_routed): +0.073 ns worst (rst's output check at slow; the d paths now start at a register), 0 violations; logic_bench checks pulse width and order against the code at every sample
    * - T
      - A capacitance-only, finger-merged extraction cannot see strap resistance
      - A gate strap on li1 from one end delays far fingers by 2.3 ns; metal buses add 0.4 ohm to 0.64 ohm
@@ -143,8 +144,8 @@ stake), low (a statement or a record).
      - The DC-gain correction used the nominal RC
      - -0.55..+0.75% over 40 samples at RC x0.76 on the ideal loop
      - medium
-     - dcgain corrects with Rfb1*C1 from its own unit-resistor and MIM runs at its corner (benches/rcunit.sp; notes/dcgain-corner-rc.md)
-     - tests/test_dcgain.py (a record with an RC spread); the same records at slow measured both ways: -0.158 / -0.296% (nominal / corner RC); a second slow record -0.408 / -0.310%
+     - dcgain and model_gain correct with Rfb1*C1 from their own unit-resistor and MIM runs at the corner (benches/rcunit.sp); model_gain's transistor run is 9.5 us, its 16-sample window 2.5 us after switching starts (notes/model-gain-settle.md); the model has the 50 ohm source
+     - tests/test_dcgain.py and tests/test_model_params.py (known answers, an X1 drift corrected); the model_dc_gain row at every corner (run 6)
    * - V
      - Rings on one side only do not collect the diode current
      - About 1.2 mA of minority carriers into the substrate on average
@@ -169,3 +170,100 @@ stake), low (a statement or a record).
      - low
      - Decap cut from 112 to 49 units (30 to 13 pF) behind the same 15 ohm, the ring's damping rather than charge setting it (notes/half-bridge-area.md)
      - `make` (build/layout/draw.log): 0.0298 mm2; run 5's power_stage (DRC, LVS, stage, fault); pulse at the six crossings (doc/crossings.md): rail dip 0.25 to 0.48 V against 0.20 to 0.39 V, the ring gone within 10 ns
+   * - Z
+     - model_gain's window 1 us after switching read the model 0.7 % off the transistors (found in this project's runs)
+     - typical: agree_pct +0.13 / -0.65 %; the model's corrected gain of 16-sample windows moved from -0.99 to +0.02 % over the first 2.5 us
+     - medium
+     - The window starts 2.5 us after switching (transistor runs of 9.5 us): the correction leaves about 4 % of itself in the model while X1 still settles (notes/model-gain-settle.md)
+     - the model's own 40 us record at the bench's parameters: settled windows -0.18..-0.46 % around -0.316 %; the model_dc_gain row (run 6)
+
+Review of the resonator before it was built
+-------------------------------------------
+
+One reviewer with no part in the design read the specification and the proposal
+(notes/loop-resonator-proposal.md) and ran its ideal model once; its findings and what was done with
+each. Verdict: build with the listed changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 18 22 7 26 24
+
+   * - 
+     - finding
+     - failing case
+     - severity
+     - what was done
+     - test or run that covers it
+   * - Q1
+     - The sign rests on the crossing alone
+     - Wired straight, the pair is positive feedback with real poles at +-w0
+     - medium
+     - Crossed like Rfb1 (X2N to SP1, X2P to SN1, spice/loop_filter.spice); the model's test checks that a positive X2 drives X1 down and that the NTF falls by 60 dB at f0
+     - tests/test_loop_design.py; the transistor rows (dc_gain, codes) and the model's codes 1..7 (run 6). No open-loop .ac of the netlist was run
+   * - Q2
+     - Overload, start-up and reset recovery not examined
+     - Codes at 0 or 8 open the loop and leave a free resonator; a limit cycle at f0 after a clip is plausible
+     - high
+     - The overload detector (rtl/overload.sv) and the logic bench's 2x overload, held 25 ms with the integrators clipped at the OTAs' limits, then a -6 dBFS tone
+     - logic bench (run 6): codes back within 1..7 4.56 us after the overload; enable transient (doc/powerup.md) not rerun with the resonator
+   * - Q3
+     - Codes within 1..7 shown only at 3.3 V, no offsets, one record
+     - 5 of 27 neighbours touch code 0 or 8 at RC x0.76
+     - high
+     - model/spread_check.py: 54 crossed points on the model with block-run parameters
+     - 14 of 54 reach code 0 or 8, all at C x0.76 (12 of 54 for the loop before the resonator); at the three sign-off corners codes 1..7 (model_thdn); the architecture's code target is not met at those crossings, stated in the datasheet
+   * - Q4
+     - PVDD scales both feedback coefficients by 0.91 to 1.09
+     - X1 ripple 0.366 V at 3.6 V and RC x0.76; loop gain 45.9 dB at 3.0 V and RC x1.27
+     - medium
+     - PVDD 3.0 and 3.6 V in the crossed check; the gain error is 0.5/PVDD of Rfb1/Rres: -0.125 % at 3.0 V, -0.104 % at 3.6 V
+     - model/spread_check.py (notes/loop-resonator-build.md); x1_swing_fast stays on signoff/pending
+   * - Q5
+     - Rres's parasitic capacitance, 0.4 to 0.5 pF a side for 2.8 mm of xhigh_po
+     - A 0.6 us line delay gives negative damping and a shallower notch
+     - medium
+     - Built as the reviewer's alternative: a res_high_po T (200 k arms, 10.5 k shunt), about 0.4 mm of poly a side with 10 fF estimated on each mid
+     - stb at the three corners: pm1 64.1 deg or more (schematic)
+   * - Q6
+     - Rres varies apart from the RC spread (xhigh_po +-15 %, drift -8..+11 %)
+     - f0 from 8.35 to 15.7 kHz
+     - medium
+     - The T is res_high_po like Rfb1 and R12: it follows the res corner; its width (0.35 against 1.41 um) is the only difference
+     - Rres x0.85 and x1.15 in the crossed check: worst THD+N -87.4 dB, no noise
+   * - Q7
+     - The ideal THD+N figures are noiseless
+     - 23 uVrms of noise takes the worst spread to about -88.5 dB; the -90 dB stretch is not reached
+     - medium
+     - The thdn row runs the model with the corner's block runs and the .noise estimate added
+     - model_thdn (run 6); thdn_stretch on signoff/pending with its best figure
+   * - Q8
+     - X1's swing grows with C1 27 pF
+     - 0.561 V differential at RC x0.76 (0.31 V a side at 3.6 V) against OTA1's range at AVDD 1.62 V
+     - medium
+     - stb prints OTA1's gain at +-0.45 V a side at every corner (69.0 dB or more); the crossed AVDD 1.62 V with fast RC was not run
+     - stb rows (run 6); x1_swing_fast on signoff/pending
+   * - Q9
+     - The DC gain budget
+     - Rfb1 high, Rres low at 85 C and PVDD 3.0 V: about -0.54 % against a 0.5 % budget
+     - low
+     - With the T, Rres follows Rfb1 over the res corners; dcgain and model_gain correct with C1 from their own MIM run (C1 27 pF is read, not assumed); the model carries the resonator
+     - dc_gain and model_dc_gain rows (run 6)
+   * - Q10
+     - Noise per side, not differential; .noise must include Rres
+     - 0.55 uVrms differential, not 0.4
+     - low
+     - The noise bench's INT1 network holds the T with X2 at an AC ground (benches/noise.sp)
+     - noise bench: 23.97 / 21.77 / 25.22 uVrms (23.18 / 21.06 / 24.40 before; the T's arms and the smaller C1)
+   * - Q11
+     - Records: the _0p35 length, the Rres area, the ripple target at nominal
+     - Sampled ripple 0.25 LSB at nominal (31.7 against 31.25 mV), 0.38 at RC x0.76
+     - low
+     - The proposal is kept as reviewed; the ripple target's miss is printed by model/loop_design.py and stated in the datasheet; the T needs about 0.001 mm2
+     - `python3 model/loop_design.py`
+   * - Q12
+     - Mismatch between the sides, OTA stability with the new C1, C2
+     - 30 uV at the bridge for 1 % mismatch
+     - low
+     - stb at every corner with C1 27 pF, C2 23 pF and the T
+     - stb (run 6): pm1 / pm2 64.1 / 65.1 deg at fast, the least; no mismatch run includes the T
+

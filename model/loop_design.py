@@ -26,10 +26,10 @@ values in use, which are the ones in spice/loop_filter.spice and rtl/pwm_gen.sv.
 
 A resonator pair (Rres, X2 to INT1's summing nodes, crossed like Rfb1) adds -X2/(Rres C1) to dX1/dt and
 an NTF zero pair at 1/(2 pi sqrt(Rres C1 R12 C2)); the model carries it (Loop(rres=...)), the values in
-use have none, and PROPOSAL holds the one proposed in notes/loop-resonator-proposal.md (not built).
+use carry the one proposed in notes/loop-resonator-proposal.md, reviewed and built.
 
 Run: python3 model/loop_design.py                     (numpy only; a few seconds)
-     python3 model/loop_design.py --proposal          the same figures for the resonator proposal
+     python3 model/loop_design.py --previous          the same figures for the loop before the resonator
      python3 model/loop_design.py --search            plus the linear search (choose())
      python3 model/loop_design.py --thdn-search       THD+N over c1, c2 and strobe (2 processes, 5-15 min)
      python3 model/loop_design.py --resonator-search  THD+N with a resonator (2 processes, 3-5 min)
@@ -50,8 +50,8 @@ RIN = 20e3                # ohm, one unit resistor
 RFB1 = 60e3               # ohm, three units in series: gain Rfb1/Rin = 3
 
 # ---- fixed by the plan -------------------------------------------------------------------------------
-C1 = 30e-12               # F per side: X1 carrier ripple within +-0.35 V diff at the fast (RC x0.76) corner
-C2 = 20e-12               # F per side: keeps INT2's resistors near 100 k (area, and the summing-node currents)
+C1 = 27e-12               # F per side: with C2, 100 pF of MIM; X1 carrier ripple 0.335 V at RC x0.76
+C2 = 23e-12               # F per side: with the resonator, -90 dB THD+N at every RC spread (finding Q)
 TD = 4e-9                 # s, clock edge to bridge edge (kit buffers, level shifter, non-overlap, driver):
                           # 4.1 ns median in the typical transistor dcgain run (Vbr's zero crossings)
 T_CMP = 1.5e-9            # s, strobe edge to decision: kit strobe buffer and StrongARM at small overdrive
@@ -66,13 +66,16 @@ R12 = 40e3                # ohm, two 20 k units
 RFB2 = 180e3              # ohm, three Rff units of 60 k in series
 RFF = RFB2 / 3            # ohm: cancels Rfb2's in-band current, so X1 carries no audio
 STROBE = 7.5              # strobe phase in slots: the falling clock edge in the middle of slot 7
+RRES = 8e6                # ohm, the resonator X2 to INT1, a T of res_high_po in spice/loop_filter.spice
 
 
-# The design in use as one set, and the resonator proposal (notes/loop-resonator-proposal.md): NOT built,
-# to be reviewed first. Coefficients and strobe alone do not reach -90 dB THD+N at every RC spread
-# with -6 dBFS codes within 1..7 (notes/loop-thdn-headroom.md).
-IN_USE = dict(r12=R12, rfb2=RFB2, c1=C1, c2=C2, strobe=STROBE, rres=None)
-PROPOSAL = dict(r12=40e3, rfb2=180e3, c1=27e-12, c2=23e-12, strobe=7.5, rres=8e6)
+# The design in use as one set: the resonator proposal (notes/loop-resonator-proposal.md), reviewed
+# (doc/design_review.rst, row Q) and built. Coefficients and strobe alone did not reach -90 dB THD+N at
+# every RC spread with -6 dBFS codes within 1..7 (notes/loop-thdn-headroom.md); PREVIOUS is the loop
+# before the resonator, for comparison.
+IN_USE = dict(r12=R12, rfb2=RFB2, c1=C1, c2=C2, strobe=STROBE, rres=RRES)
+PROPOSAL = IN_USE
+PREVIOUS = dict(r12=40e3, rfb2=180e3, c1=30e-12, c2=20e-12, strobe=7.5, rres=None)
 
 
 class Loop:
@@ -489,7 +492,7 @@ def report(design=None, file=sys.stdout, search=False):
         p(f"  search result: R12 = {r12/1e3:g} k, Rfb2 = {rfb2/1e3:g} k, strobe slot = {strobe} "
           f"({'the values in use' if (r12, rfb2, strobe) == (R12, RFB2, STROBE) else 'DIFFERS from the values in use'})")
     res = "none" if design["rres"] is None else f"{design['rres']/1e6:g} Mohm (X2 to INT1, crossed)"
-    p(f"  {'values in use' if design is IN_USE else 'resonator PROPOSAL (not built)'}: "
+    p(f"  {'values in use' if design is IN_USE else 'the loop before the resonator'}: "
       f"Rin = {RIN/1e3:g} k, Rfb1 = {RFB1/1e3:g} k, C1 = {design['c1']*1e12:g} pF, R12 = {design['r12']/1e3:g} k, "
       f"Rfb2 = {design['rfb2']/1e3:g} k, Rff = {design['rfb2']/3e3:.4g} k, C2 = {design['c2']*1e12:g} pF, "
       f"resonator = {res}, strobe slot = {design['strobe']}, "
@@ -541,4 +544,4 @@ if __name__ == "__main__":
     elif "--resonator-search" in sys.argv:
         resonator_search()
     else:
-        report(PROPOSAL if "--proposal" in sys.argv else IN_USE, search="--search" in sys.argv)
+        report(PREVIOUS if "--previous" in sys.argv else IN_USE, search="--search" in sys.argv)

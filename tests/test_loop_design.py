@@ -135,7 +135,12 @@ def test_bridge_slots_hold_the_codes():
     assert list(w[1] > 0) == [False] * 3 + [True] * 5          # odd: ones last
 
 
-def test_in_use_loop_thdn_reproduces_the_review():
+def test_previous_loop_thdn_reproduces_the_review():
     # finding Q: about -85 dB nominal, -94 dB at RC-low, -87 dB at RC-high (8 periods, 4-term BH)
-    figs = ld.loop_thdn([ld.make_loop(ld.IN_USE, rc) for rc in (0.76, 1.0, 1.27)])
+    figs = ld.loop_thdn([ld.make_loop(ld.PREVIOUS, rc) for rc in (0.76, 1.0, 1.27)])
     assert [round(f[8]) for f in figs] == [-95, -85, -86]
+
+
+def test_in_use_loop_reaches_minus_90_db_at_every_rc_spread():
+    figs = ld.loop_thdn([ld.make_loop(ld.IN_USE, rc) for rc in (0.76, 1.0, 1.27)])
+    assert all(f[8] <= -90.0 for f in figs)

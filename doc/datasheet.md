@@ -386,6 +386,46 @@ thermometer code k = sum D_i rises with X2. Decisions on the rising edge of CLKC
 - In the channel the quantizer's bus common mode is OTA2's output common mode; the comparators trip
   at their taps only while both sides share it (notes/quant-in-channel-decisions.md).
 
+### Loop filter (spice/loop_filter.spice)
+
+Two fully differential active-RC integrators in a CIFB loop fed from the bridge nodes, with the
+input feed-in and a resonator (X = P - N, Vin = VINP - VINN, Vbr = OUTP - OUTN):
+
+    dX1/dt = Vin/(Rin C1) - Vbr/(Rfb1 C1) - X2/(Rres C1)
+    dX2/dt = X1/(R12 C2) + Vin/(Rff C2) - Vbr/(Rfb2 C2)
+
+- Each integrator's capacitors go from OTA OUTP to INN and OUTN to INP; VINP shares INT1's summing
+  node with the feedback from OUTN, and the resonator is crossed the same way (design-review finding
+  A; review row Q1). Values: Rin 20 k, Rfb1 60 k (3 units of Rin's geometry in series, so the gain 3
+  holds over corners), R12 40 k (2 units), Rff 60 k and Rfb2 180 k (3 Rff units; Rff = Rfb2/3
+  cancels Rfb2's in-band current so X1 carries no audio, finding C), C1 27 pF and C2 23 pF a side
+  (MIM 100 um wide, 100 pF in all, 0.05 mm2), Rres 8 Mohm. Chosen on the sampled-data model
+  (model/loop_design.py; notes/loop-thdn-headroom.md, notes/loop-resonator-proposal.md,
+  notes/loop-resonator-build.md): the ideal loop's THD+N at 1 kHz, -6 dBFS is -95.0 / -90.7 /
+  -90.9 dB at RC x0.76 / nominal / x1.27, codes 1..7, loop gain at 20 kHz 60.7 / 52.3 / 46.7 dB.
+- Resonator: an NTF zero pair at f0 = 1/(2 pi sqrt(Rres C1 R12 C2)) = 11.3 kHz at nominal RC (14.9
+  kHz at x0.76, 8.9 kHz at x1.27). 8 Mohm is drawn as a T of res_high_po a side: two 200 kohm arms
+  (w 0.35 um) and a shunt of 10.5 kohm across the two mids (half of it to the differential ground a
+  side), Rres = 2 Ra + Ra^2/Rc. Being the same material as Rfb1 and R12, it follows the res corner.
+  At DC it leaves a gain error of -(Rfb1/Rres) times X2's share of the bridge level, 0.5/PVDD:
+  -0.11 % at 3.3 V (-0.125 % at 3.0 V).
+- Summing-node common mode (findings C and D): the OTA's input pair is LVT, |Vgs| 0.70 V at tt and
+  0.83 V at ss, -40 C, so at AVDD 1.62 V its tail keeps 0.24 V with inputs at 0.55 V; both summing
+  nodes are held near 0.5 V by Rcm from each summing node to AVSS, by KCL with the OTA inputs
+  drawing nothing: Rcm = Vsum / sum((Vsource - Vsum)/R), at input CM 0.9 V, bridge CM 1.65 V, X1 and
+  X2 CM 0.9 V (Rcm1 about 12.6 k with the T's 1 uA, Rcm2 21.7 k). OTA1's noise gain is
+  1 + Rfb1/(Rin || Rcm1), about 8.8. Input CM 0.8..1.0 V and PVDD 3.0..3.6 V keep both summing nodes
+  within 0.45..0.55 V (stb bench at those crossings, before the resonator: INT1 0.448..0.551 V, INT2
+  0.449..0.550 V); unpowered (AVDD 0, inputs 1.0 V, bridge nodes at 3.6 V) INT1 sits at 0.66..0.76 V
+  and INT2 at 0.50..0.51 V, below 1 V (a deck at tt, -40..85 C).
+- Resets: each integrator is reset differentially, one transmission gate across its two OTA outputs
+  and one across its two summing nodes; the capacitors' charge difference goes to zero while each
+  node's common mode stays where it runs. Gates across each capacitor tied the summing nodes to VCM,
+  out of the input pair's range, and latched both OTAs (notes/reset-latch.md). NMOS 4/0.15 with a
+  PMOS 8/0.15: 0.25 kohm on the summing nodes, 0.5 kohm on the outputs; the difference discharges in
+  under 20 ns; the open gate's charge, about 5 fF against 10 pF or more, is under 0.5 mV and common
+  to both sides.
+
 ### Level shifter (spice/level_shifter.spice)
 
 DVDD to PVDD for one bridge leg: a cross-coupled g5v0d10v5 PMOS latch (nodes a, b) flipped by
@@ -437,7 +477,7 @@ is sensed low, the PMOS on; IN low turns the PMOS off, then, once its gate is se
 
 The channel's top places the loop filter and the quantizer, the bias mirror (IBIAS, 10 uA into the
 pin, copied 1:1 into each OTA's IB by separate NMOS instances so they vary apart), VCM1 = AVDD/2 from
-two equal res_high_po with 1.8 pF of MIM, the kit standard cells at every boundary of the logic
+two equal res_high_po of 188 kohm (4.8 uA, notes/avdd-idle-budget.md) with 1.8 pF of MIM, the kit standard cells at every boundary of the logic
 (receivers: buf_1 for each comparator output and EN, clkbuf_4 for the clock; drivers: clkbuf_4 for
 the strobe, buf_4 and inv_4 for each level shifter's IN and INB, buf_2 and inv_2 for the resets),
 the PWM logic through d_cosim with its bridges set to 10 ps (the kit cells around them give the real
