@@ -23,7 +23,7 @@ MERGED := build/layout/half_bridge_merged.spice
 
 .PHONY: all model wave test unit signoff clean layout-png model-first-run
 
-all: $(SO) $(MERGED)
+all: $(SO) $(MERGED) build/model/Vtb_model
 
 # vlnggen names the library after the first .v file, so the plain-Verilog wrapper comes first.
 $(SO): $(RTL)
@@ -79,7 +79,7 @@ wave: $(SO) $(MERGED)
 unit: build/model/Vtb_model build/model/tb_model.vvp
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SO) $(MERGED)
+signoff: $(SO) $(MERGED) build/model/Vtb_model
 	signoff run signoff/classd.toml
 	signoff run signoff/power_stage.toml
 

@@ -75,7 +75,7 @@ def run():
                            SETTLE, WINDOW, rfb1, c1)
         print(f"input {vdiff:+.1f} V: transistors {tr['err_pct']:+.4f} % (codes {tr['code_min']}..{tr['code_max']}, "
               f"X1 peak {tr['x1_peak']:.3f} V), model {md['err_pct']:+.4f} % (codes {md['code_min']}..{md['code_max']}, "
-              f"X1 peak {md['x1_peak']:.3f} V)")
+              f"X1 peak at the strobes {md['x1_peak']:.3f} V)")
         agree.append(md["err_pct"] - tr["err_pct"])
     for value in agree:
         figure("agree_pct", value)
