@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -47,6 +48,26 @@ def read_wrdata(path, names):
         found[name] = data[:, lower.index(name.lower(), 1)]
     if np.any(np.diff(found["scale"]) < 0):
         raise MeasureError(f"{path}: the scale is not in order")
+    return found
+
+
+def log_figures(path, names):
+    """Figures 'name = number' from a simulator's log: each must appear once and be finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    found = {}
+    for name in names:
+        match = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(match) != 1:
+            raise MeasureError(f"{path}: {len(match)} lines '{name} = number', one needed")
+        try:
+            found[name] = float(match[0])
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {match[0]!r} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{path}: {name} is {found[name]}")
     return found
 
 

@@ -13,13 +13,11 @@ range at the strobes and the X1 and X2 peaks in the windows (design-review findi
 the Rfb1 and C1 used.
 """
 
-import math
-import re
 from pathlib import Path
 
 import numpy as np
 
-from .common import MeasureError, figure, read_wrdata
+from .common import MeasureError, figure, log_figures, read_wrdata
 from .signal import sample_window, segments, strobe_edges, switching_start, value_at, window_mean
 
 RATIO = 3.0          # Rfb1/Rin, the gain the resistors set
@@ -34,21 +32,7 @@ DECIDE = 14e-9       # s after the strobe edge when the comparators' decisions a
 def read_rc(path, units=RFB1_UNITS):
     """(Rfb1, C1) from the log of benches/rcunit.sp: Rfb1 = units * r_unit_ohm, C1 = c1_f.
     A missing file or figure, or a value more than a factor of 2 from the design value, fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    text = path.read_text(errors="replace")
-    found = {}
-    for name in ("r_unit_ohm", "c1_f"):
-        match = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(match) != 1:
-            raise MeasureError(f"{path}: {len(match)} lines '{name} = number', one needed")
-        try:
-            found[name] = float(match[0])
-        except ValueError:
-            raise MeasureError(f"{path}: {name} = {match[0]!r} is not a number") from None
-        if not math.isfinite(found[name]):
-            raise MeasureError(f"{path}: {name} is {found[name]}")
+    found = log_figures(path, ("r_unit_ohm", "c1_f"))
     rfb1, c1 = units * found["r_unit_ohm"], found["c1_f"]
     for name, value, nominal in (("Rfb1", rfb1, RFB1_NOMINAL), ("C1", c1, C1_NOMINAL)):
         if not 0.5 < value / nominal < 2.0:

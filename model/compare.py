@@ -13,7 +13,6 @@ the limits below; a mismatch is recorded in notes/, not passed over.
 
 import os
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +23,6 @@ sys.path.insert(0, str(ROOT))
 from meas import dcgain  # noqa: E402
 from meas.common import MeasureError, figure, main, read_wrdata  # noqa: E402
 from meas.signal import strobe_edges, switching_start  # noqa: E402
-from meas.spicerun import deck_text, simulate  # noqa: E402
 from model import params, run as model  # noqa: E402
 
 INPUTS = {"idle": 0.0, "peak": 0.5}
@@ -35,17 +33,6 @@ START = 0.55e-6     # s from EN to switching: two synchronising flops and two sa
 MINUTES = 40
 HIST_LIMIT = 0.10   # largest difference of a code's share
 PEAK_LIMIT = 0.25   # largest relative difference of an X1 or X2 peak
-
-
-def transistor_texts(folder):
-    texts = {}
-    for name, vdiff in INPUTS.items():
-        text = deck_text("dcgain.sp", f"compare: transistors at vdiff = {vdiff} V", {"vdiff": vdiff})
-        cut = text.replace(".tran 0.5n 18u 0 5n", f".tran 0.5n {TSTOP * 1e6:g}u 0 5n")
-        if cut == text:
-            raise MeasureError("benches/dcgain.sp has no '.tran 0.5n 18u 0 5n' line to cut")
-        texts[folder / f"tr_{name}"] = cut
-    return texts
 
 
 def transistor_reading(path):
@@ -75,21 +62,7 @@ def histogram(codes):
 
 def run():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    texts = transistor_texts(folder)
-    errors = []
-
-    def transistors():
-        try:
-            simulate(texts, "dcgain.txt", MINUTES)
-        except MeasureError as error:
-            errors.append(error)
-
-    thread = threading.Thread(target=transistors)
-    thread.start()
-    p, _ = params.block_runs(folder)
-    thread.join()
-    if errors:
-        raise errors[0]
+    p, _ = params.block_runs_beside(folder, params.channel_texts(folder, INPUTS, TSTOP, "compare"), MINUTES)
     params.write_params(p, folder / "model.params")
     mismatches = 0
     for name, vdiff in INPUTS.items():

@@ -12,7 +12,6 @@ agree_pct = model's - transistors' (percentage points), for +0.5 V and then -0.5
 
 import os
 import sys
-import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,7 +19,6 @@ sys.path.insert(0, str(ROOT))
 
 from meas import dcgain  # noqa: E402
 from meas.common import MeasureError, figure, main, read_wrdata  # noqa: E402
-from meas.spicerun import deck_text, simulate  # noqa: E402
 from model import params, run as model  # noqa: E402
 
 POLARITIES = {"pos": 0.5, "neg": -0.5}
@@ -31,37 +29,10 @@ TEN = 2e-6          # s, EN's rising edge, as benches/dcgain.sp
 MINUTES = 20
 
 
-def transistor_runs(folder):
-    """dcgain.sp cut to TSTOP at both polarities; returns the wrdata files."""
-    runs = {name: folder / f"tr_{name}" for name in POLARITIES}
-    texts = {}
-    for name, vdiff in POLARITIES.items():
-        text = deck_text("dcgain.sp", f"model_gain: transistors at vdiff = {vdiff} V", {"vdiff": vdiff})
-        cut = text.replace(".tran 0.5n 18u 0 5n", f".tran 0.5n {TSTOP * 1e6:g}u 0 5n")
-        if cut == text:
-            raise MeasureError("benches/dcgain.sp has no '.tran 0.5n 18u 0 5n' line to cut")
-        texts[runs[name]] = cut
-    return runs, texts
-
-
 def run():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    runs, texts = transistor_runs(folder)
-    # transistor runs and block runs side by side
-    errors = []
-
-    def transistors():
-        try:
-            simulate(texts, "dcgain.txt", MINUTES)
-        except MeasureError as error:
-            errors.append(error)
-
-    thread = threading.Thread(target=transistors)
-    thread.start()
-    p, _ = params.block_runs(folder)
-    thread.join()
-    if errors:
-        raise errors[0]
+    runs = {name: folder / f"tr_{name}" for name in POLARITIES}
+    p, _ = params.block_runs_beside(folder, params.channel_texts(folder, POLARITIES, TSTOP, "model_gain"), MINUTES)
     rfb1, c1 = p["rfb1_ohm"], p["c1_f"]
     params.write_params(p, folder / "model.params")
     agree = []

@@ -15,16 +15,15 @@ Nothing is kept between benches; the parameter file and the noise table are writ
 own folder.
 """
 
-import math
 import os
 import re
+import threading
 from pathlib import Path
 
 import numpy as np
 
 from meas import dcgain, pulse, quant
-from meas.common import MeasureError, read_wrdata
-from meas.signal import crossings
+from meas.common import MeasureError, log_figures, read_wrdata
 from meas.spicerun import ROOT, deck_text, simulate
 
 MINUTES = 10
@@ -55,25 +54,6 @@ def loop_values(path=LOOP_FILTER):
         if name not in values:
             raise MeasureError(f"{path}: no .param {name}")
     return values
-
-
-def log_figures(path, names):
-    """Figures 'name = number' from an ngspice log: each must appear once and be finite."""
-    text = Path(path).read_text(errors="replace") if Path(path).is_file() else None
-    if text is None:
-        raise MeasureError(f"{path}: no such file")
-    found = {}
-    for name in names:
-        match = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.M)
-        if len(match) != 1:
-            raise MeasureError(f"{path}: {len(match)} lines '{name} = number', one needed")
-        try:
-            found[name] = float(match[0])
-        except ValueError:
-            raise MeasureError(f"{path}: {name} = {match[0]!r} is not a number") from None
-        if not math.isfinite(found[name]):
-            raise MeasureError(f"{path}: {name} is {found[name]}")
-    return found
 
 
 def ota_values(log):
@@ -171,6 +151,40 @@ def block_runs(folder):
     p.update({f"thr{i}_v": v for i, v in enumerate(trip_points(blocks["quant"] / "quant.dat"))})
     p.update(bridge_values(blocks["pulse"]))
     return p, noise_table(blocks["noise"] / "noise_spectra.txt")
+
+
+def channel_texts(folder, inputs, tstop, title):
+    """benches/dcgain.sp cut to tstop at each input {name: vdiff}: {run folder: deck text}."""
+    texts = {}
+    for name, vdiff in inputs.items():
+        text = deck_text("dcgain.sp", f"{title}: transistors at vdiff = {vdiff} V", {"vdiff": vdiff})
+        cut = text.replace(".tran 0.5n 18u 0 5n", f".tran 0.5n {tstop * 1e6:g}u 0 5n")
+        if cut == text:
+            raise MeasureError("benches/dcgain.sp has no '.tran 0.5n 18u 0 5n' line to cut")
+        texts[folder / f"tr_{name}"] = cut
+    return texts
+
+
+def block_runs_beside(folder, texts, minutes):
+    """The block runs, with the channel's transistor runs `texts` side by side (each leaves
+    dcgain.txt); returns block_runs' result once both are done, or raises the first failure."""
+    errors = []
+
+    def transistors():
+        try:
+            simulate(texts, "dcgain.txt", minutes)
+        except MeasureError as error:
+            errors.append(error)
+
+    thread = threading.Thread(target=transistors)
+    thread.start()
+    try:
+        found = block_runs(folder)
+    finally:
+        thread.join()
+    if errors:
+        raise errors[0]
+    return found
 
 
 def write_params(p, path):

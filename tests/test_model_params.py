@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from meas.common import MeasureError
+from meas.common import MeasureError, log_figures
 from model import params
 from model import run as model
 
@@ -38,18 +38,18 @@ def test_loop_values_garbled_or_missing_fail(tmp_path):
 def test_log_figures_once_and_finite(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("a1_gain_db = 7.2e+01\nron_p_ohm = 0.64\n")
-    assert params.log_figures(log, ["a1_gain_db", "ron_p_ohm"]) == {"a1_gain_db": 72.0, "ron_p_ohm": 0.64}
+    assert log_figures(log, ["a1_gain_db", "ron_p_ohm"]) == {"a1_gain_db": 72.0, "ron_p_ohm": 0.64}
     log.write_text("a1_gain_db = 72\na1_gain_db = 71\n")
     with pytest.raises(MeasureError):
-        params.log_figures(log, ["a1_gain_db"])
+        log_figures(log, ["a1_gain_db"])
     log.write_text("a1_gain_db = nan\n")
     with pytest.raises(MeasureError):
-        params.log_figures(log, ["a1_gain_db"])
+        log_figures(log, ["a1_gain_db"])
     log.write_text("a1_gain_db = failed\n")
     with pytest.raises(MeasureError):
-        params.log_figures(log, ["a1_gain_db"])
+        log_figures(log, ["a1_gain_db"])
     with pytest.raises(MeasureError):
-        params.log_figures(tmp_path / "none.log", ["a1_gain_db"])
+        log_figures(tmp_path / "none.log", ["a1_gain_db"])
 
 
 def test_ota_values_takes_the_smaller_limit_in_both_orders(tmp_path):
