@@ -4,31 +4,29 @@ module overload #(
 ) (
     input  logic       clk,
     input  logic       en,
-    input  logic       tick,    // capture edge: a new code this edge
-    input  logic [3:0] code,    // the new code
-    output logic       fire     // high for one sample: integrator resets closed
+    input  logic       tick,    // once a sample, with the registered code
+    input  logic [3:0] code,    // this sample's code
+    output logic       fire_d   // the resets' closing for one sample, as it will be after this edge
 );
 
   // run of extreme codes
   localparam int W = $clog2(RUN + 1);
   logic [W-1:0] run;
   logic         extreme;
+  logic         fire;       // closing now
   assign extreme = (code == 4'd0) || (code == 4'd8);
+
+  logic         full;
+  assign full   = extreme && !fire && (run == W'(RUN - 1));
+  assign fire_d = tick ? full : fire;
 
   always_ff @(posedge clk or negedge en)
     if (!en) begin
       run  <= '0;
       fire <= 1'b0;
-    end else if (tick) begin
-      if (fire || !extreme) begin
-        run  <= '0;
-        fire <= 1'b0;
-      end else if (run == W'(RUN - 1)) begin
-        run  <= '0;
-        fire <= 1'b1;
-      end else begin
-        run  <= run + 1'b1;
-      end
+    end else begin
+      fire <= fire_d;
+      if (tick) run <= (fire || !extreme || full) ? '0 : run + 1'b1;
     end
 
 endmodule

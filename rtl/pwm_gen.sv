@@ -33,10 +33,11 @@ module pwm_gen #(
     end
 
   // start-up: 0 resets closed, 1 resets open and bridge low, 2 switching; steps at sample boundaries
-  logic [1:0] phase;
+  logic [1:0] phase, phase_d;
+  assign phase_d = (en_sync && last_slot && phase != 2'd2) ? phase + 2'd1 : phase;
   always_ff @(posedge clk or negedge en)
     if (!en) phase <= 2'd0;
-    else if (en_sync && last_slot && phase != 2'd2) phase <= phase + 2'd1;
+    else phase <= phase_d;
 
   // comparator strobe: falling-edge flop, middle of slot STROBE_SLOT to middle of the next
   always_ff @(negedge clk or negedge en)
@@ -88,15 +89,18 @@ module pwm_gen #(
     end
 
   // overload: a run of codes 0 or 8 closes the resets for one sample (finding I)
-  logic ovl;
+  logic ovl_d;
   overload #(.RUN(OVL_RUN)) u_ovl (
-      .clk (clk),
-      .en  (en),
-      .tick(en_sync && slot == 3'd0 && phase == 2'd2),  // a slot after capture: the registered count
-      .code(code),
-      .fire(ovl)
+      .clk   (clk),
+      .en    (en),
+      .tick  (en_sync && slot == 3'd0 && phase == 2'd2),  // a slot after capture: the registered count
+      .code  (code),
+      .fire_d(ovl_d)
   );
 
-  assign rst = (phase == 2'd0) || ovl;
+  // integrator resets from a flop: closed in phase 0 and while the detector fires; set by en low
+  always_ff @(posedge clk or negedge en)
+    if (!en) rst <= 1'b1;
+    else rst <= (phase_d == 2'd0) || ovl_d;
 
 endmodule
