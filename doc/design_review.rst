@@ -2,7 +2,7 @@ Design review table
 ===================
 
 One row per finding of the two design reviews (A to M before the first circuit, N to W on the first
-circuit), rows for faults this project found in its own runs (X, Y, Z), and the review of the
+circuit), rows for faults this project found in its own runs (X, Y, Z, AA), and the review of the
 resonator before it was built (Q1 to Q12, in the second table): the failing case, its severity, the fix or the reason for none, and the test or the run
 that covers it. Figures name their run and say whether they come from the model, the schematic or
 the extracted core. "Run N" is a whole `.ci/run` recorded in README.md.
@@ -49,7 +49,7 @@ stake), low (a statement or a record).
      - A model with NRZ feedback and no swing limits agrees on DC gain while the transistors overload
      - medium
      - The real-number model (model/, SystemVerilog) carries the slot-timed DS-PWM waveform (rtl/pwm_gen.sv itself), the strobe and the comparators' delay, the bus lag, each half bridge's delay, dead time, Ron and package, and both OTAs' gain, pole and output limit, all from block runs at the bench's corner (model/params.py)
-     - `make compare` (model/compare.py, typical, 22 us transistor runs with the extracted bridge against the model): code shares within 0.03 at idle and +0.5 V, X1 peak 0.212 / 0.254 V and 0.374 / 0.395 V, X2 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors), 0 mismatches (notes/compare-peaks-at-strobes.md); the model_dc_gain row (run 6)
+     - `make compare` (model/compare.py, typical, 22 us transistor runs with the extracted bridge against the model): code shares within 0.03 at idle and +0.5 V, X1 peak 0.212 / 0.254 V and 0.374 / 0.395 V, X2 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors), 0 mismatches (notes/compare-peaks-at-strobes.md; on the tree of 6b57302, before the resonator); the model_dc_gain row, run 7: agree_pct -0.03 / -0.15, -0.09 / -0.06, +0.33 / +0.09 % at typical / slow / fast
    * - F
      - Supply crossings move the loop; a ratiometric ladder fails the offset row
      - Ladder on AVDD moves the thresholds 31-44 mV at +-10% AVDD
@@ -61,7 +61,7 @@ stake), low (a statement or a record).
      - OUTN the complement of OUTP: a frozen bridge puts up to 3.6 V across 35 ohm
      - high
      - EN low clears the output flops and closes the resets asynchronously (rtl/pwm_gen.sv); the clock-loss detector is the first work beyond the specification
-     - logic_reset (model/tb_reset.sv in Icarus with the model: every flop unknown, EN from unknown to 0, the clock stopped, then running): reset_unknowns 0; logic_bench's checks of EN low with the clock running and stopped (run 6)
+     - logic_reset (model/tb_reset.sv in Icarus with the model: every flop unknown, EN from unknown to 0, the clock stopped, then running): reset_unknowns 0 (run 7); logic_bench's checks of EN low with the clock running and stopped: failures 0 (run 7)
    * - H
      - PVDD before DVDD leaves the level-shifter latches to mismatch
      - Both NMOS legs off, each leg picks a state; unequal states put 103 mA DC in the speaker
@@ -73,7 +73,7 @@ stake), low (a statement or a record).
      - A 2 mV OTA1 offset rails X1 in about 40 us; at EN rise a roughly 3 V pop
      - high
      - Resets while EN is low, released one sample before switching; an overload detector (rtl/overload.sv): 40000 samples of code 0 or 8 in a row close the resets for one sample, twice the longest run at full scale, 20 Hz, PVDD 3.0 V on the model (18,911 samples)
-     - benches/enable.sp (doc/powerup.md); the logic bench around the model (run 6): case fullscale at PVDD 3.0 V, 1 kHz and 20 Hz, never fires; case run, 2x overload held 25 ms, fires twice, codes back within 1..7 4.56 us after it ends
+     - benches/enable.sp (doc/powerup.md); the logic bench around the model (run 7): case fullscale at PVDD 3.0 V, 1 kHz and 20 Hz, never fires (longest run 18,254 samples); case run, 2x overload held 25 ms, fires twice, codes back within 1..7 4.56 us after it ends
    * - J
      - CI time cannot close with extracted finger arrays
      - 2,300-4,600 gates a leg extracted one device each: a 4-6 min run becomes 40-90 min
@@ -121,7 +121,7 @@ stake), low (a statement or a record).
      - The ideal loop gives about -85 / -94 / -87 dB at nominal / RC-low / RC-high
      - high
      - The ideal loop's THD+N printed by model/loop_design.py; coefficients and strobe alone reach -87.8 dB at the worst RC spread (notes/loop-thdn-headroom.md); a resonator pair X2 to INT1 (an NTF zero at 11.3 kHz), reviewed before it was built (rows Q1 to Q12 below) and built as a res_high_po T with C1 27 pF and C2 23 pF (notes/loop-resonator-build.md)
-     - `python3 model/loop_design.py` (ideal model): -95.0 / -90.7 / -90.9 dB at RC x0.76 / nominal / x1.27 (8 periods); the thdn row on the model with the block runs and the .noise estimate (run 6); the thdn_stretch row (-90 dB) stays missed, on signoff/pending
+     - `python3 model/loop_design.py` (ideal model): -95.0 / -90.7 / -90.9 dB at RC x0.76 / nominal / x1.27 (8 periods); the thdn row on the model with the block runs and the .noise estimate, run 7: -87.8 / -86.9 / -87.8 dB at typical / slow / fast (-81.7 / -81.7 / -88.2 before the resonator); the thdn_stretch row (-90 dB) stays missed, on signoff/pending
    * - R
      - The comparator offset row has thin margin
      - Sigma 7.0 mV against the 6 mV target; worst of 20 samples 25.4 mV against +-30 mV
@@ -133,7 +133,7 @@ stake), low (a statement or a record).
      - d must settle within 8.9 ns of the strobe against a comparator allowed 10 ns
      - high
      - d registered at the capture edge; slot 0's level from one gate of the raw bits (any bit set on even samples, all on odd ones), slots 1 to 7 from the registered count (rtl/pwm_gen.sv); the flow constrains d from the falling edge: 1.91 ns decision time + 1.4 ns strobe buffer + 2.0 ns clkc path (flow/pwm_gen.sdc, notes/flow-code-capture.md)
-     - `signoff sim signoff/classd.toml decide --corner slow`: 1.45 to 1.91 ns (schematic); the flow bench (logic_slack, logic_routed): +0.073 ns worst (rst's output check at slow; the d paths now start at a register), 0 violations; logic_bench checks pulse width and order against the code at every sample
+     - `signoff sim signoff/classd.toml decide --corner slow`: 1.45 to 1.91 ns (schematic); the flow bench (logic_slack, logic_routed), run 7: +0.167 ns worst (hold, fast; worst setup +0.194 ns at slow; the d paths now start at a register; the resets from a flop, notes/flow-rst-output.md), 0 violations; logic_bench checks pulse width and order against the code at every sample
    * - T
      - A capacitance-only, finger-merged extraction cannot see strap resistance
      - A gate strap on li1 from one end delays far fingers by 2.3 ns; metal buses add 0.4 ohm to 0.64 ohm
@@ -145,7 +145,7 @@ stake), low (a statement or a record).
      - -0.55..+0.75% over 40 samples at RC x0.76 on the ideal loop
      - medium
      - dcgain and model_gain correct with Rfb1*C1 from their own unit-resistor and MIM runs at the corner (benches/rcunit.sp); model_gain's transistor run is 9.5 us, its 16-sample window 2.5 us after switching starts (notes/model-gain-settle.md); the model has the 50 ohm source
-     - tests/test_dcgain.py and tests/test_model_params.py (known answers, an X1 drift corrected); the model_dc_gain row at every corner (run 6)
+     - tests/test_dcgain.py and tests/test_model_params.py (known answers, an X1 drift corrected); the model_dc_gain row at every corner, run 7: within -0.16..+0.34 %
    * - V
      - Rings on one side only do not collect the diode current
      - About 1.2 mA of minority carriers into the substrate on average
@@ -175,7 +175,13 @@ stake), low (a statement or a record).
      - typical: agree_pct +0.13 / -0.65 %; the model's corrected gain of 16-sample windows moved from -0.99 to +0.02 % over the first 2.5 us
      - medium
      - The window starts 2.5 us after switching (transistor runs of 9.5 us): the correction leaves about 4 % of itself in the model while X1 still settles (notes/model-gain-settle.md)
-     - the model's own 40 us record at the bench's parameters: settled windows -0.18..-0.46 % around -0.316 %; the model_dc_gain row (run 6)
+     - the model's own 40 us record at the bench's parameters: settled windows -0.18..-0.46 % around -0.316 %; the model_dc_gain row, run 7: -0.03 / -0.15 % at typical
+   * - AA
+     - The integrator resets' output missed the flow's slow corner once the overload counter grew (found in run 6)
+     - logic_slack -0.032 ns at slow on phase to the rst output port
+     - high
+     - rst from a flop set by en low, clocked with the next state of the phase and the detector (notes/flow-rst-output.md)
+     - run 7: logic_slack +0.167 ns, logic_bench 0 failures (start-up order and the one-sample overload reset)
 
 Review of the resonator before it was built
 -------------------------------------------
@@ -199,13 +205,13 @@ each. Verdict: build with the listed changes.
      - Wired straight, the pair is positive feedback with real poles at +-w0
      - medium
      - Crossed like Rfb1 (X2N to SP1, X2P to SN1, spice/loop_filter.spice); the model's test checks that a positive X2 drives X1 down and that the NTF falls by 60 dB at f0
-     - tests/test_loop_design.py; the transistor rows (dc_gain, codes) and the model's codes 1..7 (run 6). No open-loop .ac of the netlist was run
+     - tests/test_loop_design.py; the transistor rows (dc_gain, codes) and the model's codes 1..7 (run 7: dc_gain -0.44 to -0.54 %, +0.5 V in gives +1.49 V). No open-loop .ac of the netlist was run
    * - Q2
      - Overload, start-up and reset recovery not examined
      - Codes at 0 or 8 open the loop and leave a free resonator; a limit cycle at f0 after a clip is plausible
      - high
      - The overload detector (rtl/overload.sv) and the logic bench's 2x overload, held 25 ms with the integrators clipped at the OTAs' limits, then a -6 dBFS tone
-     - logic bench (run 6): codes back within 1..7 4.56 us after the overload; enable transient (doc/powerup.md) not rerun with the resonator
+     - logic bench (run 7): codes back within 1..7 4.56 us after the overload; enable transient (doc/powerup.md) not rerun with the resonator
    * - Q3
      - Codes within 1..7 shown only at 3.3 V, no offsets, one record
      - 5 of 27 neighbours touch code 0 or 8 at RC x0.76
@@ -235,19 +241,19 @@ each. Verdict: build with the listed changes.
      - 23 uVrms of noise takes the worst spread to about -88.5 dB; the -90 dB stretch is not reached
      - medium
      - The thdn row runs the model with the corner's block runs and the .noise estimate added
-     - model_thdn (run 6); thdn_stretch on signoff/pending with its best figure
+     - model_thdn, run 7: -87.8 / -86.9 / -87.8 dB with the noise, -89.5 / -88.8 / -90.4 without; thdn_stretch on signoff/pending with its best figure
    * - Q8
      - X1's swing grows with C1 27 pF
      - 0.561 V differential at RC x0.76 (0.31 V a side at 3.6 V) against OTA1's range at AVDD 1.62 V
      - medium
      - stb prints OTA1's gain at +-0.45 V a side at every corner (69.0 dB or more); the crossed AVDD 1.62 V with fast RC was not run
-     - stb rows (run 6); x1_swing_fast on signoff/pending
+     - stb rows, run 7: OTA1's gain at +-0.45 V a side 71.5 / 73.0 / 69.0 dB; dcgain's X1 peak at fast 0.50 V; x1_swing_fast on signoff/pending
    * - Q9
      - The DC gain budget
      - Rfb1 high, Rres low at 85 C and PVDD 3.0 V: about -0.54 % against a 0.5 % budget
      - low
      - With the T, Rres follows Rfb1 over the res corners; dcgain and model_gain correct with C1 from their own MIM run (C1 27 pF is read, not assumed); the model carries the resonator
-     - dc_gain and model_dc_gain rows (run 6)
+     - dc_gain and model_dc_gain rows, run 7: dc_gain -0.44 to -0.54 % (about -0.11 % of it the resonator's)
    * - Q10
      - Noise per side, not differential; .noise must include Rres
      - 0.55 uVrms differential, not 0.4
@@ -265,5 +271,5 @@ each. Verdict: build with the listed changes.
      - 30 uV at the bridge for 1 % mismatch
      - low
      - stb at every corner with C1 27 pF, C2 23 pF and the T
-     - stb (run 6): pm1 / pm2 64.1 / 65.1 deg at fast, the least; no mismatch run includes the T
+     - stb, run 7: pm1 / pm2 64.1 / 65.1 deg at fast, the least; no mismatch run includes the T
 

@@ -1,8 +1,8 @@
 # squarewave-driver datasheet
 
-Draft. The transistor figures come from run 5 (see Results); the model and logic rows wait for
-run 6 and read TBD until it is made. Every figure names the run that made it and whether it comes
-from the model, the schematic or the extracted layout. Nothing here was measured on silicon.
+The figures come from run 7 (see Results) unless they name another run. Every figure names the run
+that made it and whether it comes from the model, the schematic or the extracted layout. Nothing
+here was measured on silicon.
 
 ## What it is
 
@@ -35,19 +35,21 @@ It is a class-D driver built on hybrid multi-level delta-sigma to double-sided P
                   |   C1, OTA1        |   C2, OTA2      8 StrongARM   thermo   DS-PWM 32 MHz  |                                 C  32 ohm
                   +--Rfb1-- OUTN/OUTP +--Rfb2-- OUTP/OUTN  on a PVDD  (code    bit order     +--[LS]--[HALF BRIDGE]--OUTN--L--+
                   +--Rcm1-- AVSS      +--Rff--- VINP/VINN  ladder      taken    reversed                   (off-chip filter, 150 kHz)
-                                      +--Rcm2-- AVSS                   at slot 0)
+                  +--Rres-- X2N/X2P   +--Rcm2-- AVSS                   at slot 0)
+                    (resonator, 8 Mohm T)
  CLK 32 MHz --> PWM logic (strobe CLKC at 4 MHz) ; IBIAS 10 uA --> bias mirrors ; EN --> logic and integrator resets
 ```
 
 The loop's equations, with X1 and X2 the integrator outputs, Vin = VINP - VINN and
 Vbr = OUTP - OUTN (each differential):
 
-    dX1/dt = Vin/(Rin C1) - Vbr/(Rfb1 C1)
+    dX1/dt = Vin/(Rin C1) - Vbr/(Rfb1 C1) - X2/(Rres C1)
     dX2/dt = X1/(R12 C2) + Vin/(Rff C2) - Vbr/(Rfb2 C2)
     Vbr    = PVDD (2k/8 - 1), averaged over a sample
 
-Rin = 20 k, Rfb1 = 60 k, R12 = 40 k, Rff = 60 k, Rfb2 = 180 k, C1 = 30 pF, C2 = 20 pF, all from
-one res_high_po width and one MIM geometry, so their ratios hold over the corners. The feed-in
+Rin = 20 k, Rfb1 = 60 k, R12 = 40 k, Rff = 60 k, Rfb2 = 180 k, C1 = 27 pF, C2 = 23 pF, Rres =
+8 Mohm, all res_high_po and one MIM geometry, so their ratios hold over the corners. The resonator
+Rres puts a zero pair of the noise transfer function at 11.3 kHz (nominal RC), inside the audio band. The feed-in
 Rff = Rfb2/3 cancels Rfb2's in-band current, so X1 carries only shaped error and carrier ripple,
 not the audio signal. The quantizer's thresholds scale with PVDD, as the bridge's levels do, so the
 gain of quantizer and bridge together does not move with PVDD. The strobe falls in the middle of
@@ -72,7 +74,7 @@ antiphase drive of the two half bridges are kept. The rest changed:
 |---|---|---|---|
 | bridge | 20 V LDMOS on a 14.4 V supply | g5v0d10v5 MOS on PVDD 3.0 to 3.6 V | a microcontroller's supply and a 32 ohm speaker; the kit's thick-oxide devices take 3.6 V |
 | quantizer | 21 levels from 20 slots of an 80 MHz clock (section II.B), fewer at the extremes (section II.C) | 9 levels from 8 slots of 32 MHz, 8 comparators | fewer comparators; the least pulse is one 31.25 ns slot |
-| loop | third order, NTF out-of-band gain 1.8 (section III.B) | second order, NTF out-of-band gain 1.95 to 2.87 over the RC spread | stability margin with the RC spread untrimmed; the cost is loop gain at 20 kHz, 45.1 to 54.0 dB (model/loop_design.py, `make model`, ideal components) |
+| loop | third order, NTF out-of-band gain 1.8 (section III.B) | second order with a resonator (an NTF zero pair at 11.3 kHz), NTF out-of-band gain 2.24 to 3.52 over the RC spread | stability margin with the RC spread untrimmed; the cost is loop gain at 20 kHz, 46.7 to 60.7 dB, and the ideal loop's THD+N, -90.7 to -95.0 dB (model/loop_design.py, ideal components) |
 | RC trim | capacitors trimmed once by hand (section III.B) | none | no trim step; the loop is designed to work over RC x0.76 to x1.27 |
 | gain | 8 | 3 | 1.0 V peak differential full scale in, 3.0 V peak at the bridge |
 
@@ -91,10 +93,12 @@ There is no RC trim, so every figure in this datasheet is untrimmed.
 | AVSS | ground | 0 V | ground of AVDD and DVDD (the kit cells' ground is AVSS) and the ladder's bottom |
 | PVDD | supply | 3.0 to 3.6 V | the half bridges, the level shifters' output side and the quantizer ladder (59 uA at 3.3 V). The benches feed it through 50 mOhm and 1 nH from 1 uF of board decoupling (20 mOhm ESR); on chip each half bridge has 13 pF behind 15 ohm |
 | PVSS | ground | 0 V | ground of the bridge, through 50 mOhm and 1 nH in the benches, joined to AVSS off chip |
-| OUTP, OUTN | outputs | 0 to PVDD, antiphase, 2 MHz carrier | each to a 22 uH inductor of the filter. At each edge a node goes up to 0.87 to 0.99 V above PVDD and 0.67 to 0.72 V below PVSS for 1.5 to 2 ns while a body diode carries the inductor current (pulse bench, typical, extracted bridge, run 5); up to 1.08 V at slow |
+| OUTP, OUTN | outputs | 0 to PVDD, antiphase, 2 MHz carrier | each to a 22 uH inductor of the filter. At each edge a node goes up to 0.87 to 0.99 V above PVDD and 0.67 to 0.72 V below PVSS for 1.5 to 2 ns while a body diode carries the inductor current (pulse bench, typical, extracted bridge, run 7); up to 1.08 V at slow |
 
-Enable and power-up. Keep EN low until AVDD, DVDD and PVDD are up and the OTAs are biased; the
-benches ramp the supplies in 0.5 us and raise EN at 2 us. The supplies may come up in either order
+Enable and power-up. Keep EN low until AVDD, DVDD and PVDD are up and the OTAs are biased: the
+OTA's output common mode comes within 10 mV of VCM 1.9 to 2.2 us after a 0.5 us supply ramp (the
+OTA alone, schematic, notes/avdd-idle-budget.md), so hold EN low 2.5 us or more; the benches ramp
+the supplies in 0.5 us and raise EN at 2 us. The supplies may come up in either order
 with EN low: PVDD first or last, at slow and fast, under 1 nV appears across the bridge
 (`signoff sim signoff/classd.toml powerup --corner slow,fast --at pvfirst=1,0`, extracted bridge,
 other blocks schematic; doc/powerup.md). After power-up EN serves as the shutdown. Lowering it
@@ -102,7 +106,8 @@ with a signal present clears both bridge nodes at once; from its 1.41 V peak the
 1494 mV through the filter's own ring-down, which undershoots 0 V by about 6 %. Raising it again
 brings the load to the signal in about 2 us with 134 mV of overshoot, about 10 % of the signal
 (`signoff sim signoff/classd.toml enable --corner typical`, extracted bridge, other blocks
-schematic; doc/powerup.md). EN toggled at zero input was not run.
+schematic; doc/powerup.md). EN toggled at zero input was not run. The power-up and enable records
+were made before the OTA's power cut and the resonator, and were not run again.
 
 ## Operating conditions
 
@@ -123,9 +128,13 @@ resistors and capacitors high; fast is ff, 1.98 V, 85 C, PVDD 3.6 V, resistors a
 Six crossed cases (slow and hot, fast and cold, each at the other end of PVDD, ff with resistors and
 capacitors high, ss with them low) were run on each block's shortest bench (stb, noise, quant,
 pulse) on the blocks as they stood before run 5: every row held (doc/crossings.md). stb ran again
-on the present OTA at these six and two more (fast at AVDD 1.62 V, slow at 1.98 V): OTA phase
-margins 62.2 deg or more, CMFB margins above 61.9 deg (schematic, notes/avdd-idle-budget.md). The
-whole-channel benches and the mismatch samples were not run at the crossings.
+on the final OTA and loop at these six and two more (fast at AVDD 1.62 V, slow at 1.98 V): OTA phase
+margins 63.2 deg or more, CMFB margins 61.9 deg or more (schematic, doc/crossings.md). The
+whole-channel benches and the mismatch samples were not run at the crossings. On the model
+(model/spread_check.py, typical's block runs with C x0.76 to x1.27, PVDD 3.0 to 3.6 V, the outer
+comparators 30 mV inward and the resonator x0.85 to x1.15) THD+N stays at -87.4 dB or better
+without the noise, but 14 of the 54 points reach code 0 or 8 at -6 dBFS, all at C x0.76
+(notes/loop-resonator-build.md).
 
 ## Levels
 
@@ -133,9 +142,9 @@ whole-channel benches and the mismatch samples were not run at the crossings.
   Rfb1/Rin = 3.
 - -6 dBFS is 0.5 V peak differential in. It gives 1.5 V peak at the bridge and 1.41 V peak at the
   load: the two inductors' 1.04 ohm each (2.08 ohm) sit outside the loop, so the load sees
-  32/34.08 of the bridge (design-review finding M). The dcgain bench's bridge mean at +0.5 V in is
-  1.50 V (run 5, extracted bridge); the model reads 0.9926 Vrms, 1.404 V peak, at the load at
-  -6 dBFS (plots bench, typical, below).
+  32/34.08 of the bridge (design-review finding M). The dcgain bench's corrected bridge mean at
+  +0.5 V in is 1.493 V (-0.48 %, run 7, extracted bridge); the model reads 0.9913 Vrms, 1.402 V
+  peak, at the load at -6 dBFS (model_thdn, typical, run 7).
 - Full scale is 1.0 V peak differential in: 3.0 V peak at the bridge, 100 % modulation at PVDD
   3.0 V, 91 % at 3.3 V. At the load that is 2.82 V peak, about 124 mW of sine into 32 ohm (from
   the gain; the model reads 1.985 Vrms at 0 dBFS, typical, 123 mW).
@@ -143,62 +152,72 @@ whole-channel benches and the mismatch samples were not run at the crossings.
 
 ## Results
 
-One row per locked row, at the typical, slow and fast corners. Transistor rows come from **run 5**:
-`bash .ci/run` on a clean clone of commit 4eca41d with an empty HOME, 2026-12-21, 9.9 min in all on
-8 cores. Inside it `signoff run signoff/classd.toml` ended SIGNOFF OPEN (every failure a part not
-yet built, on signoff/pending) and `signoff run signoff/power_stage.toml` ended SIGNOFF PASS. The
-whole-channel benches (dcgain, idle, eff) and the pulse and stage benches simulate the **extracted**
-half bridge; every other block in them is its **schematic** with estimated wire loads; stb, noise and
-quant are schematic throughout. The OTA changed after run 5 (second stages at 120 uA, nulling
-resistor 1.08 k, notes/avdd-idle-budget.md), so run 6 replaces every figure of run 5 (TBD). The
-model and logic rows had no bench in run 5 and wait for **run 6** (TBD).
+One row per locked row, at the typical, slow and fast corners, from **run 7**: `bash .ci/run` on a
+clean clone of commit 182a499 with an empty HOME, 2026-12-21, 23.0 min in all on 8 cores. Inside it
+`signoff run signoff/classd.toml` and `signoff run signoff/power_stage.toml` both ended **SIGNOFF
+PASS**. The whole-channel benches (dcgain, idle, eff, model_gain's transistor runs) and the pulse and
+stage benches simulate the **extracted** half bridge; every other block in them is its **schematic**
+with estimated wire loads; stb, noise and quant are schematic throughout. The model rows run the
+real-number model with parameters from block runs at the row's corner: the unit resistor and MIM,
+both OTAs and the comparators on their schematics, the half bridges extracted, the .noise estimate.
 
-| row (limit) | figure | typical | slow | fast | source | run |
+| row (locked limit) | figure | typical | slow | fast | source | met |
 |---|---|---|---|---|---|---|
-| dc_gain (+-2 %, every corner) | gain_err_pct at +0.5 / -0.5 V | -0.348 / -0.348 | -0.310 / -0.310 | -0.342 / -0.383 | transistors, extracted bridge | run 5 |
-| dc_gain_typical (+-2 %, typical) | gain_err_pct at +0.5 / -0.5 V | -0.348 / -0.348 | | | transistors, extracted bridge | run 5 |
-| idle_power (<= 8 mW, typical) | power_mw | 3.98 (AVDD 2.09, DVDD 0.01, PVDD 1.88) | | | transistors, extracted bridge | run 5 |
-| efficiency (stretch, >= 85 %, typical) | eff_pct | 87.3 | | | transistors, extracted bridge | run 5 |
-| min_pulse (>= 90 % of PVDD, slow) | peak_pct, held level, OUTP / OUTN | | 100.37 / 99.98 | | extracted bridge | run 5 |
-| power_stage min_pulse (>= 90 %, slow) | stage.peak_pct | | 100.36 / 99.98 | | extracted bridge | run 5 |
-| no_cross_conduction (> 0 ns) | dead_ns | 1.67 | 1.77 | 1.56 | extracted bridge | run 5 |
-| ota1_phase_margin (>= 55 deg) | pm1_deg | 74.3 | 87.2 | 62.0 | schematic | run 5 |
-| ota2_phase_margin (>= 55 deg) | pm2_deg | 76.9 | 91.7 | 64.8 | schematic | run 5 |
-| cmfb1_phase_margin (>= 45 deg) | cmpm1_deg | 70.6 | 74.1 | 66.6 | schematic | run 5 |
-| cmfb2_phase_margin (>= 45 deg) | cmpm2_deg | 67.1 | 70.8 | 62.9 | schematic | run 5 |
-| output_noise (<= 60 uVrms) | out_noise_uv, .noise estimate | 23.2 | 21.1 | 24.4 | schematic | run 5 |
-| comparator_offset (+-30 mV, 20 samples) | offset_mv | -12.7 .. +18.7 over the 20 samples (-4.9 .. +5.3 nominal) | -3.6 .. +3.6 nominal | -4.6 .. +5.4 nominal | schematic | run 5 |
-| no_bubbles (0) | bubbles | 0 | 0 | 0 | schematic | run 5 |
-| no_bubbles_mismatch (0, 20 samples) | bubbles | 0 in all 20 samples | | | schematic | run 5 |
-| thdn (<= -80 dB) | model_thdn.thdn_db, .noise estimate added | TBD | TBD | TBD | model | run 6 |
-| thdn_stretch (stretch, <= -90 dB) | model_thdn.thdn_db | TBD | TBD | TBD | model | run 6 |
-| model_dc_gain (+-1 %) | agree_pct at +0.5 / -0.5 V | TBD | TBD | TBD | model against transistors, extracted bridge | run 6 |
-| logic_bench (0) | failures | TBD | | | logic around the model | run 6 |
-| logic_reset (0) | reset_unknowns | TBD | | | logic, Icarus | run 6 |
-| logic_slack (>= 0 ns) | slack_ns, slow and fast Liberty, 5 % derate | TBD | | | logic, routed | run 6 |
-| logic_routed (0) | violations | TBD | | | logic, routed | run 6 |
-| power_stage DRC, LVS | KLayout deck and Magic's full rules; netgen | no violation; 27 devices and 4 ports match | | | layout | run 5 |
+| dc_gain, dc_gain_typical (+-2 %) | gain_err_pct at +0.5 V / -0.5 V | -0.477 / -0.459 | -0.443 / -0.441 | -0.487 / -0.543 | extracted bridge | yes |
+| idle_power (<= 8 mW, typical) | power_mw | 3.81 (AVDD 1.91, DVDD 0.01, PVDD 1.88) | | | extracted bridge | yes |
+| efficiency (stretch, >= 85 %, typical) | eff_pct | 87.6 | | | extracted bridge | yes |
+| min_pulse (>= 90 %, slow) | peak_pct (held level) OUTP / OUTN | 100.39 / 99.98 | 100.37 / 99.98 | 100.39 / 99.97 | extracted bridge | yes |
+| power_stage min_pulse (>= 90 %, slow) | stage.peak_pct | | 100.36 / 99.98 | | extracted bridge | yes |
+| no_cross_conduction (> 0 ns) | dead_ns | 1.67 | 1.77 | 1.56 | extracted bridge | yes |
+| ota1_phase_margin (>= 55 deg) | pm1_deg | 76.8 | 86.1 | 64.1 | schematic | yes |
+| ota2_phase_margin (>= 55 deg) | pm2_deg | 78.6 | 93.8 | 65.1 | schematic | yes |
+| cmfb1_phase_margin (>= 45 deg) | cmpm1_deg | 71.6 | 75.3 | 67.2 | schematic | yes |
+| cmfb2_phase_margin (>= 45 deg) | cmpm2_deg | 67.5 | 71.6 | 63.1 | schematic | yes |
+| output_noise (<= 60 uVrms) | out_noise_uv (.noise estimate) | 24.0 | 21.8 | 25.2 | schematic | yes |
+| comparator_offset (+-30 mV, 20 samples) | offset_mv | -4.9..+5.3 nominal; -12.7..+18.7 over the 20 samples | -3.6..+3.6 | -4.6..+5.4 | schematic | yes |
+| no_bubbles, no_bubbles_mismatch (0) | bubbles | 0; 0 in all 20 samples | 0 | 0 | schematic | yes |
+| thdn (<= -80 dB) | model_thdn.thdn_db, .noise estimate added | -87.77 | -86.92 | -87.78 | model (block runs: schematic, extracted bridge) | yes |
+| thdn_stretch (stretch, <= -90 dB) | model_thdn.thdn_db | -87.77 | -86.92 | -87.78 | model | no (stretch) |
+| model_dc_gain (+-1 %) | agree_pct at +0.5 V / -0.5 V | -0.025 / -0.155 | -0.092 / -0.056 | +0.333 / +0.087 | model against transistors, extracted bridge | yes |
+| logic_bench (0) | logic.failures | 0 | | | logic around the model | yes |
+| logic_reset (0) | logic.reset_unknowns | 0 | | | logic and model, Icarus | yes |
+| logic_slack (>= 0 ns) | flow.slack_ns, slow and fast Liberty, 5 % derate | +0.167 (hold, fast; setup +0.194 at slow) | | | logic, routed | yes |
+| logic_routed (0) | flow.violations | 0 | | | logic, routed | yes |
+| power_stage DRC, LVS | KLayout deck and Magic's full rules; netgen | no violation; 27 devices, 4 ports match | | | layout | yes |
 
 The mismatch rows run at typical alone; the other rows with one corner are bound at that corner.
-The plots bench below ran the model_thdn computation at typical on the tree of commit 89dccfd and
-read -81.70 dB; that is a record, not the row's figure, which run 6 gives.
+The four planted faults were caught in run 7: odd_slot0 by logic_bench (67,013 failed checks),
+small_input_pair by thdn (-75.9 to -75.4 dB), swapped_taps by no_bubbles (49 at every corner), the
+layout fault by LVS.
 
-Other figures of run 5 (typical / slow / fast where three are given):
-- Loop on transistors (dcgain): codes 5..7 at +0.5 V and 1..3 at -0.5 V (1..2 at slow); X1 peak
-  0.29 / 0.21 / 0.43 V and X2 peak 0.38 / 0.34 / 0.45 V differential. At idle (typical) code 4
-  throughout, X1 0.25 V, X2 0.13 V.
+Other figures of run 7 (typical / slow / fast where three are given):
+- Loop on transistors (dcgain): codes 1..7 at both polarities; X1 peak 0.34 / 0.27 / 0.50 V and X2
+  peak 0.39 / 0.34 / 0.43 V differential. At idle (typical) code 4 throughout, X1 0.28 V, X2 0.12 V.
+  The resonator's share of the gain error is about -0.11 % (0.5/PVDD of Rfb1/Rres).
+- The model (model_thdn): THD -92.2 / -93.3 / -89.8 dB, in-band noise -87.7 / -86.1 / -90.1 dB, the
+  largest harmonic h9 at fast, -94.0 dBc; the .noise estimate added, 23.96 / 21.77 / 25.22 uVrms;
+  without it THD+N -89.5 / -88.8 / -90.4 dB; codes 1..7; X1 peak 0.39 / 0.29 / 0.54 V.
+- model_gain's own gains at +0.5 V: transistors -0.42 / -0.48 / -0.53 %, model -0.45 / -0.57 / -0.20 %;
+  at -0.5 V -0.42 / -0.44 / -0.47 % and -0.57 / -0.50 / -0.38 %.
 - Switch on-resistance with the drawn metal: PMOS 0.66 / 0.63 / 0.67 ohm, NMOS 0.695 / 0.62 /
   0.75 ohm (pulse bench devices plus the strap figures of layout/half_bridge.tcl; only capacitance
   is extracted).
 - Dead time, largest: 1.98 / 2.17 / 1.85 ns. Body-diode charge at an edge, largest: 40.5 / 41.7 /
-  38.6 pC.
-- Efficiency at typical: 98.6 mW in the load; losses: bridge and supply path 7.8 mW, inductor
-  resistance 6.6 mW; the filter's change of stored energy, 1.3 mW, comes off the PVDD power.
-- Idle power splits into AVDD 2.09 mW (the two OTAs, about 0.56 mA each), DVDD 0.01 mW and PVDD
+  38.6 pC. The chip's rail deviation 0.34 / 0.30 / 0.38 V.
+- Efficiency at typical: 98.6 mW in the load; losses: bridge and supply path 7.4 mW, inductor
+  resistance 6.5 mW; the filter's change of stored energy, 3.4 mW, comes off the PVDD power.
+- Idle power splits into AVDD 1.91 mW (the two OTAs, about 0.52 mA each), DVDD 0.01 mW and PVDD
   1.88 mW (gate charge, the ladder's 0.2 mW, the level shifters). The DVDD figure counts only the
   kit cells at the logic's boundary: the PWM logic runs as RTL through d_cosim, and its own power
   is not in it.
+- The logic's flow: worst setup +0.194 ns at slow, worst hold +0.167 ns at fast (en's synchroniser);
+  the die 56 x 56 um.
 - Area of a half bridge: 90.38 x 329.93 um, 0.0298 mm2 (`make`, the drawn core).
+
+The model against the transistors (`make compare`, typical, on the tree of 6b57302, before the
+resonator): code shares within 0.03 at idle and at +0.5 V, X1 peaks 0.212 / 0.254 V and 0.374 /
+0.395 V, X2 peaks 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors); not run again after
+the resonator.
 
 What was not run: THD+N on transistors (too long a record; the model carries it); noise in a
 switching transient (ngspice has no periodic noise analysis and its devices are silent in a
@@ -213,12 +232,13 @@ counts codes 0 or 8 in a row; 40000 of them (10 ms at 4 MHz) close the integrato
 sample (250 ns), and the count starts again.
 
 - Full scale must not fire it. On the model at full scale, 20 Hz, PVDD 3.0 V, the longest run of
-  codes 0 or 8 was 18,911 samples (4.7 ms), under half the detector's 40000 (model, the logic
-  bench's case fullscale, model/params/typical_plausible.txt with nominal R and C, thresholds
-  scaled to 3.0 V; the run that records it: run 6, TBD).
-- A 2x overload (2.0 V DC in, twice full scale) held for 25 ms fired it. The codes were back within
-  1..7 4.56 us after the overload ended (model, the logic bench's case run, typical_plausible
-  parameters at 3.3 V; run 6, TBD).
+  codes 0 or 8 was 18,254 samples (4.6 ms), under half the detector's 40000 (model, the logic
+  bench's case fullscale, model/params/typical_plausible.txt with the loop filter's nominal values,
+  thresholds scaled to 3.0 V; run 7). The run length was chosen on the model before the resonator,
+  whose longest run was 18,911 samples.
+- A 2x overload (2.0 V DC in, twice full scale) held for 25 ms fired it twice. The codes were back
+  within 1..7 4.56 us after the overload ended (model, the logic bench's case run, the same
+  parameters at 3.3 V; run 7).
 
 ## Plots
 
@@ -228,12 +248,13 @@ doc/model_spectrum.png: the load voltage's spectrum, 1 kHz at -6 dBFS, **model**
 model's parameters come from the typical corner's block runs (unit resistor and MIM, both OTAs and
 the comparators on their schematics; the half bridges on their extracted netlist; the .noise
 estimate). Eight periods after 1 ms, one mean of the load a sample (4 MHz), 4-term Blackman-Harris
-window; the .noise estimate (23.18 uVrms) is added in band only, 20 Hz to 20 kHz, seed 1, as the
-thdn row adds it. Per-sample means at 4 MHz end the axis at 2 MHz, where the carrier sits. THD+N
--81.70 dB (THD -93.11 dB, noise -80.04 dB; the largest harmonic h9 at -96.9 dBc); codes 1..7; X1
-peak 0.316 V, X2 peak 0.396 V. Run: `signoff sim signoff/classd.toml plots --corner typical --out
-build/plots` (the first step of `make plots`) on the tree of commit 89dccfd with this draft's files,
-2026-12-21, 3.5 min. Made by model/plots.py.
+window; the .noise estimate (23.96 uVrms) is added in band only, 20 Hz to 20 kHz, seed 1, as the
+thdn row adds it. Per-sample means at 4 MHz end the axis at 2 MHz, where the carrier sits; the
+resonator's notch near 11 kHz shows in the shaped noise. THD+N -87.77 dB (THD -92.18 dB, noise
+-87.74 dB; the largest harmonic h5 at -98.0 dBc), the same as the thdn row of run 7 at typical;
+codes 1..7; X1 peak 0.385 V, X2 peak 0.398 V. Run: `make plots EFF=...` (`signoff sim
+signoff/classd.toml plots --corner typical --out build/plots`, then the copy) on the tree of
+182a499, 2026-12-21, 3.5 min. Made by model/plots.py.
 
 ![THD+N against input level, model, typical](model_thdn_level.png)
 
@@ -243,23 +264,24 @@ doc/model_thdn_level.png: THD+N of 1 kHz at the load against the input level, -6
 
 | input (dBFS) | -60 | -54 | -48 | -42 | -36 | -30 | -24 | -18 | -12 | -6 | 0 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| THD+N with the noise (dB) | -34.05 | -39.33 | -48.35 | -54.00 | -59.23 | -66.80 | -72.10 | -73.89 | -80.85 | -81.70 | -89.31 |
-| without it (dB) | -36.13 | -40.95 | -52.36 | -58.60 | -62.34 | -71.31 | -76.38 | -75.47 | -82.35 | -82.39 | -89.78 |
+| THD+N with the noise (dB) | -33.23 | -39.97 | -47.77 | -54.39 | -60.02 | -65.54 | -71.75 | -72.71 | -80.94 | -87.77 | -89.27 |
+| without it (dB) | -35.63 | -41.87 | -51.56 | -59.39 | -64.61 | -70.75 | -74.39 | -73.50 | -82.42 | -89.53 | -89.78 |
 | codes | 3..5 | 3..5 | 3..5 | 3..5 | 3..5 | 3..5 | 3..5 | 2..6 | 2..6 | 1..7 | 0..8 |
 
 Each point is one run of the model with one noise sequence; one THD+N figure moves by up to about
 2 dB with a small change of the input (notes/model-first-run.md). From -60 to -24 dBFS THD+N falls
-about 1 dB a dB of level: a fixed floor, the model's own shaped noise and the added .noise estimate.
-Between -18 and -6 dBFS the curve flattens (-73.9, -80.9, -81.7 dB); with one run a point this was
-not analysed further. THD alone reads -41.8 dB at -60 dBFS (the loop has no dither); not analysed
-further either.
+about 1 dB a dB of level: a fixed floor, the model's own shaped noise and the added .noise
+estimate. At -18 dBFS the curve steps back (-72.7 dB, THD -74.5 dB, where the codes first reach 2
+and 6); with one run a point this was not analysed further. THD alone reads -39.8 dB at -60 dBFS
+(the loop has no dither); not analysed further either. At 0 dBFS the codes reach 0 and 8.
 
 ![Losses at 100 mW, transistors, extracted bridge](loss_split.png)
 
-doc/loss_split.png: TBD. Where the PVDD power goes at 100 mW in the load, **transistors, extracted
-bridge**, typical, from the eff bench's printed figures (meas/eff.py). Made by `python3
-model/plots.py --eff RUN_FOLDER --run 'COMMAND'` (or `make plots EFF=RUN_FOLDER`) from run 6's eff
-folder (TBD). Run 5's figures are in Results above.
+doc/loss_split.png: where the PVDD power goes at 100 mW in the load, **transistors, extracted
+bridge** (the other blocks schematic), typical: PVDD 116.0 mW, 98.59 mW in the load, 7.41 mW in the
+bridge and supply path, 6.54 mW in the inductors' 1.04 ohm, 3.42 mW into the filter's stored energy
+(not a loss); efficiency 87.6 %. From the eff bench's printed figures (meas/eff.py) of run 7. Made by
+`python3 model/plots.py --eff RUN_FOLDER --run 'run 7 ...'` (`make plots EFF=RUN_FOLDER`).
 
 ![Bridge nodes and load at typical, +0.5 V in](wave.png)
 
@@ -267,7 +289,7 @@ doc/wave.png: the two bridge nodes over the last 1.5 us and the load over the wh
 DC in, typical: the double-sided pulses merged across sample boundaries, the 2 MHz carrier and the
 load settling to 1.41 V with the loop's shaped noise near 100 kHz on it. Transistors: the
 **extracted** half bridge, every other block **schematic**. Run: `make wave` (benches/wave.sp, the
-dcgain deck's conditions cut to 8 us, 1.6 min) on commit 4eca41d, the tree of run 5. Made by
+dcgain deck's conditions cut to 8 us, 1.6 min) on the tree of 182a499, run 7's. Made by
 meas/wave.py.
 
 ![The drawn half bridge](half_bridge_layout.png)
@@ -485,32 +507,28 @@ delays), and a level shifter and a half bridge per leg.
 
 ## Not met
 
-What signoff/pending lists at this draft, in plain words. A row stays there until a run shows it
-met; no release is cut while one does.
+What signoff/pending lists, in plain words:
 
-- THD+N at 1 kHz, -6 dBFS, on the model with the .noise estimate added (the thdn row): listed as not
-  built. Its bench, model_thdn (the corner's block runs, then the model), has since been added; its
-  first figures at the three corners come from run 6 (TBD).
-- The model's DC gain against the transistors' (model_dc_gain): listed as not built. Its bench,
-  model_gain, has since been added; run 6 (TBD).
-- The PWM logic's self-checking bench around the model (logic_bench) and its Icarus reset test
-  (logic_reset): listed as not built. Both are now in the logic bench; run 6 (TBD).
-- The planted circuit fault that must move a figure of the model, and the planted logic fault:
-  listed as not built. small_input_pair (the OTA's input pair at 5 um2, aimed at the thdn row) and
-  odd_slot0 (slot 0 of odd samples from "any bit set", aimed at the logic bench) are now in the
-  configuration; whether run 6 catches them: TBD.
+- THD+N of -90 dB (the stretch row thdn_stretch, which gates nothing): -87.8 / -86.9 / -87.8 dB at
+  typical / slow / fast on the model (run 7). Without the .noise estimate the model reads -89.5 /
+  -88.8 / -90.4 dB; the noise alone (22 to 25 uVrms) is -93 dB. Three recorded attempts: the
+  coefficients and strobe phase (the ideal loop's best -87.8 dB at the worst RC spread), the
+  resonator (-90.3 dB), its neighbours (-88.4 to -90.8 dB); a third-order loop or less thermal noise
+  would be needed (notes/loop-thdn-headroom.md, notes/loop-resonator-build.md).
+- X1's swing at the fast corner: 0.50 V differential in the dcgain bench (run 7) against the
+  architecture's +-0.35 V budget; the carrier ripple alone is 0.335 V at RC x0.76 on the ideal
+  model. OTA1's gain at +-0.45 V a side is 69.0 dB there (stb), above the 60 dB it needs. More C1
+  would cut it but breaks the MIM area total; no attempt was built.
 - The merged extraction of the half bridge against Magic's unmerged netlist on the whole stage
   bench: not done. The unmerged netlist (3,150 devices a half bridge, four in the deck) did not
   finish in three tries: 120 minutes, a run stopped after 45 minutes, and 265 minutes on one
   thread, against 101 s merged. Only the bench's on-resistance operating point was compared: equal
   to seven digits.
-- X1's swing at the fast corner: X1 peaks at 0.43 V differential in the dcgain bench (run 5; 0.45 V
-  in run 4) against the budget of +-0.35 V. OTA1's gain at +-0.45 V a side is 69.0 dB there. No
-  attempt made yet.
 
-Stretch rows gate nothing and are printed: THD+N of -90 dB on the model (the plots run read
--81.7 dB at typical, above; the ideal second-order loop itself gives about -85 to -86 dB at nominal
-RC, notes/model-first-run.md) and 85 % efficiency (87.3 % in run 5, met).
+Architecture targets not met beside these, printed by model/loop_design.py: the DS-PWM ripple
+sampled at the strobe, 0.38 / 0.25 LSB at RC x0.76 / nominal against 1/4 LSB; -6 dBFS codes within
+1..7 at the crossed spreads (above). The model benches took about 45 process-minutes in run 7
+against the architecture's 35.
 
 Not in this IP yet: a clock-loss detector that forces both bridge nodes low; a third-order loop
 without the outer quantizer levels; feedback taken after the LC filter.
