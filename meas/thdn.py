@@ -20,11 +20,10 @@ model/tb_model.sv or ngspice's wrdata). Prints thdn_db, thd_db, noise_db, h2_dbc
 
 import argparse
 import math
-import sys
 
 import numpy as np
 
-from meas.common import MeasureError, figure, read_wrdata
+from meas.common import MeasureError, figure, main, read_wrdata
 
 BAND_HZ = (20.0, 20e3)
 BH4 = (0.35875, 0.48829, 0.14128, 0.01168)
@@ -232,8 +231,4 @@ def measure(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        measure()
-    except MeasureError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    main(measure)

@@ -34,7 +34,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import loop_design as ld  # noqa: E402
 from meas import model_gain, thdn  # noqa: E402
-from meas.common import MeasureError, read_wrdata  # noqa: E402
+from meas.common import MeasureError, main, read_wrdata  # noqa: E402
 
 F0 = 1e3
 PERIODS = 8
@@ -112,7 +112,7 @@ def dc_gain(binary, params, work, vin, rfb1, c1):
     return found, short, long, wall
 
 
-def main():
+def first_run():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--bin", default=str(ROOT / "build/model/Vtb_model"))
     parser.add_argument("--work", default=str(ROOT / "build/model/first_run"))
@@ -229,8 +229,4 @@ def checks(binary, work):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"first run failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    main(first_run)
