@@ -96,7 +96,9 @@ def trip_points(path):
 def bridge_values(folder):
     """Ron of each side (ohm, from the deck's .meas), the dead time (mean of the least and largest
     over every edge, s) and the delay from the pattern's edge to the node at half PVDD (s, mean of
-    rise and fall over both legs)."""
+    rise and fall over both legs). The model's delay runs to the conducting switch's turn-off; this
+    one also holds the dead time on the edges where the inductor's current holds the node, so it
+    is the longer by up to half the dead time (about 1 ns)."""
     f = log_figures(folder / "run.log", ["ron_p_ohm", "ron_n_ohm"])
     d = read_wrdata(folder / "pulse.dat", pulse.VECTORS)
     t = d["scale"]
