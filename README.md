@@ -27,7 +27,8 @@ EN is low both bridge nodes sit at PVSS and the integrators are held in reset. A
 opens the resets at a sample boundary and starts switching one sample later. Supplies may come up in
 either order with EN low: PVDD first or last, at slow and fast, nothing reaches the speaker (under 1 nV
 across the bridge); EN rising with a -6 dBFS input brings the load to the signal in about 2 us with
-134 mV of overshoot (doc/powerup.md, extracted half bridge).
+134 mV of overshoot (doc/powerup.md, extracted half bridge); on the final circuit 168 mV (the same
+bench on the tree of 72bee34, doc/powerup.md).
 
 Gain: OUTP - OUTN follows 3 (VINP - VINN). A 0.5 V peak differential input is -6 dBFS and gives 1.5 V
 peak at the bridge; the inductors' 2.08 ohm sit outside the loop, so the 32 ohm load sees 32/34.08 of it,
@@ -134,7 +135,11 @@ Other figures of run 7:
   both; +0.5 V: 0.192 / 0.671 / 0.123 / 0.014 of codes 5 / 6 / 7 / 8 on the model against 0.219 /
   0.630 / 0.151 / 0 on transistors), X1 peak 0.212 / 0.254 V at idle and 0.374 / 0.395 V at +0.5 V, X2
   peak 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors); 0 mismatches
-  (notes/compare-peaks-at-strobes.md). Not run again after the resonator.
+  (notes/compare-peaks-at-strobes.md). On the final circuit (the resonator; `make compare` on the tree
+  of 72bee34, run 7's circuit, typical): idle code 4 in every sample on both, X1 peak 0.236 / 0.279 V, X2
+  0.107 / 0.117 V; at +0.5 V X1 0.429 / 0.447 V, X2 0.426 / 0.405 V, but code 6 takes 0.603 of the
+  samples on the model against 0.712 on the transistors (limit 0.10): one mismatch, its cause not
+  found (notes/compare-final-code-share.md).
 - The PWM logic (rtl/pwm_gen.sv, rtl/overload.sv): the code is registered at the capture edge, slot
   0's level comes from one gate of the raw bits (any bit set on even samples, all set on odd ones) and
   slots 1 to 7 from the registered count (finding S); EN low clears both drives and the strobe and

@@ -105,9 +105,10 @@ other blocks schematic; doc/powerup.md). After power-up EN serves as the shutdow
 with a signal present clears both bridge nodes at once; from its 1.41 V peak the load falls by
 1494 mV through the filter's own ring-down, which undershoots 0 V by about 6 %. Raising it again
 brings the load to the signal in about 2 us with 134 mV of overshoot, about 10 % of the signal
+(168 mV, about 12 %, on the final circuit: the same bench on the tree of 72bee34)
 (`signoff sim signoff/classd.toml enable --corner typical`, extracted bridge, other blocks
-schematic; doc/powerup.md). EN toggled at zero input was not run. The power-up and enable records
-were made before the OTA's power cut and the resonator, and were not run again.
+schematic; doc/powerup.md). EN toggled at zero input was not run. The power-up records were made
+before the OTA's power cut and the resonator, and were not run again; the enable record was.
 
 ## Operating conditions
 
@@ -216,8 +217,10 @@ Other figures of run 7 (typical / slow / fast where three are given):
 
 The model against the transistors (`make compare`, typical, on the tree of 6b57302, before the
 resonator): code shares within 0.03 at idle and at +0.5 V, X1 peaks 0.212 / 0.254 V and 0.374 /
-0.395 V, X2 peaks 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors); not run again after
-the resonator.
+0.395 V, X2 peaks 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors). On the final circuit
+(`make compare` on the tree of 72bee34, run 7's circuit): X1 peaks 0.236 / 0.279 V and 0.429 / 0.447 V, X2 0.107 / 0.117 V and 0.426 / 0.405 V,
+idle code 4 on both, but at +0.5 V code 6 takes 0.603 of the samples on the model against 0.712 on
+the transistors: one mismatch over the 0.10 limit, its cause not found (notes/compare-final-code-share.md).
 
 What was not run: THD+N on transistors (too long a record; the model carries it); noise in a
 switching transient (ngspice has no periodic noise analysis and its devices are silent in a

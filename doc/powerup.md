@@ -60,3 +60,12 @@ Reading (extracted half bridge, typical):
   its Q of 0.77, plus those first samples). No wind-up: the review's case without resets was a pop
   of about 3 V.
 - Met as far as the specification states anything: it sets no limit on the enable step.
+
+## Enable again on the final circuit
+
+The same command on the tree of 72bee34 (run 7's circuit), with the OTA at 120 uA a second stage and the
+loop with its resonator (C1 27 pF, C2 23 pF; notes/avdd-idle-budget.md, notes/loop-resonator-build.md),
+2026-12-21: `signoff sim signoff/classd.toml enable --corner typical --out build/enable7` (extracted
+half bridge, the other blocks schematic): en_fall_step_mv -1443.1, en_rise_step_mv +1566.7,
+en_rise_over_mv +168.3 (134.1 before). The overshoot after EN rises grew by 34 mV, to about 12 % of
+the signal; no wind-up. The power-up records above were not run again.
