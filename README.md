@@ -47,7 +47,9 @@ and quant are **schematic** throughout. The **model** rows run the real-number S
 (model/) with parameters from block runs at the bench's own corner (model/params.py: unit resistor and
 MIM, both OTAs, the comparators' trip points, the extracted half bridges' Ron, dead time and delay, the
 .noise estimate). Typical: tt, 1.8 V, 27 C, PVDD 3.3 V; slow: ss, 1.62 V, -40 C, PVDD 3.0 V, res and
-cap high; fast: ff, 1.98 V, 85 C, PVDD 3.6 V, res and cap low.
+cap high; fast: ff, 1.98 V, 85 C, PVDD 3.6 V, res and cap low. Run 8, the same command on a clean
+clone of the final code commit 3eef36d, exited 0 in 25.4 min with SIGNOFF PASS on both configurations,
+the same faults caught, and a values table (build/signoff/classd/spec/values.csv) equal to run 7's.
 
 | row (locked limit) | figure | typical | slow | fast | source | met |
 |---|---|---|---|---|---|---|
@@ -297,7 +299,8 @@ finding W):
 About 170 process-minutes in all, against the architecture's 232. `signoff run signoff/classd.toml`
 took 16.6 min (09:55:35 to 10:12:11; the spec rows 12.4 min and the faults 4.2 min by its report),
 `signoff run signoff/power_stage.toml` 4.9 min; the whole `.ci/run` 23.0 min (run 6, on f327f97: the classd spec
-rows 15.3 min; run 5: 9.9 min before the model, logic and flow benches). The model benches are over
+rows 15.3 min, logic_slack failed by 0.032 ns (notes/flow-rst-output.md), and the run was stopped
+during its faults by a stray kill of this session's; run 5: 9.9 min before the model, logic and flow benches). The model benches are over
 their 35 process-minute budget: each runs its five block decks side by side, as the architecture
 asks (nothing shared between benches or cached).
 
