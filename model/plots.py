@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas import thdn  # noqa: E402
-from meas.common import MeasureError, figure, main  # noqa: E402
+from meas.common import MeasureError, figure, log_figures, main  # noqa: E402
 from model import params, run as model  # noqa: E402
 
 F0 = 1e3                              # Hz
@@ -187,20 +187,7 @@ def eff_figures(folder):
     add up, p_pvdd = p_load + loss_bridge + loss_esr + loss_filter_rest + p_stored (within 0.01 mW), and
     eff_pct = 100 p_load / (p_pvdd - p_stored) (within 0.01 points)."""
     log = Path(folder) / "post.log"
-    if not log.is_file():
-        raise MeasureError(f"{log}: no such file (the eff bench's printout)")
-    text = log.read_text(errors="replace")
-    found = {}
-    for name in EFF_FIGURES:
-        match = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
-        if len(match) != 1:
-            raise MeasureError(f"{log}: {len(match)} lines '{name} = number', one needed")
-        try:
-            found[name] = float(match[0])
-        except ValueError:
-            raise MeasureError(f"{log}: {name} = {match[0]!r} is not a number") from None
-        if not math.isfinite(found[name]):
-            raise MeasureError(f"{log}: {name} is {found[name]}")
+    found = log_figures(log, EFF_FIGURES)
     parts = (found["p_load_mw"] + found["loss_bridge_mw"] + found["loss_esr_mw"] + found["loss_filter_rest_mw"]
              + found["p_stored_mw"])
     if abs(parts - found["p_pvdd_mw"]) > 0.01:
