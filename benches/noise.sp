@@ -1,4 +1,4 @@
-noise: in-band output noise 20 Hz..20 kHz at the 32 ohm load, .noise of the input integrator (OTA1, Rin, Rfb1, Rcm1, C1)
+noise: in-band output noise 20 Hz..20 kHz at the 32 ohm load, .noise of the input integrator (OTA1, Rin, Rfb1, the resonator T, C1)
 * Prints (through meas/noise.py) out_noise_uv, the total referred to the load, and its parts
 * noise_res_uv (INT1's kit resistors together) and noise_ota1_uv (OTA1's devices together, its
 * own sense resistors included). Corner, models and supplies ({vdd}, {pvdd}) come from signoff.
@@ -37,11 +37,11 @@ XBRB AVDD 0 0 AVDD AVDD RSTB sky130_fd_sc_hd__buf_1
 * X2 (OTA2's outputs) held at VCM2: the resonator's far end at an AC ground
 VX2Q X2Q 0 dc {0.2727*pvdd}
 XNET VINP VINN OUTP OUTN X2Q X2Q SP1 SN1 X1P X1N RST RSTB AVDD 0 lf_int1
-XOTA1 SP1 SN1 X1P X1N VCM1 IB1 AVDD 0 ota
-* X1 route to INT2's R12 (as in loop_filter), and R12 itself to INT2's summing node at lf_vsum (0.5 V)
+XOTA1 SP1 SN1 X1P X1N VCM1 IB1 AVDD 0 ota_n
+* X1 route to INT2's R12 (as in loop_filter), and R12 itself to INT2's summing node at lf_vsum2 (0.5 V)
 Cw_X1P X1P 0 20f
 Cw_X1N X1N 0 20f
-VS2 S2 0 dc {lf_vsum}
+VS2 S2 0 dc {lf_vsum2}
 R12P X1P S2 {lf_r12} noisy=0
 R12N X1N S2 {lf_r12} noisy=0
 

@@ -1,8 +1,9 @@
-stb: DM and CM loop gain (Middlebrook double injection) of OTA1 and OTA2 in their integrators, summing-node operating points, OTA1 gain at +-0.45 V swing
+stb: DM and CM loop gain (Middlebrook double injection) of OTA1 and OTA2 in their integrators, summing-node operating points, OTA1 and OTA2 gain at +-0.45 V swing
 * Prints pm1_deg, pm2_deg (differential-mode phase margins), cmpm1_deg, cmpm2_deg (common-mode
 * feedback phase margins), vsum1_v, vsum2_v (summing-node common mode of INT1 and INT2) and
 * a1_gain_lo_db, a1_gain_hi_db (OTA1 differential DC gain with its outputs at -0.45 V and +0.45 V
-* per side about VCM1, loaded by R12). Corner, models and supplies ({vdd}, {pvdd}) come from signoff.
+* per side about VCM1, loaded by R12) and a2_gain_lo_db, a2_gain_hi_db (OTA2's, about VCM2). Corner,
+* models and supplies ({vdd}, {pvdd}) come from signoff.
 *
 * Operating point of the running channel: inputs at CM 0.9 V through 50 ohm a side; bridge nodes
 * at PVDD/2 through 1 ohm (the bridge's output resistance); VCM1 = AVDD/2 and VCM2 = 0.2727*PVDD
@@ -52,10 +53,10 @@ XBRB AVDD 0 0 AVDD AVDD RSTB sky130_fd_sc_hd__buf_1
 * X2 (OTA2's outputs) held at VCM2: the resonator's far end at an AC ground
 VX2Q X2Q 0 dc {0.2727*pvdd}
 XNET VINP VINN OUTP OUTN X2Q X2Q SP SN XP XN RST RSTB AVDD 0 lf_int1
-* the cell ota split at its output (ota = ota_core + ota_cmsense, as in spice/ota.spice): the probe
+* the cell ota_n split at its output (ota_n = ota_n_core + ota_n_cmsense, as in spice/ota_n.spice): the probe
 * sits between the core's output stage and every load, its own CM sense included
-XOTA SP SN OP ON S VCM IB AVDD 0 ota_core
-XSNS XP XN S 0 ota_cmsense
+XOTA SP SN OP ON S VCM IB AVDD 0 ota_n_core
+XSNS XP XN S 0 ota_n_cmsense
 VPP OP XP dc 0 ac {vp}
 VPN ON XN dc 0 ac {vn}
 IPP 0 XP dc 0 ac {ip}
@@ -114,15 +115,15 @@ CQGN QBN 0 190f
 
 * --- OTA1 alone, outputs held at VCM1 -+ sw by a DC servo, loaded by R12 to INT2's summing node ----
 * the servo (1 MH inductors) closes only at DC and only in differential mode: the inputs sit at
-* lf_vsum (0.5 V) common mode, INP = 0.5 + (OUTN - OUTP)/2 + sw and INN = 0.5 - (OUTN - OUTP)/2 - sw,
+* lf_vsum1 (INT1's summing-node common mode), INP = vsum1 + (OUTN - OUTP)/2 + sw and INN = vsum1 - (OUTN - OUTP)/2 - sw,
 * so OUTP - OUTN = 2*sw; the output common mode is the OTA's own (VCM1). At 10 Hz the inputs
 * follow the bench ac source through 1 F. By symmetry the lo and hi copies agree without mismatch.
 .subckt gain_ota1 AVDD params: sw=0
 VVCM VCMS 0 dc {vdd/2}
 RVCM VCMS VCM 1k
 IIB IB 0 10u
-XOTA INP INN OUTP OUTN VCM IB AVDD 0 ota
-VCMI CMI 0 dc {lf_vsum}
+XOTA INP INN OUTP OUTN VCM IB AVDD 0 ota_n
+VCMI CMI 0 dc {lf_vsum1}
 EDP DPX CMI OUTN OUTP 0.5
 VSP DPX DP dc {-sw}
 LDP DP INP 1e6
@@ -133,11 +134,30 @@ VAC ACP 0 dc 0 ac 0.5
 EAC ACN 0 ACP 0 -1
 CAP ACP INP 1
 CAN ACN INN 1
-* R12 of INT2 (kit resistor) to INT2's summing node, a bench source at lf_vsum (0.5 V)
-VSUM2 SUM2 0 dc {lf_vsum}
+* R12 of INT2 (kit resistor) to INT2's summing node, a bench source at lf_vsum2 (0.5 V)
+VSUM2 SUM2 0 dc {lf_vsum2}
 XR12P OUTP SUM2 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
 XR12N OUTN SUM2 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
 .ends gain_ota1
+
+* --- OTA2 alone, the same at VCM2 -+ sw, its inputs at lf_vsum2; the quantizer's bus loads no DC ----
+.subckt gain_ota2 AVDD params: sw=0
+VVCM VCMS 0 dc {0.2727*pvdd}
+RVCM VCMS VCM 1k
+IIB IB 0 10u
+XOTA INP INN OUTP OUTN VCM IB AVDD 0 ota
+VCMI CMI 0 dc {lf_vsum2}
+EDP DPX CMI OUTN OUTP 0.5
+VSP DPX DP dc {-sw}
+LDP DP INP 1e6
+EDN DNX CMI OUTP OUTN 0.5
+VSN DNX DN dc {sw}
+LDN DN INN 1e6
+VAC ACP 0 dc 0 ac 0.5
+EAC ACN 0 ACP 0 -1
+CAP ACP INP 1
+CAN ACN INN 1
+.ends gain_ota2
 
 VDD AVDD 0 dc {vdd}
 
@@ -151,6 +171,8 @@ XC2V AVDD stb_int2 vp=1 vn=1
 XC2I AVDD stb_int2 ip=1 in=1
 XGLO AVDD gain_ota1 sw=-0.45
 XGHI AVDD gain_ota1 sw=0.45
+XG2LO AVDD gain_ota2 sw=-0.45
+XG2HI AVDD gain_ota2 sw=0.45
 
 
 .control
@@ -158,8 +180,8 @@ op
 let vsum1_v = (v(xd1v.sp) + v(xd1v.sn))/2
 let vsum2_v = (v(xd2v.sp) + v(xd2v.sn))/2
 print vsum1_v vsum2_v
-let iota_ua = -1e6*i(vdd)/10
-echo "op: X1P X1N $&v(xd1v.xp) $&v(xd1v.xn) V; X2P X2N $&v(xd2v.xp) $&v(xd2v.xn) V; AVDD current per OTA (bench total over 10 copies) $&iota_ua uA"
+let iota_ua = -1e6*i(vdd)/12
+echo "op: X1P X1N $&v(xd1v.xp) $&v(xd1v.xn) V; X2P X2N $&v(xd2v.xp) $&v(xd2v.xn) V; AVDD current per OTA (bench total over 12 copies) $&iota_ua uA"
 ac dec 50 1 1e9
 * differential and common mode of each OTA: v1 from the voltage runs, i2 from the current runs
 let v1d1 = (v(xd1v.xp) - v(xd1v.xn))/2
@@ -211,5 +233,12 @@ let alodb = db(alo)
 let ahidb = db(ahi)
 meas ac a1_gain_lo_db find alodb at=10
 meas ac a1_gain_hi_db find ahidb at=10
+* OTA2 the same about VCM2
+let a2lo = v(xg2lo.outp) - v(xg2lo.outn)
+let a2hi = v(xg2hi.outp) - v(xg2hi.outn)
+let a2lodb = db(a2lo)
+let a2hidb = db(a2hi)
+meas ac a2_gain_lo_db find a2lodb at=10
+meas ac a2_gain_hi_db find a2hidb at=10
 .endc
 .end

@@ -27,7 +27,7 @@ module classd_model (
   // comment). Each key is required once; a missing file, key or value, an unknown or repeated key,
   // or a value out of range stops the run ($fatal, exit 1).
   //   source     rs_ohm                    input source, per side
-  //   INT1       rin_ohm rfb1_ohm rcm1_ohm c1_f    per side
+  //   INT1       rin_ohm rfb1_ohm c1_f   per side; no Rcm (summing nodes at the resistors' own CM)
   //              gres_s                    resonator conductance X2 -> INT1, 0 = none
   //              ota1_gain_db ota1_gbw_hz ota1_xmax_v   DC gain, unity-gain frequency, output limit
   //   INT2       r12_ohm rff_ohm rfb2_ohm rcm2_ohm c2_f
@@ -39,7 +39,7 @@ module classd_model (
   //   filter     lf_h rl_ohm cf_f rload_ohm           per leg lf, rl; cf across the load
   //   solver     step_s                    at most 1/8 slot (3.90625 ns)
   real rs_ohm;
-  real rin_ohm, rfb1_ohm, rcm1_ohm, c1_f, gres_s, ota1_gain_db, ota1_gbw_hz, ota1_xmax_v;
+  real rin_ohm, rfb1_ohm, c1_f, gres_s, ota1_gain_db, ota1_gbw_hz, ota1_xmax_v;
   real r12_ohm, rff_ohm, rfb2_ohm, rcm2_ohm, c2_f, ota2_gain_db, ota2_gbw_hz, ota2_xmax_v;
   real tbus_s, tcmp_s, thr0_v, thr1_v, thr2_v, thr3_v, thr4_v, thr5_v, thr6_v, thr7_v;
   real pvdd_v, rpk_pvdd_ohm, rpk_pvss_ohm, tdel_s, tdead_s, ron_hs_ohm, ron_ls_ohm, vdiode_v;
@@ -63,7 +63,7 @@ module classd_model (
   integrator u_int1 (
       .step(ph_int1), .h(step_s), .rst(rst),
       .u1(-vin), .g1(1.0 / rin_ohm), .u2(outp - outn), .g2(1.0 / rfb1_ohm), .u3(x2), .g3(gres_s),
-      .gcm(1.0 / rcm1_ohm), .c(c1_f), .a0(a1), .gbw(ota1_gbw_hz), .xmax(ota1_xmax_v),
+      .gcm(0.0), .c(c1_f), .a0(a1), .gbw(ota1_gbw_hz), .xmax(ota1_xmax_v),
       .x(x1), .x_avg(x1_avg), .vs(vs1));
 
   // INT2: -X1 through R12, -Vin through Rff, +Vbr through Rfb2 (crossed);
@@ -251,7 +251,6 @@ module classd_model (
     rs_ohm       = get("rs_ohm", 0.0, 1.0e3);
     rin_ohm      = get("rin_ohm", 1.0, 1.0e9);
     rfb1_ohm     = get("rfb1_ohm", 1.0, 1.0e9);
-    rcm1_ohm     = get("rcm1_ohm", 1.0, 1.0e30);
     c1_f         = get("c1_f", 1.0e-15, 1.0e-6);
     gres_s       = get("gres_s", 0.0, 1.0);
     ota1_gain_db = get("ota1_gain_db", 0.0, 300.0);

@@ -45,7 +45,7 @@ RC_SPREADS = {"nominal": 1.0, "RC x0.76": 0.76, "RC x1.27": 1.27}
 def ideal_params(rc=1.0):
     """key = value text of loop_design's loop with near-ideal blocks, C1 and C2 scaled by rc."""
     keys = {
-        "rs_ohm": 0, "rin_ohm": ld.RIN, "rfb1_ohm": ld.RFB1, "rcm1_ohm": 12766, "c1_f": ld.C1 * rc, "gres_s": 0,
+        "rs_ohm": 0, "rin_ohm": ld.RIN, "rfb1_ohm": ld.RFB1, "c1_f": ld.C1 * rc, "gres_s": 0,
         "ota1_gain_db": 180, "ota1_gbw_hz": 1e12, "ota1_xmax_v": 100,
         "r12_ohm": ld.R12, "rff_ohm": ld.RFF, "rfb2_ohm": ld.RFB2, "rcm2_ohm": 21687, "c2_f": ld.C2 * rc,
         "ota2_gain_db": 180, "ota2_gbw_hz": 1e12, "ota2_xmax_v": 100,

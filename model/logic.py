@@ -70,7 +70,7 @@ def case_params(pvdd, path):
             p[key.strip()] = float(value)
     lf = params.loop_values()
     p.update({"rin_ohm": lf["lf_rin"], "rfb1_ohm": 3 * lf["lf_rin"], "r12_ohm": lf["lf_r12"],
-              "rff_ohm": lf["lf_rff"], "rfb2_ohm": 3 * lf["lf_rff"], "rcm1_ohm": lf["lf_rcm1"],
+              "rff_ohm": lf["lf_rff"], "rfb2_ohm": 3 * lf["lf_rff"],
               "rcm2_ohm": lf["lf_rcm2"], "c1_f": lf["lf_c1_pf"] * 1e-12, "c2_f": lf["lf_c2_pf"] * 1e-12,
               "gres_s": 1.0 / lf["lf_rres"] if lf.get("lf_rres", 0) > 0 else 0.0})
     for i in range(8):

@@ -1,17 +1,17 @@
 ota: open-loop DC gain, unity-gain frequency and differential output limits of OTA1 and OTA2 in their integrators' loads, for the model
 * Prints a1_gain_db, a1_ugf_hz, a1_vmax_v, a1_vmin_v and the same for OTA2 (a2_*). Corner, models and
-* supplies come from signoff (model/params.py writes the deck). Inputs at lf_vsum; outputs held at
-* VCM by a DC servo (1 MH) for the AC copy; the limit copies are open loop at +-20 mV.
+* supplies come from signoff (model/params.py writes the deck). Inputs at each integrator's
+* summing-node common mode (lf_vsum1, lf_vsum2); outputs held at VCM by a DC servo (1 MH) for the AC
+* copy; the limit copies are open loop at +-20 mV.
 
 .include $ROOT/spice/loop_filter.spice
 
-* --- one OTA copy: inputs at lf_vsum, DC servo or a DC overdrive, AC drive through 1 F -----------------
-.subckt ota_ol AVDD OUTP OUTN XS XB params: vcm=0.9 servo=1 vod=0 acm=1 cl=30
+* --- the bench around one OTA copy: inputs at vsum, DC servo or a DC overdrive, AC drive through 1 F ----
+.subckt ota_ol INP INN OUTP OUTN VCM IB XS params: vcm=0.9 vsum=0.5 servo=1 vod=0 acm=1 cl=30
 VVCM VCMS 0 dc {vcm}
 RVCM VCMS VCM 1k
 IIB IB 0 10u
-XOTA INP INN OUTP OUTN VCM IB AVDD 0 ota
-VCMI CMI 0 dc {lf_vsum}
+VCMI CMI 0 dc {vsum}
 * servo: each input follows the other output through 1 MH (gone above 1 Hz)
 EDP DPX CMI OUTN OUTP {0.5*servo}
 VSP DPX DP dc {vod/2}
@@ -29,12 +29,16 @@ CLN OUTN XS {cl*1p}
 .ends ota_ol
 
 VDD AVDD 0 dc {vdd}
-VS 0S 0 dc {lf_vsum}
+VS1 0S1 0 dc {lf_vsum1}
+VS 0S 0 dc {lf_vsum2}
 
-* OTA1: R12 to INT2's summing node, C1
-X1A AVDD O1AP O1AN 0S 0 ota_ol vcm={vdd/2}
-X1H AVDD O1HP O1HN 0S 0 ota_ol vcm={vdd/2} servo=0 vod=0.02 acm=0
-X1L AVDD O1LP O1LN 0S 0 ota_ol vcm={vdd/2} servo=0 vod=-0.02 acm=0
+* OTA1 (ota_n, inputs at INT1's summing-node CM): R12 to INT2's summing node, C1
+X1A I1AP I1AN O1AP O1AN V1A B1A 0S1 ota_ol vcm={vdd/2} vsum={lf_vsum1} cl={lf_c1_pf}
+XO1A I1AP I1AN O1AP O1AN V1A B1A AVDD 0 ota_n
+X1H I1HP I1HN O1HP O1HN V1H B1H 0S1 ota_ol vcm={vdd/2} vsum={lf_vsum1} cl={lf_c1_pf} servo=0 vod=0.02 acm=0
+XO1H I1HP I1HN O1HP O1HN V1H B1H AVDD 0 ota_n
+X1L I1LP I1LN O1LP O1LN V1L B1L 0S1 ota_ol vcm={vdd/2} vsum={lf_vsum1} cl={lf_c1_pf} servo=0 vod=-0.02 acm=0
+XO1L I1LP I1LN O1LP O1LN V1L B1L AVDD 0 ota_n
 XR1AP O1AP 0S 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
 XR1AN O1AN 0S 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
 XR1HP O1HP 0S 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
@@ -42,10 +46,13 @@ XR1HN O1HN 0S 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_u
 XR1LP O1LP 0S 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
 XR1LN O1LN 0S 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
 
-* OTA2: C2 (as C1 scaled), the quantizer's bus: 1.58 k into 4 pF a side
-X2A AVDD O2AP O2AN 0S 0 ota_ol vcm={0.2727*pvdd} cl={lf_c2_pf}
-X2H AVDD O2HP O2HN 0S 0 ota_ol vcm={0.2727*pvdd} servo=0 vod=0.02 acm=0 cl={lf_c2_pf}
-X2L AVDD O2LP O2LN 0S 0 ota_ol vcm={0.2727*pvdd} servo=0 vod=-0.02 acm=0 cl={lf_c2_pf}
+* OTA2 (ota, inputs at INT2's summing-node CM): C2, the quantizer's bus: 1.58 k into 4 pF a side
+X2A I2AP I2AN O2AP O2AN V2A B2A 0S ota_ol vcm={0.2727*pvdd} vsum={lf_vsum2} cl={lf_c2_pf}
+XO2A I2AP I2AN O2AP O2AN V2A B2A AVDD 0 ota
+X2H I2HP I2HN O2HP O2HN V2H B2H 0S ota_ol vcm={0.2727*pvdd} vsum={lf_vsum2} cl={lf_c2_pf} servo=0 vod=0.02 acm=0
+XO2H I2HP I2HN O2HP O2HN V2H B2H AVDD 0 ota
+X2L I2LP I2LN O2LP O2LN V2L B2L 0S ota_ol vcm={0.2727*pvdd} vsum={lf_vsum2} cl={lf_c2_pf} servo=0 vod=-0.02 acm=0
+XO2L I2LP I2LN O2LP O2LN V2L B2L AVDD 0 ota
 RB2AP O2AP B2AP 1.58k
 CB2AP B2AP 0 4p
 RB2AN O2AN B2AN 1.58k

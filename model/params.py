@@ -50,7 +50,7 @@ def loop_values(path=LOOP_FILTER):
             values[match[1]] = float(eval(expr, {"__builtins__": {}}, dict(values)))  # noqa: S307
         except Exception as error:  # a garbled value is an error, never a default
             raise MeasureError(f"{path}: .param {match[1]} = {match[2]}: {error}") from None
-    for name in ("lf_rin", "lf_rff", "lf_r12", "lf_c1_pf", "lf_c2_pf", "lf_rcm1", "lf_rcm2"):
+    for name in ("lf_rin", "lf_rff", "lf_r12", "lf_c1_pf", "lf_c2_pf", "lf_rcm2"):
         if name not in values:
             raise MeasureError(f"{path}: no .param {name}")
     return values
@@ -144,7 +144,7 @@ def block_runs(folder):
     p = {"pvdd_v": pvdd, **BENCH,
          "rin_ohm": lf["lf_rin"] * scale, "rfb1_ohm": rfb1, "r12_ohm": lf["lf_r12"] * scale,
          "rff_ohm": lf["lf_rff"] * scale, "rfb2_ohm": 3 * lf["lf_rff"] * scale,
-         "rcm1_ohm": lf["lf_rcm1"] * scale, "rcm2_ohm": lf["lf_rcm2"] * scale,
+         "rcm2_ohm": lf["lf_rcm2"] * scale,
          "gres_s": 1.0 / rres if rres > 0 else 0.0,
          "c1_f": c1, "c2_f": c1 * lf["lf_c2_pf"] / lf["lf_c1_pf"],
          "tbus_s": TBUS * scale * c1 / (lf["lf_c1_pf"] * 1e-12), "tcmp_s": TCMP.get(name, max(TCMP.values())),

@@ -24,10 +24,12 @@
 .param lf_rhead2 = 716
 .param lf_rsh2_um = 994
 
-* summing nodes near 0.5 V: Rcm to AVSS by KCL at input CM 0.9 V, bridge 1.65 V, X1 and X2 0.9 V
-.param lf_vsum = 0.5
-.param lf_rcm1 = {lf_vsum/((0.9-lf_vsum)/lf_rin + (1.65-lf_vsum)/(3*lf_rin) + (0.9-lf_vsum)/(2*lf_rra))}
-.param lf_rcm2 = {lf_vsum/((0.9-lf_vsum)/lf_r12 + (0.9-lf_vsum)/lf_rff + (1.65-lf_vsum)/(3*lf_rff))}
+* INT1's summing nodes at the resistors' own common mode, no Rcm1: 1.08 V at input CM 0.9 V, bridge
+* 1.65 V and X2 0.9 V (ota_n takes it); Rcm1 to AVSS had been INT1's largest noise source
+.param lf_vsum1 = {(0.9/lf_rin + 1.65/(3*lf_rin) + 0.9/(2*lf_rra))/(1/lf_rin + 1/(3*lf_rin) + 1/(2*lf_rra))}
+* INT2's summing nodes near 0.5 V: Rcm2 to AVSS by KCL at input CM 0.9 V, bridge 1.65 V and X1 0.9 V
+.param lf_vsum2 = 0.5
+.param lf_rcm2 = {lf_vsum2/((0.9-lf_vsum2)/lf_r12 + (0.9-lf_vsum2)/lf_rff + (1.65-lf_vsum2)/(3*lf_rff))}
 
 * reset switch: one transmission gate, 0.25 kohm on a summing node, 0.5 kohm on the outputs
 * Reset each integrator across its outputs and across its summing nodes, never across a capacitor:
@@ -58,9 +60,6 @@ XRRS RP RN AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rrs-lf_rhead)/lf_rsh_u
 * estimated wire load: the T's mids (two arms of 200 um and the shunt)
 Cw_RP RP AVSS 10f
 Cw_RN RN AVSS 10f
-* Rcm1
-XRCMP SP AVSS AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rcm1-lf_rhead)/lf_rsh_um-0.247}
-XRCMN SN AVSS AVSS sky130_fd_pr__res_high_po w={lf_w} l={(lf_rcm1-lf_rhead)/lf_rsh_um-0.247}
 * C1: top plate (c0) on the summing node, bottom plate (met3, c1) on the OTA output
 XC1P SN XP sky130_fd_pr__cap_mim_m3_1 w=100 l={lf_c1_pf*5}
 XC1N SP XN sky130_fd_pr__cap_mim_m3_1 w=100 l={lf_c1_pf*5}
@@ -110,7 +109,7 @@ Cw_SN SN AVSS 20f
 * the loop filter
 .subckt loop_filter VINP VINN OUTP OUTN X2P X2N VCM1 VCM2 RST RSTB IB1 IB2 AVDD AVSS
 XN1 VINP VINN OUTP OUTN X2P X2N SP1 SN1 X1P X1N RST RSTB AVDD AVSS lf_int1
-XA1 SP1 SN1 X1P X1N VCM1 IB1 AVDD AVSS ota
+XA1 SP1 SN1 X1P X1N VCM1 IB1 AVDD AVSS ota_n
 XN2 X1P X1N VINP VINN OUTP OUTN SP2 SN2 X2P X2N RST RSTB AVDD AVSS lf_int2
 XA2 SP2 SN2 X2P X2N VCM2 IB2 AVDD AVSS ota
 * estimated wire load: X1 route from OTA1 to R12 of INT2

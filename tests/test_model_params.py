@@ -11,18 +11,18 @@ from model import run as model
 def test_loop_values_evaluates_expressions_in_order(tmp_path):
     f = tmp_path / "lf.spice"
     f.write_text(".param lf_rin = 20k\n.param lf_rff = 60k\n.param lf_r12 = {2*lf_rin}\n"
-                 ".param lf_c1_pf = 30\n.param lf_c2_pf = 20\n.param lf_vsum = 0.5\n"
-                 ".param lf_rcm1 = {lf_vsum/((0.9-lf_vsum)/lf_rin)}\n.param lf_rcm2 = {3*lf_rin}\n")
+                 ".param lf_c1_pf = 30\n.param lf_c2_pf = 20\n.param lf_vsum2 = 0.5\n"
+                 ".param lf_rcm2 = {lf_vsum2/((0.9-lf_vsum2)/lf_rin)}\n")
     v = params.loop_values(f)
     assert v["lf_r12"] == 40e3
-    assert v["lf_rcm1"] == pytest.approx(0.5 / (0.4 / 20e3))
-    assert v["lf_rcm2"] == 60e3
+    assert v["lf_rcm2"] == pytest.approx(0.5 / (0.4 / 20e3))
 
 
 def test_loop_values_of_the_design():
     v = params.loop_values()
     assert v["lf_rin"] == 20e3
-    assert 5e3 < v["lf_rcm1"] < 50e3
+    assert 5e3 < v["lf_rcm2"] < 50e3
+    assert 1.0 < v["lf_vsum1"] < 1.2
 
 
 def test_loop_values_garbled_or_missing_fail(tmp_path):
