@@ -4,15 +4,17 @@ enable: the load's step at each EN edge with a 1 kHz, -6 dBFS input, EN high, lo
 * falls with the load near its 1.41 V peak and rises again with the full input (the loop restarts
 * from its resets with the largest -6 dBFS input). EN rises at 2 us, falls at 12 us, rises again
 * at 20 us; the run ends at 30 us. meas/enable.py prints the load's step at each EN edge.
-* Run with `signoff sim signoff/classd.toml enable --corner typical` (no row uses it).
+* Run with `signoff sim signoff/classd.toml enable --corner typical` (no row uses it); `--at amp=0`
+* toggles EN at zero input, where each step is the pop a listener hears.
 .param ten=2u
 .include channel.inc
 .param toff=12u ton2=20u
 
-* sine: 0.25 V peak a side in antiphase, phase such that it peaks at 12 us
-.param tpk=12u
-VSP VINP_SRC 0 SIN(0.9 0.25 1e3 0 0 {90 - 360*1e3*tpk})
-VSN VINN_SRC 0 SIN(0.9 -0.25 1e3 0 0 {90 - 360*1e3*tpk})
+* sine: amp peak differential (0.5 V, -6 dBFS; --at amp=0 for zero input), half a side in antiphase,
+* phase such that it peaks at 12 us
+.param amp=0.5 tpk=12u
+VSP VINP_SRC 0 SIN(0.9 {amp/2} 1e3 0 0 {90 - 360*1e3*tpk})
+VSN VINN_SRC 0 SIN(0.9 {-amp/2} 1e3 0 0 {90 - 360*1e3*tpk})
 RSP VINP_SRC VINP 50
 RSN VINN_SRC VINN 50
 

@@ -4,7 +4,8 @@ Reads enable.txt (wrdata of benches/enable.sp): vin (input differential at the s
 (the 32 ohm load), en (EN inside the chip, at its receiver). EN edges are its crossings of half its
 peak. For each edge at te, over the window te .. te + WINDOW:
   step = the extreme of vload(t) - vload(te), signed (the largest move away from the value at te)
-Printed: en_fall_step_mv, en_rise_step_mv; and for the rise, en_rise_over_mv: the highest
+Printed: en_fall_step_mv, en_rise_step_mv; pp_before_fall_mv, the load's peak-to-peak over the
+BEFORE before EN falls (at zero input, the carrier's residue that each step also holds); and for the rise, en_rise_over_mv: the highest
 vload(t) - target(t) in the window, target = RATIO * vin(t) * LOAD_SHARE the load's share of the
 ideal bridge voltage (positive: the load overshoots the signal; it holds the LC filter's own step
 overshoot, Q about 0.77, besides any wind-up pop).
@@ -18,6 +19,7 @@ from .signal import crossings, value_at
 RATIO = 3.0
 LOAD_SHARE = 32.0 / 34.08     # the inductors' 2.08 ohm sit outside the loop
 WINDOW = 8e-6
+BEFORE = 2e-6
 
 
 def edges(t, en):
@@ -41,6 +43,14 @@ def step(t, v, te, window=WINDOW):
     return float(dv[np.argmax(np.abs(dv))])
 
 
+def peak_to_peak(t, v, t0, t1):
+    """max(v) - min(v) over t0 .. t1, which must lie inside the record."""
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"the window {1e6 * t0:.2f} .. {1e6 * t1:.2f} us is outside the record")
+    mask = (t >= t0) & (t <= t1)
+    return float(np.max(v[mask]) - np.min(v[mask]))
+
+
 def overshoot(t, v, target, te, window=WINDOW):
     """max(v - target) over te .. te + window."""
     mask = (t >= te) & (t <= te + window)
@@ -53,6 +63,7 @@ def measure(path=None):
     fall, rise = edges(t, d["en"])
     figure("en_fall_step_mv", 1e3 * step(t, vload, fall))
     figure("en_rise_step_mv", 1e3 * step(t, vload, rise))
+    figure("pp_before_fall_mv", 1e3 * peak_to_peak(t, vload, fall - BEFORE, fall))
     target = RATIO * LOAD_SHARE * d["vin"]
     figure("en_rise_over_mv", 1e3 * overshoot(t, vload, target, rise))
 

@@ -52,6 +52,15 @@ def test_enable_steps_known_answer():
     assert enable.overshoot(T, vload, target, rise) == pytest.approx(0.1, abs=1e-3)
 
 
+def test_peak_to_peak_known_answer_and_window():
+    """A 2 MHz ripple of 3 mV peak on 0.5 V reads 6 mV peak-to-peak; a window outside the record fails."""
+    v = 0.5 + 3e-3 * np.sin(2 * np.pi * 2e6 * T)
+    assert enable.peak_to_peak(T, v, 10 * US, 12 * US) == pytest.approx(6e-3, rel=1e-3)
+    assert enable.peak_to_peak(T, 2 * v, 10 * US, 12 * US) == pytest.approx(12e-3, rel=1e-3)
+    with pytest.raises(MeasureError):
+        enable.peak_to_peak(T, v, -1 * US, 1 * US)
+
+
 def test_enable_needs_rise_fall_rise():
     with pytest.raises(MeasureError):
         enable.edges(T, en_wave(2 * US, 12 * US, 40 * US))
