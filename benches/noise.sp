@@ -1,7 +1,8 @@
 noise: in-band output noise 20 Hz..20 kHz at the 32 ohm load, .noise of the input integrator (OTA1, Rin, Rfb1, the resonator T, C1)
 * Prints (through meas/noise.py) out_noise_uv, the total referred to the load, and its parts
 * noise_res_uv (INT1's kit resistors together) and noise_ota1_uv (OTA1's devices together, its
-* own sense resistors included). Corner, models and supplies ({vdd}, {pvdd}) come from signoff.
+* own sense resistors included), and per device group noise_rin_uv, noise_rfb1_uv, noise_t_uv (the
+* resonator T), noise_pair_uv, noise_loads_uv and noise_ota1_rest_uv. Corner, models and supplies ({vdd}, {pvdd}) come from signoff.
 * An estimate: ngspice has no periodic noise analysis, so this is .noise of the input integrator
 * at the running channel's operating point.
 *

@@ -3,7 +3,8 @@
 The bench writes noise_spectra.txt (wrdata of ngspice's noise1 plot): frequency, the total output
 noise density onoise_spectrum and each device's contribution, all in V/sqrt(Hz) at the load
 (the squares of the contributions add up to the square of the total). Prints out_noise_uv, the
-in-band total, and noise_res_uv and noise_ota1_uv, the parts of INT1's kit resistors and of OTA1.
+in-band total, noise_res_uv and noise_ota1_uv, the parts of INT1's kit resistors and of OTA1, and
+the parts of each device group of GROUPS.
 """
 
 import re
@@ -18,6 +19,17 @@ TOTAL = "onoise_spectrum"
 # a device's total: MOS 'onoise.m.PATH.msky130_fd_pr__MODEL', resistor 'onoise_r.PATH.rhead|rbody'
 MOS_TOTAL = re.compile(r"^onoise\.m\.(?P<path>.+)\.msky130_fd_pr__\w+$")
 RES_TOTAL = re.compile(r"^onoise_r\.(?P<path>.+)\.(rhead|rbody)$")
+# device groups of INT1 (benches/noise.sp's instance names): figure -> (path prefixes, kinds, left out)
+PAIR = ("xota1.xcore.xmn1", "xota1.xcore.xmn2")
+LOADS = ("xota1.xcore.xm3", "xota1.xcore.xm4")
+GROUPS = {
+    "noise_rin_uv": (("xnet.xrinp", "xnet.xrinn"), ("r",), ()),
+    "noise_rfb1_uv": (("xnet.xrf1",), ("r",), ()),
+    "noise_t_uv": (("xnet.xrr",), ("r",), ()),
+    "noise_pair_uv": (PAIR, ("m",), ()),
+    "noise_loads_uv": (LOADS, ("m",), ()),
+    "noise_ota1_rest_uv": (("xota1.",), ("m", "r"), PAIR + LOADS),
+}
 
 
 def integrate_rms(freq, density, band=BAND_HZ):
@@ -53,11 +65,12 @@ def device_totals(names):
     return found
 
 
-def group_rms(freq, columns, names, prefix, kinds):
-    """RMS over the band of the devices whose path starts with prefix and whose kind is in kinds:
+def group_rms(freq, columns, names, prefix, kinds, leave_out=()):
+    """RMS over the band of the devices whose path starts with prefix (a string or a tuple of them),
+    whose kind is in kinds and whose path starts with none of leave_out:
     sqrt(sum over those devices of the integral of their density squared)."""
     chosen = [name for name, (kind, path) in device_totals(names).items()
-              if kind in kinds and path.startswith(prefix)]
+              if kind in kinds and path.startswith(prefix) and not path.startswith(tuple(leave_out))]
     if not chosen:
         raise MeasureError(f"no noise contribution of kind {'/'.join(kinds)} under {prefix}")
     return float(np.sqrt(sum(integrate_rms(freq, columns[name]) ** 2 for name in chosen)))
@@ -85,6 +98,8 @@ def measure():
     figure("out_noise_uv", 1e6 * integrate_rms(freq, data[TOTAL]))
     figure("noise_res_uv", 1e6 * group_rms(freq, data, wanted, "xnet.", ("r",)))
     figure("noise_ota1_uv", 1e6 * group_rms(freq, data, wanted, "xota1.", ("m", "r")))
+    for name, (prefix, kinds, leave_out) in GROUPS.items():
+        figure(name, 1e6 * group_rms(freq, data, wanted, prefix, kinds, leave_out))
 
 
 if __name__ == "__main__":

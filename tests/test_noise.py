@@ -92,18 +92,38 @@ def _write(path, names, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_measure_prints_the_three_figures(tmp_path, monkeypatch, capsys):
-    names = ["frequency", "frequency", "onoise_spectrum",
-             "onoise_r.xnet.xrinp.rbody", "onoise.m.xota1.xcore.xmp1.msky130_fd_pr__pfet_01v8"]
-    rows = [[f, f, 5e-7, 3e-7, 4e-7] for f in FREQ]
-    _write(tmp_path / noise.SPECTRA, names, rows)
+GROUP_NAMES = ["onoise_r.xnet.xrinp.rbody", "onoise_r.xnet.xrf1p1.rbody", "onoise_r.xnet.xrrp1.rbody",
+               "onoise.m.xota1.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt",
+               "onoise.m.xota1.xcore.xm3.msky130_fd_pr__pfet_01v8",
+               "onoise.m.xota1.xcore.xm6a.msky130_fd_pr__pfet_01v8_lvt"]
+
+
+def test_measure_prints_the_total_and_its_parts(tmp_path, monkeypatch, capsys):
+    # unequal densities (uV/rtHz) a group, so a swapped group shows
+    dens = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6]
+    total = float(np.sqrt(np.sum(np.square(dens))))
+    names = ["frequency", "frequency", "onoise_spectrum"] + GROUP_NAMES
+    _write(tmp_path / noise.SPECTRA, names, [[f, f, total * 1e-6] + [d * 1e-6 for d in dens] for f in FREQ])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     noise.measure()
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     root_bw = np.sqrt(19980.0)
-    assert float(out["out_noise_uv"]) == pytest.approx(0.5 * root_bw, rel=1e-5)
-    assert float(out["noise_res_uv"]) == pytest.approx(0.3 * root_bw, rel=1e-5)
-    assert float(out["noise_ota1_uv"]) == pytest.approx(0.4 * root_bw, rel=1e-5)
+    expect = {"out_noise_uv": total, "noise_res_uv": np.sqrt(0.01 + 0.04 + 0.09),
+              "noise_ota1_uv": np.sqrt(0.16 + 0.25 + 0.36), "noise_rin_uv": 0.1, "noise_rfb1_uv": 0.2,
+              "noise_t_uv": 0.3, "noise_pair_uv": 0.4, "noise_loads_uv": 0.5, "noise_ota1_rest_uv": 0.6}
+    for name, value in expect.items():
+        assert float(out[name]) == pytest.approx(value * root_bw, rel=1e-5), name
+
+
+def test_group_leaves_out_and_takes_tuples():
+    columns = {name: np.full(FREQ.size, (i + 1) * 1e-6) for i, name in enumerate(GROUP_NAMES)}
+    root_bw = np.sqrt(19980.0)
+    rest = noise.group_rms(FREQ, columns, GROUP_NAMES, "xota1.", ("m",), noise.PAIR + noise.LOADS)
+    assert rest == pytest.approx(6e-6 * root_bw, rel=1e-9)
+    both = noise.group_rms(FREQ, columns, GROUP_NAMES, ("xnet.xrinp", "xnet.xrrp"), ("r",))
+    assert both == pytest.approx(np.sqrt(1 + 9) * 1e-6 * root_bw, rel=1e-9)
+    with pytest.raises(MeasureError):
+        noise.group_rms(FREQ, columns, GROUP_NAMES, "xota1.", ("m",), ("xota1.",))
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):
