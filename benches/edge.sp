@@ -37,12 +37,14 @@ XLS in inb ls dvdd pvdd pvss level_shifter
 XHB ls out pvdd pvss half_bridge
 
 * --- filter of the architecture, one leg: 22 uH with 1.04 ohm, 25.6 nF across the 32 ohm load
-* far end: the other leg's filter output held at PVDD
+* far end: the other leg's filter output held at PVDD; far_sign = -1 holds it at -PVDD instead, so
+* the current flows out of the node (the mirror: rising edge hard, falling edge diode-held)
+.param far_sign = 1
 LF out lf 22u
 RLF lf fp 1.04
 CF fp far 25.6n
 RLOAD fp far 32
-VFAR far 0 {pvdd}
+VFAR far 0 {far_sign * pvdd}
 
 .save v(pat) v(out) v(pvdd) v(pvss) v(pvdd_src) v(xhb.gp) v(xhb.gn) v(lf) v(fp)
 
