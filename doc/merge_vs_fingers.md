@@ -1,4 +1,4 @@
-# Merged extraction against Magic's fingers (issue 12, item 5)
+# Merged extraction against Magic's fingers
 
 The architecture (section The drawn core, Extraction) asks that the merged netlist of the drawn
 half bridge (layout/merge.py: 27 devices, junction areas and perimeters summed, every extracted
