@@ -34,9 +34,8 @@ It is a class-D driver built on hybrid multi-level delta-sigma to double-sided P
  VINP/VINN --Rin--+--[INT1]--X1--R12--+--[INT2]--X2--[9-level flash]--D[7:0]--[PWM logic]--+--[LS]--[HALF BRIDGE]--OUTP--L--+
                   |   C1, OTA1        |   C2, OTA2      8 StrongARM   thermo   DS-PWM 32 MHz  |                                 C  32 ohm
                   +--Rfb1-- OUTN/OUTP +--Rfb2-- OUTP/OUTN  on a PVDD  (code    bit order     +--[LS]--[HALF BRIDGE]--OUTN--L--+
-                  +--Rcm1-- AVSS      +--Rff--- VINP/VINN  ladder      taken    reversed                   (off-chip filter, 150 kHz)
-                  +--Rres-- X2N/X2P   +--Rcm2-- AVSS                   at slot 0)
-                    (resonator, 8 Mohm T)
+                  +--Rres-- X2N/X2P   +--Rff--- VINP/VINN  ladder      taken    reversed                   (off-chip filter, 150 kHz)
+                  (resonator, 8 Mohm) +--Rcm2-- AVSS                   at slot 0)
  CLK 32 MHz --> PWM logic (strobe CLKC at 4 MHz) ; IBIAS 10 uA --> bias mirrors ; EN --> logic and integrator resets
 ```
 
@@ -84,7 +83,7 @@ There is no RC trim, so every figure in this datasheet is untrimmed.
 
 | pin | direction | level | what it needs |
 |---|---|---|---|
-| VINP, VINN | analog input | differential up to 1.0 V peak (full scale); common mode 0.9 V | a source of 50 ohm or less a side. Each pin sees Rin (20 k) and Rff (60 k) to the integrators' summing nodes, about 15 k; the 50 ohm source costs 0.33 % of gain. Whole-channel runs used 0.9 V common mode only; the summing nodes stay at 0.45 to 0.55 V for 0.8 to 1.0 V (stb bench's circuit, schematic, every corner) |
+| VINP, VINN | analog input | differential up to 1.0 V peak (full scale); common mode 0.9 V | a source of 50 ohm or less a side. Each pin sees Rin (20 k) and Rff (60 k) to the integrators' summing nodes, about 15 k; the 50 ohm source costs 0.33 % of gain. Whole-channel runs used 0.9 V common mode only; for 0.8 to 1.0 V INT1's summing nodes stay within 0.97 to 1.19 V and OTA1's phase margin at 66 deg or more (stb bench's circuit, slow and fast, schematic) |
 | CLK | logic input, DVDD | 32 MHz, 0 to DVDD | 50 % duty; the benches drive it through 50 ohm and a kit clock buffer with 1 ns edges. It is received by a kit clkbuf_4. There is no clock-loss detector yet: if the clock stops with EN high, the bridge holds its last state and PVDD can stand across the speaker. Hold EN low whenever the clock may stop |
 | EN | logic input, DVDD | 0 or DVDD | low: both bridge nodes at PVSS (cleared asynchronously, with or without a clock) and the integrators held in reset. High: the logic synchronises the edge, opens the resets at a sample boundary and starts switching one sample later (0.54 us after EN in the enable record) |
 | IBIAS | current input | 10 uA into the pin | a current source from AVDD. The pin is the drain and gate of an NMOS diode to AVSS; two 1:1 copies bias the OTAs |
@@ -311,9 +310,53 @@ each size; the operating points and derivations are here. Figures in this sectio
 when the block was designed (schematic, unless they say extracted) and carry the bench that made
 them; the results table above holds the sign-off figures.
 
-### OTA (spice/ota.spice, one cell for OTA1 and OTA2)
+### OTA1 (spice/ota_n.spice, NMOS input)
 
-Fully differential two-stage Miller OTA: a low-threshold PMOS input pair
+INT1's summing nodes sit at the resistors' own common mode, about 1.08 V (1.04 at slow, 1.12 at
+fast; 0.97 to 1.19 V over input CM 0.8 to 1.0 V and PVDD 3.0 to 3.6 V), where a PMOS pair cannot
+work at AVDD 1.62 V. So OTA1 is its own cell, the ota cell mirrored: a low-threshold NMOS input pair
+(sky130_fd_pr__nfet_01v8_lvt, 500/2 um, 1000 um2 a device), long-channel PMOS current-source loads,
+low-threshold PMOS common-source second stages with NMOS current-source loads, Miller capacitors
+with nulling resistors, and the same continuous-time CMFB (res_high_po sense with MIM feed-forward,
+cell ota_n_cmsense; an NMOS pair compares S with VCM). The CMFB's PMOS injector feeds the pair's
+tail node, so a rising output common mode takes current from the pair, lifts N1 and N2 and turns
+the second stages down; its noise is common mode. The bias comes from IB as in the ota cell (the
+PMOS reference with its drain shifter), through one NMOS reference diode of 10 uA for every NMOS
+current. Why it exists: Rcm1, which held INT1's summing nodes at 0.5 V for the PMOS pair, was INT1's
+largest noise source (13.0 of 24.0 uVrms at typical) and raised OTA1's noise gain from 4 to 8.8.
+
+- Operating point (stb bench .op, typical / slow / fast, schematic): pair 58 / 56 / 60 uA a device,
+  Vgs 0.54 / 0.59 / 0.49 V, gm1 1.33 / 1.48 / 1.22 mS (gm/Id about 20, weak to moderate inversion);
+  tail node 0.55 / 0.45 / 0.63 V (fixed sink 150 uA, 15 units of the reference, Vdsat 0.11 V);
+  first-stage outputs N1 at 1.22 / 0.85 / 1.58 V, so the pair keeps |Vds| 0.67 / 0.39 / 0.95 V;
+  the loads (PMOS 360/10) have |Vds| 0.58 / 0.77 / 0.40 V against Vdsat 0.19 / 0.16 / 0.21 V; the
+  second stage (pfet_01v8_lvt 240/1, 120 uA) Vsg 0.58 / 0.77 / 0.40 V, gm6 1.43 / 1.75 / 1.25 mS;
+  CMFB injector 32 / 34 / 30 uA. AVDD current 510.7 / 509.2 / 512.2 uA a cell (ota cell: 522.6).
+- Why LVT on both sides of N1: the second stage's Vsg sets N1 = AVDD - Vsg6 and so both the pair's
+  drain room at slow (a regular pfet's 1.1 V Vsg would put N1 under the tail) and the loads' room at
+  fast (ff, 85 C leaves 0.40 V). Loads at L 10 rather than 20 keep Vdsat near 0.2 V under that.
+- Noise (noise bench, per device group, typical / slow / fast): pair 4.84 / 4.23 / 5.42 uVrms at
+  the load, loads 2.18 / 1.93 / 2.41, the rest of OTA1 0.57 / 0.60 / 0.60. With no Rcm1 the noise
+  gain is 1 + Rfb1/Rin = 4. A device check (.noise of one device at 90 uA, input-referred over the
+  band, plain ngspice with signoff's corner models, typical / slow / fast): nfet_01v8_lvt 500/2 0.83
+  / 0.72 / 0.92 uVrms, pfet_01v8_lvt 500/2 0.95 / 0.85 / 1.01, nfet_01v8 500/2 2.43 / 2.26 / 2.60: the
+  low-threshold NMOS is the quietest of the three at equal size.
+- Frequency response: the PMOS second stage needs 240 um2 of gate for its gm6, and that gate sits
+  on N1; with Cc 4.4 pF the output pole came under the crossing (pm1 20 deg at fast). Cc 7.7 pF puts
+  gm1/(2 pi Cc) at about 27 MHz and the integrator loop's crossing at 26 / 49 / 21 MHz; Rz 1.43 kohm
+  puts the zero on the output pole at fast: pm1 79.4 / 72.7 / 66.0 deg, cmpm1 81.5 / 85.7 / 77.7 deg;
+  OTA1's gain at +-0.45 V a side 66.7 / 66.0 / 65.9 dB (notes/ota-n-first-cut.md). The architecture's
+  GBW target, 50 MHz, is not met (signoff/pending, ota1_gbw): the model's block run reads 14.5 MHz
+  of unity-gain frequency in the integrator's load at typical (22.2 MHz for the ota cell) and
+  67.4 dB of gain (72.3), and carries them into the THD+N figures.
+- Crossings (stb, schematic): fast at AVDD 1.62 V, slow at 1.98 V, slow at 85 C, fast at -40 C,
+  fast at PVDD 3.0 V, slow at 3.6 V: pm1 65.9 deg or more, cmpm1 77.4 or more, OTA1's gain 63.6 dB or
+  more; input CM 0.8 and 1.0 V at slow and fast (summing nodes 0.97 to 1.19 V): pm1 66.0 deg or more.
+
+### OTA2 (spice/ota.spice)
+
+The ota cell. Until INT1's noise cut (commit 6af23c6) it was OTA1 too; the figures below that name
+OTA1, pm1 or INT1's 0.5 V summing nodes are of that circuit. Fully differential two-stage Miller OTA: a low-threshold PMOS input pair
 (sky130_fd_pr__pfet_01v8_lvt, n-well at AVDD, 1000 um2 a device against 1/f noise), long-channel
 NMOS current-source loads, NMOS common-source second stages with PMOS current-source loads, Miller
 capacitors with nulling resistors, and continuous-time common-mode feedback: res_high_po sense
@@ -434,15 +477,20 @@ input feed-in and a resonator (X = P - N, Vin = VINP - VINN, Vbr = OUTP - OUTN):
   side), Rres = 2 Ra + Ra^2/Rc. Being the same material as Rfb1 and R12, it follows the res corner.
   At DC it leaves a gain error of -(Rfb1/Rres) times X2's share of the bridge level, 0.5/PVDD:
   -0.11 % at 3.3 V (-0.125 % at 3.0 V).
-- Summing-node common mode (findings C and D): the OTA's input pair is LVT, |Vgs| 0.70 V at tt and
-  0.83 V at ss, -40 C, so at AVDD 1.62 V its tail keeps 0.24 V with inputs at 0.55 V; both summing
-  nodes are held near 0.5 V by Rcm from each summing node to AVSS, by KCL with the OTA inputs
-  drawing nothing: Rcm = Vsum / sum((Vsource - Vsum)/R), at input CM 0.9 V, bridge CM 1.65 V, X1 and
-  X2 CM 0.9 V (Rcm1 about 12.6 k with the T's 1 uA, Rcm2 21.7 k). OTA1's noise gain is
-  1 + Rfb1/(Rin || Rcm1), about 8.8. Input CM 0.8..1.0 V and PVDD 3.0..3.6 V keep both summing nodes
-  within 0.45..0.55 V (stb bench at those crossings, before the resonator: INT1 0.448..0.551 V, INT2
-  0.449..0.550 V); unpowered (AVDD 0, inputs 1.0 V, bridge nodes at 3.6 V) INT1 sits at 0.66..0.76 V
-  and INT2 at 0.50..0.51 V, below 1 V (a deck at tt, -40..85 C).
+- Summing-node common mode (findings C and D): INT1 has no Rcm. Its summing nodes sit where the
+  resistors put them, the conductance-weighted mean of their far ends: (0.9/Rin + 1.65/Rfb1 +
+  0.9/(2 Ra)) / (1/Rin + 1/Rfb1 + 1/(2 Ra)) = 1.081 V at input CM 0.9 V, bridge CM 1.65 V and X2 CM
+  0.9 V (stb bench: 1.081 / 1.042 / 1.120 V at typical / slow / fast; 0.97 to 1.19 V over input CM
+  0.8 to 1.0 V and PVDD 3.0 to 3.6 V), and OTA1's NMOS pair takes it (OTA1 above). OTA1's noise gain
+  is 1 + Rfb1/Rin = 4. INT2's summing nodes are held near 0.5 V for the ota cell's LVT PMOS pair
+  (|Vgs| 0.70 V at tt, 0.83 V at ss, -40 C, so at AVDD 1.62 V its tail keeps 0.24 V with inputs at
+  0.55 V) by Rcm2 to AVSS, by KCL with the OTA inputs drawing nothing: Rcm2 = Vsum / sum((Vsource -
+  Vsum)/R) at input CM 0.9 V, bridge CM 1.65 V, X1 CM 0.9 V: 21.7 k (stb bench: 0.500 / 0.467 /
+  0.533 V). Until the noise cut INT1 had the same, Rcm1 about 12.6 k at 0.5 V: 13.0 of INT1's 24.0
+  uVrms at typical and a noise gain of 8.8 (the noise bench's .noise contributions on the tree of
+  f361712, grouped by device). With EN low both bridge nodes sit at PVSS and INT1's summing nodes
+  at about 0.68 V by the same mean (0.76 V at input CM 1.0 V), well inside what the NMOS pair's
+  gates take with AVDD absent.
 - Resets: each integrator is reset differentially, one transmission gate across its two OTA outputs
   and one across its two summing nodes; the capacitors' charge difference goes to zero while each
   node's common mode stays where it runs. Gates across each capacitor tied the summing nodes to VCM,
