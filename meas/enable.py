@@ -4,7 +4,12 @@ Reads enable.txt (wrdata of benches/enable.sp): vin (input differential at the s
 (the 32 ohm load), en (EN inside the chip, at its receiver). EN edges are its crossings of half its
 peak. For each edge at te, over the window te .. te + WINDOW:
   step = the extreme of vload(t) - vload(te), signed (the largest move away from the value at te)
-Printed: en_fall_step_mv, en_rise_step_mv; pp_before_fall_mv, the load's peak-to-peak over the
+Printed: en_fall_step_mv, en_rise_step_mv; the same steps of the load's mean over one carrier period
+(CARRIER, the running mean of the last 500 ns: the 2 MHz carrier's residue taken out), en_fall_mean_step_mv
+and en_rise_mean_step_mv; the load's mean over LEVEL (5 us, two periods of the idle pattern of one
+code up and one down every 2.5 us) before EN falls, before it rises again and at the record's end,
+level_before_fall_mv, level_low_mv, level_end_mv (their differences are the steps that reach the
+audio band); pp_before_fall_mv, the load's peak-to-peak over the
 BEFORE before EN falls (at zero input, the carrier's residue that each step also holds); and for the rise, en_rise_over_mv: the highest
 vload(t) - target(t) in the window, target = RATIO * vin(t) * LOAD_SHARE the load's share of the
 ideal bridge voltage (positive: the load overshoots the signal; it holds the LC filter's own step
@@ -20,6 +25,9 @@ RATIO = 3.0
 LOAD_SHARE = 32.0 / 34.08     # the inductors' 2.08 ohm sit outside the loop
 WINDOW = 8e-6
 BEFORE = 2e-6
+CARRIER = 500e-9
+LEVEL = 5e-6
+GRID = 1e-9
 
 
 def edges(t, en):
@@ -43,6 +51,28 @@ def step(t, v, te, window=WINDOW):
     return float(dv[np.argmax(np.abs(dv))])
 
 
+def running_mean(t, v, span=CARRIER, grid=GRID):
+    """(tu, m): v on a uniform grid tu of step grid, and m(tu) = the mean of v over tu - span .. tu
+    (over the record's start where tu - span is before it)."""
+    tu = np.arange(t[0], t[-1], grid)
+    vu = np.interp(tu, t, v)
+    n = max(1, int(round(span / grid)))
+    csum = np.concatenate(([0.0], np.cumsum(vu)))
+    idx = np.arange(1, tu.size + 1)
+    lo = np.maximum(0, idx - n)
+    return tu, (csum[idx] - csum[lo]) / (idx - lo)
+
+
+def mean_over(t, v, t0, t1):
+    """The time average of v over t0 .. t1 (trapezoid on the samples inside), which must lie inside
+    the record."""
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise MeasureError(f"the window {1e6 * t0:.2f} .. {1e6 * t1:.2f} us is outside the record")
+    mask = (t >= t0) & (t <= t1)
+    tt, vv = t[mask], v[mask]
+    return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))
+
+
 def peak_to_peak(t, v, t0, t1):
     """max(v) - min(v) over t0 .. t1, which must lie inside the record."""
     if t0 < t[0] or t1 > t[-1]:
@@ -63,6 +93,12 @@ def measure(path=None):
     fall, rise = edges(t, d["en"])
     figure("en_fall_step_mv", 1e3 * step(t, vload, fall))
     figure("en_rise_step_mv", 1e3 * step(t, vload, rise))
+    tu, mean = running_mean(t, vload)
+    figure("en_fall_mean_step_mv", 1e3 * step(tu, mean, fall))
+    figure("en_rise_mean_step_mv", 1e3 * step(tu, mean, rise))
+    figure("level_before_fall_mv", 1e3 * mean_over(t, vload, fall - LEVEL, fall))
+    figure("level_low_mv", 1e3 * mean_over(t, vload, rise - LEVEL, rise))
+    figure("level_end_mv", 1e3 * mean_over(t, vload, t[-1] - LEVEL, t[-1]))
     figure("pp_before_fall_mv", 1e3 * peak_to_peak(t, vload, fall - BEFORE, fall))
     target = RATIO * LOAD_SHARE * d["vin"]
     figure("en_rise_over_mv", 1e3 * overshoot(t, vload, target, rise))

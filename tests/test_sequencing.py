@@ -52,6 +52,30 @@ def test_enable_steps_known_answer():
     assert enable.overshoot(T, vload, target, rise) == pytest.approx(0.1, abs=1e-3)
 
 
+def test_running_mean_takes_out_the_carrier_and_keeps_a_step():
+    """A 2 MHz ripple of 50 mV peak on a 20 mV step at 12 us: the 500 ns running mean is flat at 0 and
+    20 mV either side (a factor of 2 on the span would leave the ripple), and its step reads 20 mV."""
+    v = 0.05 * np.sin(2 * np.pi * 2e6 * T) + 0.02 * (T >= 12 * US)
+    tu, m = enable.running_mean(T, v)
+    assert np.max(np.abs(m[(tu > 1 * US) & (tu < 11.9 * US)])) < 1e-4
+    assert np.max(np.abs(m[(tu > 12.6 * US) & (tu < 20 * US)] - 0.02)) < 1e-4
+    assert enable.step(tu, m, 11.9 * US) == pytest.approx(0.02, abs=2e-4)
+    assert enable.step(tu, -m, 11.9 * US) == pytest.approx(-0.02, abs=2e-4)
+    _, m2 = enable.running_mean(T, v, span=250e-9)
+    assert np.max(np.abs(m2[(tu > 1 * US) & (tu < 11.9 * US)])) > 0.01
+
+
+def test_mean_over_known_answer_and_window():
+    """Whole periods of a 400 kHz ripple average out: 3 mV on a 2 mV ripple over 5 us reads 3 mV, 6 mV
+    doubled; a window outside the record fails."""
+    v = 3e-3 + 2e-3 * np.sin(2 * np.pi * 400e3 * T)
+    assert enable.mean_over(T, v, 5 * US, 10 * US) == pytest.approx(3e-3, abs=2e-6)
+    assert enable.mean_over(T, 2 * v, 5 * US, 10 * US) == pytest.approx(6e-3, abs=4e-6)
+    assert enable.mean_over(T, -v, 5 * US, 10 * US) == pytest.approx(-3e-3, abs=2e-6)
+    with pytest.raises(MeasureError):
+        enable.mean_over(T, v, 28 * US, 31 * US)
+
+
 def test_peak_to_peak_known_answer_and_window():
     """A 2 MHz ripple of 3 mV peak on 0.5 V reads 6 mV peak-to-peak; a window outside the record fails."""
     v = 0.5 + 3e-3 * np.sin(2 * np.pi * 2e6 * T)
