@@ -10,7 +10,57 @@ before the drawn core landed) and on the extracted core with the earlier OTA (co
 1 nV across the bridge in every case, level-shifter peaks 0.43 to 1.00 V, EN steps -1486.6 / +1537.5
 and -1481.8 / +1537.0 mV, +139.1 and +138.7 mV over.
 
-## Supply sequencing, EN low (finding H)
+
+## On the circuit after INT1's noise cut
+
+The whole channel as it stands after INT1's noise cut (OTA1 the NMOS-input cell spice/ota_n.spice,
+no Rcm1; the OTA2, loop, quantizer, level shifters and PWM logic as in run 7), the drawn half
+bridge as its merged extracted netlist, every other block its schematic; the tree of commit 4daa216
+(the circuit of 6af23c6), 2026-12-21, one thread a run, beside other work on the machine.
+
+Supply sequencing, EN low (finding H; benches/powerup.sp, as below):
+
+    signoff sim signoff/classd.toml powerup --corner slow,fast --at pvfirst=1,0 -j 2 --out build/rec/powerup
+
+| corner | order | OUTP-OUTN peak | OUTP-OUTN mean | load peak | load mean | level-shifter output peak |
+|---|---|---|---|---|---|---|
+| slow | PVDD first | 4.59 nV | 2.2 pV | 4.7 pV | 2.1 pV | 0.94 V at 0.28 us (PVDD 1.63 V, DVDD 0) |
+| slow | PVDD last | 0.64 nV | 0.7 pV | 1.8 pV | 0.6 pV | 0.67 V at 2.20 us (PVDD 1.13 V) |
+| fast | PVDD first | 0.36 nV | 0.2 pV | 0.4 pV | 0.2 pV | 0.60 V at 0.16 us (PVDD 1.10 V, DVDD 0) |
+| fast | PVDD last | 0.13 nV | 0.04 pV | 0.09 pV | 0.04 pV | 0.43 V at 2.12 us (PVDD 0.77 V) |
+
+The peaks and the level-shifter times come from the runs' powerup.txt (meas/powerup.py prints the
+peaks; the times were read from the same records by a short script). Met as before: the bridge
+nodes stay together in both orders at slow and fast (under 5 nV across the bridge), and the level
+shifters' outputs rise only while PVDD is below 1.7 V and end at 0 V. The slow, PVDD-first peak
+grew from 0.13 to 4.6 nV: still nothing a speaker shows.
+
+EN toggled at zero input (the pop; benches/enable.sp with its amplitude at 0): EN rises at 2 us,
+falls at 12 us, rises again at 20 us; run to 30 us.
+
+    signoff sim signoff/classd.toml enable --corner typical --at amp=0 --out build/rec/enable0
+
+The run on the tree of 4daa216; its post step (meas/enable.py of commit 59d3205, which adds the
+mean figures) run again on the same run folder.
+
+| figure (typical, zero input) | value |
+|---|---|
+| en_fall_step_mv, en_rise_step_mv: the load's largest move within 8 us of the edge | +58.4, +38.7 mV |
+| pp_before_fall_mv: the load's peak-to-peak over the 2 us before EN falls | 121.8 mV |
+| en_fall_mean_step_mv, en_rise_mean_step_mv: the same moves of the load's 500 ns running mean | -41.2, +17.1 mV |
+| level_before_fall_mv, level_low_mv, level_end_mv: the load's mean over 5 us before the fall, before the second rise, at the end | -1.46, +1.53, +0.10 mV |
+
+Reading: the raw steps hold the carrier's residue (122 mV peak-to-peak at the load at idle). With the
+carrier taken out the 500 ns mean still swings by tens of mV: at idle the loop runs a pattern of one
+code up and one down every 2.5 us (the bridge's mean over each 500 ns carrier period is 0, then
++0.40 V, then -0.42 V, then 0 three times: a 400 kHz pattern, read from the run's vbr), which the
+150 kHz filter passes in part; EN's fall stops it mid-swing. What reaches the audio band is the step of
+the load's mean level: -1.5 mV before the fall, +1.5 mV while EN is low (the filter's ring-down), 0.1
+mV after the rise, a step of about 3 mV at each edge. The run 7 circuit idled at code 4 in every
+sample (idle bench); the 400 kHz pattern is new with the NMOS-input OTA1 (the idle bench now reads
+codes 3..5).
+
+## Supply sequencing, EN low (finding H), on the tree of 23cef59
 
 benches/powerup.sp: input at 0 V differential, EN low for the whole 5 us run; pvfirst = 1 ramps PVDD
 from 0 at 0 us and AVDD, DVDD and the bench's logic supply (clock and EN) at 2 us; pvfirst = 0 the
@@ -35,7 +85,7 @@ A first try of the PVDD-last order, with ngspice's trtol at 1 (XSPICE's own cut)
 event path (a deck without the logic's A devices ran); with trtol 5, as the channel decks now have,
 each order runs in about a minute.
 
-## Enable with a signal (finding I)
+## Enable with a signal (finding I), on the tree of 23cef59
 
 benches/enable.sp: a 1 kHz, -6 dBFS input (0.5 V peak differential) at its positive peak at 12 us; EN
 rises at 2 us, falls at 12 us (load near its 1.41 V peak), rises again at 20 us; run to 30 us.
@@ -61,7 +111,7 @@ Reading (extracted half bridge, typical):
   of about 3 V.
 - Met as far as the specification states anything: it sets no limit on the enable step.
 
-## Enable again on the final circuit
+## Enable again on run 7's circuit
 
 The same command on the tree of 72bee34 (run 7's circuit), with the OTA at 120 uA a second stage and the
 loop with its resonator (C1 27 pF, C2 23 pF; notes/avdd-idle-budget.md, notes/loop-resonator-build.md),
