@@ -60,6 +60,15 @@ mV after the rise, a step of about 3 mV at each edge. The run 7 circuit idled at
 sample (idle bench); the 400 kHz pattern is new with the NMOS-input OTA1 (the idle bench now reads
 codes 3..5).
 
+Enable with a -6 dBFS signal (finding I; benches/enable.sp as below), the same tree:
+
+    signoff sim signoff/classd.toml enable --corner typical --out build/rec/enable6
+
+en_fall_step_mv -1492.6, en_rise_step_mv +1523.1, en_rise_over_mv +124.0 (168.3 on run 7's circuit,
+134.1 on the tree of 23cef59); the load's mean over 5 us before the fall 1422.9 mV, while EN is low
+-41.2 mV (the filter's ring-down below 0), at the end 1412.5 mV. No wind-up: the load comes to the
+signal after EN rises with 124 mV over it, the LC filter's own step overshoot and the first samples.
+
 ## Supply sequencing, EN low (finding H), on the tree of 23cef59
 
 benches/powerup.sp: input at 0 V differential, EN low for the whole 5 us run; pvfirst = 1 ramps PVDD
