@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""dcgain bench (a command bench of signoff/classd.toml): first benches/rcunit.sp (one unit resistor
-of Rin's geometry and one MIM of C1's geometry, an .op and an .ac of seconds), then the deck
-benches/dcgain.sp twice, side by side, one thread each, at vdiff = +0.5 V and -0.5 V; then
-meas/dcgain.py on both runs, correcting with the corner's own Rfb1 = 3 units and C1.
-
-The two polarities are independent runs from the same start-up (supply ramp, EN, integrators reset),
-so they run in parallel and the bench's wall time is about that of one transient. Each run's deck is
-written in its own folder under $SIGNOFF_DIR by meas/spicerun.py.
-"""
+"""dcgain bench: the unit R and C at the corner, then the channel at +0.5 V and -0.5 V side by side."""
 
 import os
 import sys
@@ -26,6 +18,8 @@ RC_MINUTES = 2
 
 
 def run():
+    """rcunit.sp, then dcgain.sp at each polarity, one thread each, in folders under $SIGNOFF_DIR; print
+    meas/dcgain.py's figures, corrected with the corner's Rfb1 = 3 units and C1."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     simulate({folder / "rc": deck_text("rcunit.sp", "rcunit at the corner")}, None, RC_MINUTES)
     rfb1, c1 = dcgain.read_rc(folder / "rc" / "run.log")

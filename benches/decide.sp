@@ -1,19 +1,4 @@
-decide: comparator decision time, CLKC rising at 50% to the receiver's output at 50%, 1 mV overdrive either way about each comparator's own trip point, comparators 0 and 7 (outer) and 3 and 4 (inner) in place, strobe 4 MHz, AVDD = DVDD = vdd, PVDD = pvdd
-* Not a row: prints tdec_rise_cN_ns and tdec_fall_cN_ns (N = 0, 3, 4, 7): from the strobe's rise at
-* the comparators' clock pins (CLKC, 50% of DVDD) to the rise (fall) of comparator N's receiver
-* output (50% of DVDD), its input 1 mV above (below) its own trip point; and trip_cN_mv and
-* taps_cN_mv, the trip point found and its taps' differential just before the strobe.
-* The quantizer in place as in the channel: ladder from PVDD, eight comparators on one bus, each
-* D into its receiver (a kit buf_1 on DVDD driving a flop's D pin, 5 fF) with an estimated 10 fF of
-* wire. The strobe is the channel's: one slot (31.25 ns) high every 250 ns, from a 1 ns edge
-* through 50 ohm and a kit clock buffer with the strobe line's 40 fF.
-* For each comparator two runs (two strobes each, the input held) check that it decides 0 at 20 mV
-* below its taps and 1 at 20 mV above, and a bisection of 14 such runs finds the differential input
-* at which the second strobe's decision changes, within 40 mV / 2^14 = 2.4 uV; then one run of
-* four strobes puts the input at trip - 1 mV, + 1 mV, - 1 mV, + 1 mV at the strobes (a sine, see
-* below), so the receiver rises at the second strobe and falls at the third. A trip
-* outside +-20 mV of the taps, a run that stops short or an edge missing stops the bench (exit 1).
-
+decide: decision time of comparators 0, 3, 4, 7 in place at 1 mV overdrive about each trip point, strobe 4 MHz
 .include $ROOT/spice/quantizer.spice
 
 * supplies: AVDD and DVDD from vdd; PVDD from pvdd through the board's 50 mohm and 1 nH
@@ -24,19 +9,18 @@ RPVDD pvdd_src pvdd_l 50m
 LPVDD pvdd_l PVDD 1n
 CPVDD PVDD 0 1u
 
-* strobe: 4 MHz, high one slot (50% to 50%: 30.25 ns + one 1 ns edge), 1 ns edges, 50 ohm, through
-* the channel's clock buffer on DVDD and the strobe line's estimated 40 fF
+* strobe: 4 MHz, high one slot, 1 ns edges, 50 ohm, through the channel's clock buffer on DVDD and the
+* strobe line's estimated 40 fF
 .param tper = 250n
 VCLK clk_gen 0 PULSE(0 {vdd} 20n 1n 1n 30.25n {tper})
 RCLK clk_gen clk_src 50
 XBCLK clk_src 0 0 DVDD DVDD CLKC sky130_fd_sc_hd__clkbuf_4
 Cw_clkc CLKC 0 40f
 
-* input: OTA2's outputs about the ladder centre, each side through OTA2's output resistance
-* (estimated 1 kohm). vtr: the differential input under trial (the bisection moves it); vod: the
-* overdrive, 0 in the bisection and 1 mV in the timing run, as a 2 MHz sine whose peaks fall on the
-* strobes (20 ns: -vod, 270 ns: +vod, 520 ns: -vod, 770 ns: +vod). A sine has no breakpoints: a
-* stepped source's corners let a time step land within 1e-22 s of them and stop the run at slow.
+* input: about VCM2, each side through OTA2's estimated 1 kohm; vtr the differential under trial, vod
+* the overdrive, a 2 MHz sine peaking -vod, +vod, -vod, +vod on the strobes
+* Use a sine, which has no breakpoints: a stepped source's corners let a time step land within 1e-22 s
+* of them and stop the run at slow.
 .param vtr = 0
 .param vod = 0
 ECMP inp_cm 0 VCM2 0 1
@@ -47,10 +31,10 @@ EMN inn_src inn_cm inp_cm inp_src 1
 RSP inp_src INP 1k
 RSN inn_src INN 1k
 
+* the quantizer
 XQ INP INN CLKC D0 D1 D2 D3 D4 D5 D6 D7 VCM2 PVDD AVDD 0 quantizer
 
-* each bit's receiver in the logic, as in the top: a kit buf_1 on DVDD into a flop's D pin (5 fF),
-* and an estimated 10 fF of wire on D
+* each bit's receiver, as in the top: a kit buf_1 into a flop's D pin (5 fF), 10 fF of wire on D
 XR0 D0 0 0 DVDD DVDD r0 sky130_fd_sc_hd__buf_1
 XR1 D1 0 0 DVDD DVDD r1 sky130_fd_sc_hd__buf_1
 XR2 D2 0 0 DVDD DVDD r2 sky130_fd_sc_hd__buf_1
@@ -76,19 +60,16 @@ Cl_r5 r5 0 5f
 Cl_r6 r6 0 5f
 Cl_r7 r7 0 5f
 
+* saved: strobe, receivers, taps, bus
 .save v(DVDD) v(CLKC) v(r0) v(r3) v(r4) v(r7) v(xq.t0) v(xq.t3) v(xq.t4) v(xq.t7) v(xq.bp) v(xq.bn)
 
-* a latch decision near balance needs tight time-step control (notes/quant-trtol.md): trtol 1, and
-* largest steps of 0.5 ns in the bisection and 20 ps in the timing run (on the deck's first cut,
-* against 0.1 ns and 10 ps: the same trip within 25 uV and times within 3 ps, comparator 0, typical)
+* Set trtol 1, and largest steps of 0.5 ns in the bisection and 20 ps in the timing run: a latch
+* decision near balance needs tight time-step control (notes/quant-trtol.md).
 .option trtol=1
 
 .control
-* Scalars that outlive a run are made in the const plot, which every run's plot sees, and are set
-* from a run's plot as const.x. A run that ends short of its stop time is tried again with another
-* largest step, up to three times; then the bench stops.
-* A crossing is the first time point after t0 at which the node reaches the level (ta), and the point
-* before it (tb), interpolated; ex marks the points left out.
+* Keep scalars that outlive a run in the const plot, set as const.x from a run's plot. A run that ends
+* short is run again with another largest step, up to three times; then the bench stops.
 setplot const
 let half = 0
 let vtaps = 0
@@ -223,6 +204,8 @@ foreach c 0 3 4 7
     echo decide: comparator $c is not high before the third strobe
     quit 1
   end
+  * crossing: the first point past t0 at the level (ta) and the point before (tb), interpolated; ex
+  * marks the points left out
   * strobes 2 and 3: CLKC rising through half after 260 ns and after 510 ns
   let ex = (time lt 260n) or (v(clkc) lt half)
   let ta = vecmin(time + ex)

@@ -1,17 +1,6 @@
-edge bench: dead time, held level, excursions beyond the rails and body-diode charge of one half bridge over one rising (diode-held) and one falling (hard) edge of its bridge node, level shifter and kit cells driving it, LC filter and 32 ohm load carrying about PVDD / 33 ohm into the node, at the corner's vdd, pvdd and temperature
-* One leg of benches/pulse.sp: bench pattern source (0 to vdd, 1 ns edges, 50 ohm) -> kit buffer on
-* DVDD -> kit buffer (IN) and kit inverter (INB) -> level_shifter -> half_bridge -> bridge node -> filter.
-* Pattern: low for 20 ns, then high for one slot (31.25 ns at 50 %), then low to 100 ns.
-* The load's far end is held at the corner's PVDD, as the other leg's filter output at full scale: at
-* the operating point the node is low and about PVDD / 33 ohm flows from the load into the node, and
-* the 22 uH changes it by under 10 % in the run. So the rising edge is diode-held (NMOS off, the
-* current lifts the node onto the PMOS body diode until the PMOS turns on), the falling edge hard (PMOS
-* off, the node stays on the PMOS body diode until the NMOS pulls it down against the current).
-* Figures (meas/edge.py): dead_rise_ns, dead_fall_ns, held_pct, over_rise_v, under_rise_v,
-* over_fall_v, under_fall_v, diode_rise_pc, diode_fall_pc, il_rise_ma, il_fall_ma.
-
+edge: dead time, held level, rail excursions and body-diode charge of one half bridge over a diode-held rise and a hard fall
 .include $ROOT/spice/level_shifter.spice
-* --- supplies: DVDD for the kit cells; PVDD from the board through 1 nH and 50 mOhm bond wires
+* supplies: DVDD for the kit cells; PVDD from the board through 1 nH and 50 mOhm bond wires
 VDVDD dvdd 0 {vdd}
 VPVDD pvdd_src 0 {pvdd}
 * board: regulator output and trace 50 mOhm, 1 uF decoupling with 10 mOhm ESR and 0.5 nH ESL
@@ -25,20 +14,20 @@ Rbwp bwp pvdd 50m
 Rbws pvss bws 50m
 Lbws bws 0 1n
 
-* --- pattern source (1 ns edges, 50 ohm) into kit buffers on DVDD
+* pattern source: 1 ns edges, 50 ohm, into kit buffers on DVDD; low 20 ns, high one slot, low to 100 ns
 VPAT pat 0 PWL(0 0 20n 0 21n {vdd} 51.25n {vdd} 52.25n 0)
 RPAT pat pat_r 50
 
-* --- leg: kit buffer, then kit buffer to IN and kit inverter to INB (as the top's logic does)
+* leg: kit buffer, then kit buffer to IN and kit inverter to INB (as the top's logic does)
 XB0 pat_r 0 0 dvdd dvdd d0 sky130_fd_sc_hd__buf_1
 XB1 d0 0 0 dvdd dvdd in sky130_fd_sc_hd__buf_2
 XI1 d0 0 0 dvdd dvdd inb sky130_fd_sc_hd__inv_2
 XLS in inb ls dvdd pvdd pvss level_shifter
 XHB ls out pvdd pvss half_bridge
 
-* --- filter of the architecture, one leg: 22 uH with 1.04 ohm, 25.6 nF across the 32 ohm load
-* far end: the other leg's filter output held at PVDD; far_sign = -1 holds it at -PVDD instead, so
-* the current flows out of the node (the mirror: rising edge hard, falling edge diode-held)
+* LC filter, one leg: 22 uH with 1.04 ohm, 25.6 nF across the 32 ohm load
+* Hold the far end at PVDD, as the other leg's filter output at full scale: about PVDD / 33 ohm flows
+* into the node, so the rise is diode-held and the fall hard. far_sign = -1 gives the mirror.
 .param far_sign = 1
 LF out lf 22u
 RLF lf fp 1.04
@@ -46,11 +35,14 @@ CF fp far 25.6n
 RLOAD fp far 32
 VFAR far 0 {far_sign * pvdd}
 
+* saved: pattern, node, rails, gates, filter
 .save v(pat) v(out) v(pvdd) v(pvss) v(pvdd_src) v(xhb.gp) v(xhb.gn) v(lf) v(fp)
 
 .control
 tran 50p 100n
+* ngspice's times and counts for meas/merge_compare.py
 rusage time trantime tranpoints traniter
+* vectors for meas/edge.py
 let pat = v(pat)
 let out = v(out)
 let pvdd_chip = v(pvdd)

@@ -22,6 +22,7 @@ NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
 
 def text(path):
+    """The text of a file the flow wrote; a missing file is an error."""
     if not path.is_file():
         raise MeasureError(f"{path}: no such file (did the flow finish?)")
     return path.read_text(errors="replace")
@@ -59,6 +60,7 @@ def path_slacks(report, side):
 
 
 def last_count(log, pattern, what):
+    """The number of the last match of pattern in the log; no match is an error."""
     counts = re.findall(pattern, log)
     if not counts:
         raise MeasureError(f"5_2_route.log: no line of {what}")
@@ -118,6 +120,8 @@ def violations(work):
 
 
 def run():
+    """Run flow/run.sh in $SIGNOFF_DIR/orfs, its own process group, ended at MINUTES; print slack_ns and
+    violations."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set (run through signoff)")

@@ -1,27 +1,26 @@
-idle: power of the whole channel from AVDD, DVDD and PVDD at zero input (row idle_power)
-* The whole channel on transistors in the bench of channel.inc, input at 0 V differential (0.9 V common
-* mode, 50 ohm per side). Start-up from a supply ramp (0.5 us) with EN low, so the integrators start
-* from their resets (design-review finding I); EN rises at 2 us and the bridge switches from about
-* 2.6 us; the run ends at 16 us. meas/idle.py averages each supply's power over 40 samples (10 us) from
-* 3 us after switching starts and prints power_mw with its parts, the code range and the X1, X2 peaks.
+idle: power of the whole channel from AVDD, DVDD and PVDD at zero input, EN at 2 us, 16 us
+* EN rises at 2 us
 .param ten=2u
 .include channel.inc
 
+* input: 0 V differential, 0.9 V common mode, 50 ohm a side
 VSP VINP_SRC 0 0.9
 VSN VINN_SRC 0 0.9
 RSP VINP_SRC VINP 50
 RSN VINN_SRC VINN 50
 
+* saved: bridge, X1, X2, supplies, strobe, decisions
 .save v(outp) v(outn) v(xdut.xlf.x1p) v(xdut.xlf.x1n) v(xdut.x2p) v(xdut.x2n) v(avdd) v(dvdd) v(pvdd_reg)
 .save i(vavdd) i(vdvdd) i(vpvdd)
 .save v(xdut.clkc) v(xdut.dq0) v(xdut.dq1) v(xdut.dq2) v(xdut.dq3) v(xdut.dq4) v(xdut.dq5) v(xdut.dq6) v(xdut.dq7)
 .tran 0.5n 16u 0 5n
 
 .control
-* Set the time-step control to trtol 5: with the logic's A devices ngspice cuts it to 1, which doubles
-* the time points; at 7 the first-cut comparators resolved wrong at slow (notes/channel-sim-speed.md).
+* Set trtol 5: with the logic's A devices ngspice cuts it to 1, doubling the time points; at 7 the
+* first-cut comparators resolved wrong at slow (notes/channel-sim-speed.md).
 set xtrtol=5
 run
+* vectors for meas/idle.py
 set wr_singlescale
 set wr_vecnames
 let vbr = v(outp) - v(outn)

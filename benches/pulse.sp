@@ -1,23 +1,6 @@
-pulse bench: level held by each bridge node in a one-slot (31.25 ns) pulse (peak_pct) and least dead time of both legs (dead_ns), level shifters to half bridges with the LC filter and 32 ohm load, at the corner's vdd, pvdd and temperature
-* Each leg: bench pattern source (0 to vdd, 1 ns edges, 50 ohm) -> kit buffer on DVDD -> kit buffer (IN)
-* and kit inverter (INB) -> level_shifter -> half_bridge -> bridge node -> filter.
-* Pattern: both legs low for 100 ns (as with EN low), then double-sided PWM in 250 ns samples of
-* eight 31.25 ns slots, ones first in even samples and last in odd ones; OUTN is the complement of OUTP.
-*   samples 0-6: code 4 (idle: merged 8-slot pulses at 2 MHz)
-*   sample 7 (odd): code 0, sample 8 (even): code 1 -> OUTP high for slot 64 alone (the code-0 sample
-*     before it keeps bit-order reversal from joining the slot to a neighbour's half pulse); OUTN low
-*     for that slot
-*   samples 9-11: code 4
-*   sample 12 (even): code 7, sample 13 (odd): code 8 -> OUTN high for slot 103 alone; OUTP low for it
-*   samples 14-16: code 4; the run ends at slot 136 (4.35 us).
-* Slot g starts at 100 ns + g * 31.25 ns.
-* Extra figures: pw_p_ns, pw_n_ns (width of each one-slot pulse at 50% of PVDD, against 31.25 ns),
-* dead_max_ns (the largest dead time), ls_skew_ns (level shifter rise less fall delay), pvdd_idle_mw (PVDD power of both legs over samples 2-5 of idle,
-* filter and load losses included), ron_p_ohm and ron_n_ohm (a third and fourth half bridge held on,
-* each carrying 100 mA from a bench current source, on a supply of their own).
-
+pulse: one-slot pulse level of each bridge node and least dead time, level shifters to half bridges, LC filter and 32 ohm load
 .include $ROOT/spice/level_shifter.spice
-* --- supplies: DVDD for the kit cells; PVDD from the board through 1 nH and 50 mOhm bond wires
+* supplies: DVDD for the kit cells; PVDD from the board through 1 nH and 50 mOhm bond wires
 VDVDD dvdd 0 {vdd}
 VPVDD pvdd_src 0 {pvdd}
 * board: regulator output and trace 50 mOhm, 1 uF decoupling with 10 mOhm ESR and 0.5 nH ESL
@@ -31,7 +14,9 @@ Rbwp bwp pvdd 50m
 Rbws pvss bws 50m
 Lbws bws 0 1n
 
-* --- pattern sources (1 ns edges, 50 ohm) into kit buffers on DVDD
+* pattern sources: 1 ns edges, 50 ohm, into kit buffers on DVDD
+* Both legs low for 100 ns, then samples of 8 slots (slot g at 100 ns + g 31.25 ns), code 4 but for
+* codes 0, 1 in samples 7, 8 (OUTP high for slot 64 alone) and 7, 8 in samples 12, 13 (OUTN, slot 103).
 VPATP pat_p 0 PWL(0 0 100n 0 101n {vdd} 225n {vdd} 226n 0 475n 0 476n {vdd} 725n {vdd} 726n 0
 + 975n 0 976n {vdd} 1225n {vdd} 1226n 0 1475n 0 1476n {vdd} 1725n {vdd} 1726n 0
 + 2100n 0 2101n {vdd} 2131.25n {vdd} 2132.25n 0 2475n 0 2476n {vdd} 2725n {vdd} 2726n 0
@@ -57,8 +42,7 @@ XI1N dn 0 0 dvdd dvdd inb_n sky130_fd_sc_hd__inv_2
 XLSN in_n inb_n ls_n dvdd pvdd pvss level_shifter
 XHBN ls_n outn pvdd pvss half_bridge
 
-* --- filter of the architecture, per leg 22 uH with 1.04 ohm (Q 20 at 150 kHz);
-* 25.6 nF across the 32 ohm load between the two filter outputs
+* LC filter per leg and the 32 ohm load: 22 uH with 1.04 ohm (Q 20 at 150 kHz), 25.6 nF across the load
 LFP outp lfp 22u
 RLFP lfp fp 1.04
 LFN outn lfn 22u
@@ -66,7 +50,7 @@ RLFN lfn fn 1.04
 CF fp fn 25.6n
 RLOAD fp fn 32
 
-* --- Ron: two more half bridges on a supply of their own, inputs held through 10 kohm
+* Ron: two more half bridges on a supply of their own, inputs held through 10 kohm, 100 mA each
 VPR pvdd_r 0 {pvdd}
 RINH pvdd_r in_rh 10k
 XHBRH in_rh out_rh pvdd_r 0 half_bridge
@@ -75,16 +59,19 @@ RINL in_rl 0 10k
 XHBRL in_rl out_rl pvdd_r 0 half_bridge
 IRL pvdd_r out_rl 100m
 
+* saved: patterns, bridge, rails, gates, level shifters, filter
 .save v(pat_p) v(pat_n) v(outp) v(outn) v(pvdd) v(pvss) v(pvdd_src) i(vpvdd)
 + v(xhbp.gp) v(xhbp.gn) v(xhbn.gp) v(xhbn.gn) v(pvdd_r) v(out_rh) v(out_rl)
 + v(in_p) v(ls_p) v(in_n) v(ls_n) v(lfp) v(lfn) v(fp) v(fn)
 
 .control
 tran 50p 4.4u
+* Ron at the run's end
 let ron_p = (v(pvdd_r)-v(out_rh))/0.1
 let ron_n = v(out_rl)/0.1
 meas tran ron_p_ohm find ron_p at=4.4u
 meas tran ron_n_ohm find ron_n at=4.4u
+* vectors for meas/pulse.py
 let pat_p = v(pat_p)
 let pat_n = v(pat_n)
 let out_p = v(outp)

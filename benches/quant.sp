@@ -1,13 +1,4 @@
-quant: offset of each comparator against its own ladder taps and thermometer bubbles, differential ramp through the full scale about VCM2 through 1 kohm, CLKC 32 MHz, AVDD = DVDD = vdd, PVDD = pvdd
-* The quantizer in place: ladder from PVDD, eight comparators, each D loaded by its receiver
-* (a kit buf_2 on DVDD and an estimated 10 fF of wire). The differential input ramps from below
-* the lowest threshold to beyond the highest (beyond +-0.5 V), slowly (3 mV a strobe) through
-* a +-30 mV window about each nominal threshold (i - 3.5) * 2 * PVDD/53 and fast (4 strobes)
-* between windows: 200 strobes of 31.25 ns, about a minute of one core a run. A trip point outside
-* its window is still found, between strobes farther apart.
-* Written for meas/quant.py: CLKC, the inputs at the comparators' pins (the bus BP/BN), the eight taps and the
-* eight decisions, linearised to 16 points a strobe period.
-
+quant: each comparator's offset against its own taps and thermometer bubbles, ramp through full scale, CLKC 32 MHz
 .include $ROOT/spice/quantizer.spice
 
 * supplies: AVDD and DVDD from vdd; PVDD from pvdd through the board's 50 mohm and 1 nH
@@ -24,10 +15,9 @@ VCLK clk_gen 0 PULSE(0 {vdd} 10n 1n 1n 14.625n {tper})
 RCLK clk_gen clk_src 50
 XBCLK clk_src 0 0 DVDD DVDD CLKC sky130_fd_sc_hd__clkbuf_4
 
-* input: OTA2's outputs about the ladder centre (OTA2's common-mode loop follows VCM2), each
-* side through OTA2's output resistance, estimated at 1 kohm. The differential ramp (half of it
-* on each side, in antiphase) holds at vlo for two strobes, then runs through the windows.
-* sth: nominal threshold spacing 2 * PVDD/53 (124.5 mV at 3.3 V); hw: window half-width.
+* input: about VCM2, each side through OTA2's estimated 1 kohm
+* ramp: vlo for two strobes, then 3 mV a strobe through +-hw about each threshold, 4 strobes between
+* sth: threshold spacing 2 PVDD/53 (124.5 mV at 3.3 V); hw: window half-width
 .param sth = {2*pvdd/53}
 .param hw = 0.030
 .param vlo = {-3.5*sth - hw - 0.09}
@@ -61,6 +51,7 @@ EMN inn_src inn_cm inp_cm inp_src 1
 RSP inp_src INP 1k
 RSN inn_src INN 1k
 
+* the quantizer
 XQ INP INN CLKC D0 D1 D2 D3 D4 D5 D6 D7 VCM2 PVDD AVDD 0 quantizer
 
 * each bit's receiver in the logic: a kit buf_2 on DVDD, plus an estimated 10 fF of wire load
@@ -81,19 +72,18 @@ Cw_d5 D5 0 10f
 Cw_d6 D6 0 10f
 Cw_d7 D7 0 10f
 
+* saved: strobe, bus, taps, decisions
 .save v(CLKC) v(xq.bp) v(xq.bn) v(xq.t0) v(xq.t1) v(xq.t2) v(xq.t3) v(xq.t4) v(xq.t5) v(xq.t6) v(xq.t7)
 + v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6) v(D7)
 
-* step tper/16 = 1.953125 ns, the grid of linearize; stop two strobes after the ramp's end
-* (tstart + 198 tper = 6.244 us);
-* the largest internal step is left at 10 ns (the edges set the step)
+* step tper/16, the grid of linearize; stop two strobes after the ramp's end (6.244 us)
 .tran 1.953125n 6.245u 0 10n
-* a latch decision near balance needs the truncation error held tighter than the default trtol (7):
-* with it comparator 0 at the slow corner decided 1 with its input 60 mV below its taps
-* (notes/quant-trtol.md); trtol 3 decides right there and costs nothing over the default
+* Set trtol 3: at the default 7 comparator 0 at slow decided 1 with its input 60 mV below its taps
+* (notes/quant-trtol.md); 3 decides right and costs nothing.
 .option trtol=3
 
 .control
+* vectors for meas/quant.py, 16 points a strobe period
 set wr_singlescale
 set wr_vecnames
 run

@@ -1,7 +1,6 @@
 rcunit: one unit resistor of Rin's geometry (.op) and one MIM of C1's geometry (.ac) at the corner
-* Part of the dcgain command bench (benches/dcgain.py): meas/dcgain.py corrects each window's bridge
-* mean with Rfb1*C1 of the corner, Rfb1 = 3 of these units in series, C1 this MIM.
-* Geometries as XRINP and XC1P in spice/loop_filter.spice (lf_int1); keep them equal.
+* Keep the geometries equal to XRINP and XC1P of spice/loop_filter.spice (lf_int1): the dcgain and model
+* benches take the corner's Rfb1 (3 units) and C1 from them.
 .include ../spice/loop_filter.spice
 
 * unit resistor: 0.5 V across it, ends at 1.0 and 0.5 V (the summing node's level), body at AVSS
@@ -15,6 +14,7 @@ VCT CT 0 DC 0.5
 XCU CT CB sky130_fd_pr__cap_mim_m3_1 w=100 l={lf_c1_pf*5}
 
 .control
+* r_unit_ohm from the .op, c1_f from the .ac at 1 MHz
 op
 let r_unit = 0.5 / abs(i(vra))
 echo "r_unit_ohm = $&r_unit"

@@ -1,28 +1,11 @@
-reset: recovery of both integrators after the reset (RST) falls, loop filter alone, bridge idle at code 4 from one sample after
-* Not a row: prints two extra figures, reset_dx1_mv and reset_dx2_mv, and echo lines of the recovery
-* (the record of notes/reset-latch.md).
-* Corner, models and supplies ({vdd}, {pvdd}) come from signoff.
-* The channel's sequence (architecture, integrator resets): while EN is low the bridge nodes sit at
-* PVSS and RST is high (each integrator reset differentially: its OTA outputs shorted together and
-* its summing nodes shorted together, spice/loop_filter.spice);
-* RST falls at a sample boundary (t = 2 us here, after 2 us of settling with RST high), and switching
-* starts one sample later (2.25 us) at idle code 4: DS-PWM with ones first in even samples and last in
-* odd ones, so OUTP is high in slots 0-3 of the first sample, then a 2 MHz square, and OUTN the
-* complement; 1 ns edges through 1 ohm (the bridge's output resistance). Inputs at CM 0.9 V
-* through 50 ohm; VCM1 = AVDD/2 and VCM2 = 0.2727*PVDD through 1 kohm; 10 uA bench sinks out of IB1
-* and IB2; RST and RSTB from a 1 ns bench edge through a kit buffer and inverter, as in the top.
-* The loop is open (no quantizer), so with the idle code held the differential states are periodic:
-* the echo lines give, at each sample boundary after RST falls, the common mode of both summing nodes
-* and of X1 and X2, and X1 and X2 differential, to compare with their values four samples later.
-* reset_dx1_mv, reset_dx2_mv: the largest difference, in mV, of X1 (X2) differential at the first two
-* sample boundaries after switching starts (2 and 3 samples after RST falls) from its value four
-* samples (two carrier periods) later: how far each integrator still is from its periodic state.
-
+reset: recovery of both integrators after RST falls at 2 us, loop filter alone, bridge at code 4 from one sample later
 .include $ROOT/spice/loop_filter.spice
 
+* RST falls at trst; switching starts one sample later
 .param trst = 2u
 .param tsw = {trst + 250n}
 
+* supply; inputs at CM 0.9 V through 50 ohm; VCM1, VCM2 through 1 kohm; 10 uA IB sinks
 VDD AVDD 0 dc {vdd}
 VIP VIPS 0 dc 0.9
 RIP VIPS VINP 50
@@ -49,17 +32,20 @@ VBN BNS 0 PULSE(0 {pvdd} {tsw+125n} 1n 1n 249n 500n)
 RBP BPS OUTP 1
 RBN BNS OUTN 1
 
+* the loop filter
 XLF VINP VINN OUTP OUTN X2P X2N VCM1 VCM2 RST RSTB IB1 IB2 AVDD 0 loop_filter
 * quantizer input load a side (as in the stb bench)
 CQP X2P 0 210f
 CQN X2N 0 210f
 
+* saved: summing nodes, X1, X2
 .save v(xlf.sp1) v(xlf.sn1) v(xlf.x1p) v(xlf.x1n) v(xlf.sp2) v(xlf.sn2) v(x2p) v(x2n)
 
 .control
 tran 0.5n 4.5u 0 0.5n
 * uniform 1 ns time steps, so that sample instants are vector indices
 linearize v(xlf.sp1) v(xlf.sn1) v(xlf.x1p) v(xlf.x1n) v(xlf.sp2) v(xlf.sn2) v(x2p) v(x2n)
+* summing-node and output common modes, X1 and X2 differential
 let s1 = (v(xlf.sp1) + v(xlf.sn1))/2
 let s2 = (v(xlf.sp2) + v(xlf.sn2))/2
 let c1 = (v(xlf.x1p) + v(xlf.x1n))/2
@@ -67,6 +53,7 @@ let c2 = (v(x2p) + v(x2n))/2
 let d1 = v(xlf.x1p) - v(xlf.x1n)
 let d2 = v(x2p) - v(x2n)
 let dt = time[1] - time[0]
+* echo lines: the states at each sample boundary from one before RST falls to nine after
 echo "reset recovery: step $&dt s; columns: sample after RST falls, time (s), summing-node CM of INT1 and INT2, X1 CM, X2 CM, X1 and X2 differential (V)"
 let k = -1
 while k <= 9
@@ -90,6 +77,7 @@ let e12 = abs(d1[n2] - d1[n6])
 let e13 = abs(d1[n3] - d1[n7])
 let e22 = abs(d2[n2] - d2[n6])
 let e23 = abs(d2[n3] - d2[n7])
+* reset_dx1_mv, reset_dx2_mv: the larger of the two differences, in mV
 let reset_dx1_mv = 1000*(e12 + e13 + abs(e12 - e13))/2
 let reset_dx2_mv = 1000*(e22 + e23 + abs(e22 - e23))/2
 print reset_dx1_mv reset_dx2_mv

@@ -1,33 +1,12 @@
-stb: DM and CM loop gain (Middlebrook double injection) of OTA1 and OTA2 in their integrators, summing-node operating points, OTA1 and OTA2 gain at +-0.45 V swing
-* Prints pm1_deg, pm2_deg (differential-mode phase margins), cmpm1_deg, cmpm2_deg (common-mode
-* feedback phase margins), vsum1_v, vsum2_v (summing-node common mode of INT1 and INT2) and
-* a1_gain_lo_db, a1_gain_hi_db (OTA1 differential DC gain with its outputs at -0.45 V and +0.45 V
-* per side about VCM1, loaded by R12) and a2_gain_lo_db, a2_gain_hi_db (OTA2's, about VCM2). Corner,
-* models and supplies ({vdd}, {pvdd}) come from signoff.
-*
-* Operating point of the running channel: inputs at CM 0.9 V through 50 ohm a side; bridge nodes
-* at PVDD/2 through 1 ohm (the bridge's output resistance); VCM1 = AVDD/2 and VCM2 = 0.2727*PVDD
-* through 1 kohm; 10 uA bench sinks out of IB; resets open (RST low, RSTB high, each driven by a
-* kit buffer from a static rail). OTA2 carries the quantizer's input load.
-* A bench DC servo stands in for the rest of the loop, which in the channel holds X at its
-* centre: the bridge nodes move by +-5*X (Vbr = +10*X, the sign of the real loop) through a
-* 1 kohm * 1 F low-pass (corner 0.16 mHz), so it sets the DC point and is gone above 1 Hz.
-*
-* Loop-gain probe at each OTA output (between the output stage O and all its loads X, the OTA's
-* own common-mode sense among them, so that both the differential loop and the CMFB loop are
-* broken at one point): a voltage source
-* V (v(O) - v(X) = V) and a current source I into X. Run 1 (V = 1, I = 0) gives v1 = v(X); run 2
-* (V = 0, I = 1) gives i2 = i(V). Tv = -(1 + v1)/v1, Ti = -i2/(1 + i2),
-* T = (Tv*Ti - 1)/(Tv + Ti + 2) (exact for one loop; checked against a known single-pole loop).
-* Differential mode: P side +1, N side -1, v1 = (v(XP)-v(XN))/2, i2 = (i(VP)-i(VN))/2;
-* common mode: both +1, halves summed. Each run is its own copy of the circuit in one .ac.
-
+stb: DM and CM loop gain of OTA1, OTA2 in their integrators, summing-node CM, OTA gain at +-0.45 V
 .include $ROOT/spice/loop_filter.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* Stand in for the rest of the loop with a DC servo: the bridge nodes move by +-vbr_servo X through a
+* 1 kohm, 1 F low-pass (0.16 mHz), so it sets the DC point and is gone above 1 Hz.
 .param vbr_servo = 5
 
-* --- one OTA1 copy: INT1 network, OTA1, probe (ac magnitudes vp vn ip in) ---------------------------
+* OTA1 copy: INT1 network, OTA1, probe (ac magnitudes vp vn ip in)
 .subckt stb_int1 AVDD params: vp=0 vn=0 ip=0 in=0
 * input at CM 0.9 V through 50 ohm a side
 VIP VIPS 0 dc 0.9
@@ -53,8 +32,7 @@ XBRB AVDD 0 0 AVDD AVDD RSTB sky130_fd_sc_hd__buf_1
 * X2 (OTA2's outputs) held at VCM2: the resonator's far end at an AC ground
 VX2Q X2Q 0 dc {0.2727*pvdd}
 XNET VINP VINN OUTP OUTN X2Q X2Q SP SN XP XN RST RSTB AVDD 0 lf_int1
-* the cell ota_n split at its output (ota_n = ota_n_core + ota_n_cmsense, as in spice/ota_n.spice): the probe
-* sits between the core's output stage and every load, its own CM sense included
+* ota_n split at its output: the probe between the core and every load, its CM sense included
 XOTA SP SN OP ON S VCM IB AVDD 0 ota_n_core
 XSNS XP XN S 0 ota_n_cmsense
 VPP OP XP dc 0 ac {vp}
@@ -63,7 +41,7 @@ IPP 0 XP dc 0 ac {ip}
 IPN 0 XN dc 0 ac {in}
 .ends stb_int1
 
-* --- one OTA2 copy: INT2 network, OTA2, quantizer load, probe ---------------------------------------
+* OTA2 copy: INT2 network, OTA2, quantizer load, probe
 .subckt stb_int2 AVDD params: vp=0 vn=0 ip=0 in=0
 VIP VIPS 0 dc 0.9
 RIP VIPS VINP 50
@@ -88,17 +66,15 @@ IIB IB 0 10u
 XBR 0 0 0 AVDD AVDD RST sky130_fd_sc_hd__buf_1
 XBRB AVDD 0 0 AVDD AVDD RSTB sky130_fd_sc_hd__buf_1
 XNET X1P X1N VINP VINN OUTP OUTN SP SN XP XN RST RSTB AVDD 0 lf_int2
-* the cell ota split at its output (ota = ota_core + ota_cmsense, as in spice/ota.spice): the probe
-* sits between the core's output stage and every load, its own CM sense included
+* ota split at its output: the probe between the core and every load, its CM sense included
 XOTA SP SN OP ON S VCM IB AVDD 0 ota_core
 XSNS XP XN S 0 ota_cmsense
 VPP OP XP dc 0 ac {vp}
 VPN ON XN dc 0 ac {vn}
 IPP 0 XP dc 0 ac {ip}
 IPN 0 XN dc 0 ac {in}
-* quantizer input load a side, as spice/quantizer.spice draws it: its input bus, one and a half
-* res_high_po units (W 2.85: a unit, then two in parallel, 1.58 k) into 4 pF of MIM, with the eight
-* signal-pair gates (about 20 fF each) and 30 fF of route on the bus, and 50 fF of route before it
+* quantizer input load a side, as spice/quantizer.spice: 50 fF of route, then 1.58 k (1.5 units) into
+* 4 pF of MIM with eight gates and 30 fF of route
 CQP XP 0 50f
 CQN XN 0 50f
 XRQP1 XP QP1 0 sky130_fd_pr__res_high_po w=2.85 l=8
@@ -113,11 +89,9 @@ CQGP QBP 0 190f
 CQGN QBN 0 190f
 .ends stb_int2
 
-* --- OTA1 alone, outputs held at VCM1 -+ sw by a DC servo, loaded by R12 to INT2's summing node ----
-* the servo (1 MH inductors) closes only at DC and only in differential mode: the inputs sit at
-* lf_vsum1 (INT1's summing-node common mode), INP = vsum1 + (OUTN - OUTP)/2 + sw and INN = vsum1 - (OUTN - OUTP)/2 - sw,
-* so OUTP - OUTN = 2*sw; the output common mode is the OTA's own (VCM1). At 10 Hz the inputs
-* follow the bench ac source through 1 F. By symmetry the lo and hi copies agree without mismatch.
+* OTA1 alone: outputs at VCM1 -+ sw by a DC servo, loaded by R12 to INT2's summing node
+* The servo (1 MH) closes at DC only and in differential mode only, so OUTP - OUTN = 2 sw; at 10 Hz the
+* inputs follow the ac source through 1 F.
 .subckt gain_ota1 AVDD params: sw=0
 VVCM VCMS 0 dc {vdd/2}
 RVCM VCMS VCM 1k
@@ -140,7 +114,7 @@ XR12P OUTP SUM2 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh
 XR12N OUTN SUM2 0 sky130_fd_pr__res_high_po w={lf_w} l={(lf_r12-lf_rhead)/lf_rsh_um-0.247}
 .ends gain_ota1
 
-* --- OTA2 alone, the same at VCM2 -+ sw, its inputs at lf_vsum2; the quantizer's bus loads no DC ----
+* OTA2 alone: the same at VCM2 -+ sw, inputs at lf_vsum2; the quantizer's bus loads no DC
 .subckt gain_ota2 AVDD params: sw=0
 VVCM VCMS 0 dc {0.2727*pvdd}
 RVCM VCMS VCM 1k
@@ -159,6 +133,7 @@ CAP ACP INP 1
 CAN ACN INN 1
 .ends gain_ota2
 
+* supply and the copies: DM and CM, voltage and current runs, gain at -+0.45 V
 VDD AVDD 0 dc {vdd}
 
 XD1V AVDD stb_int1 vp=1 vn=-1
@@ -176,6 +151,7 @@ XG2HI AVDD gain_ota2 sw=0.45
 
 
 .control
+* operating point: summing-node common mode, outputs, AVDD current
 op
 let vsum1_v = (v(xd1v.sp) + v(xd1v.sn))/2
 let vsum2_v = (v(xd2v.sp) + v(xd2v.sn))/2
@@ -183,7 +159,7 @@ print vsum1_v vsum2_v
 let iota_ua = -1e6*i(vdd)/12
 echo "op: X1P X1N $&v(xd1v.xp) $&v(xd1v.xn) V; X2P X2N $&v(xd2v.xp) $&v(xd2v.xn) V; AVDD current per OTA (bench total over 12 copies) $&iota_ua uA"
 ac dec 50 1 1e9
-* differential and common mode of each OTA: v1 from the voltage runs, i2 from the current runs
+* DM and CM of each OTA: v1 from the voltage runs, i2 from the current runs
 let v1d1 = (v(xd1v.xp) - v(xd1v.xn))/2
 let i2d1 = (i(v.xd1i.vpp) - i(v.xd1i.vpn))/2
 let v1c1 = (v(xc1v.xp) + v(xc1v.xn))/2
@@ -192,6 +168,7 @@ let v1d2 = (v(xd2v.xp) - v(xd2v.xn))/2
 let i2d2 = (i(v.xd2i.vpp) - i(v.xd2i.vpn))/2
 let v1c2 = (v(xc2v.xp) + v(xc2v.xn))/2
 let i2c2 = (i(v.xc2i.vpp) + i(v.xc2i.vpn))/2
+* Middlebrook: Tv = -(1 + v1)/v1, Ti = -i2/(1 + i2), T = (Tv Ti - 1)/(Tv + Ti + 2)
 let tvd1 = -(1 + v1d1)/v1d1
 let tid1 = -i2d1/(1 + i2d1)
 let td1 = (tvd1*tid1 - 1)/(tvd1 + tid1 + 2)

@@ -1,17 +1,4 @@
-tripcm: trip points of comparators 5, 6 and 7 against their taps with the bus common mode at VCM2 and 20 and 40 mV above it, quantizer in place, strobe 4 MHz, AVDD = DVDD = vdd, PVDD = pvdd
-* Not a row: prints trip_cN_cmM_mv (N = 5, 6, 7; M = 0, 20, 40): comparator N's trip point minus its
-* taps' differential (tap N minus tap 7-N, read just before the strobe), with the bus BP/BN's common
-* mode M mV above VCM2, the taps' centre; and taps_cN_mv. Comparators 2, 1, 0 mirror 5, 6, 7.
-* A dual-difference comparator trips at its taps only while its signal pair (the bus) and its
-* reference pair (two taps about VCM2) sit at one common mode; in the channel the bus takes OTA2's
-* output common mode (notes/quant-in-channel-decisions.md).
-* The quantizer in place as in benches/decide.sp: ladder from PVDD, eight comparators on one bus,
-* each D into its receiver; the channel's strobe, one slot (31.25 ns) high every 250 ns, through a
-* kit clock buffer. For each comparator and common mode, two runs check that it decides 0 at 120 mV
-* below its taps and 1 at 120 mV above, then a bisection of 14 runs (two strobes each, the second
-* decides) finds the trip within 240 mV / 2^14 = 15 uV. A trip outside +-120 mV of the taps or a run
-* that stops short stops the bench (exit 1).
-
+tripcm: trip points of comparators 5, 6, 7 against their taps, bus common mode 0, 20 and 40 mV above VCM2, strobe 4 MHz
 .include $ROOT/spice/quantizer.spice
 
 * supplies: AVDD and DVDD from vdd; PVDD from pvdd through the board's 50 mohm and 1 nH
@@ -23,15 +10,14 @@ LPVDD pvdd_l PVDD 1n
 CPVDD PVDD 0 1u
 
 * strobe: 4 MHz, high one slot, 1 ns edges, 50 ohm, through the channel's clock buffer on DVDD and
-* the strobe line's estimated 40 fF (as benches/decide.sp)
+* the strobe line's estimated 40 fF, as decide
 .param tper = 250n
 VCLK clk_gen 0 PULSE(0 {vdd} 20n 1n 1n 30.25n {tper})
 RCLK clk_gen clk_src 50
 XBCLK clk_src 0 0 DVDD DVDD CLKC sky130_fd_sc_hd__clkbuf_4
 Cw_clkc CLKC 0 40f
 
-* input: OTA2's outputs, each side through OTA2's output resistance (estimated 1 kohm), at
-* VCM2 + vcm plus and minus half the differential vtr (held for the whole run)
+* input: VCM2 + vcm + vtr/2 (P) and - vtr/2 (N), held, each side through OTA2's estimated 1 kohm
 .param vtr = 0
 .param vcm = 0
 ECMP inp_cm 0 VCM2 0 1
@@ -43,10 +29,10 @@ VCN inn_src inn_dm DC {vcm}
 RSP inp_src INP 1k
 RSN inn_src INN 1k
 
+* the quantizer
 XQ INP INN CLKC D0 D1 D2 D3 D4 D5 D6 D7 VCM2 PVDD AVDD 0 quantizer
 
-* each bit's receiver in the logic, as in the top: a kit buf_1 on DVDD into a flop's D pin (5 fF),
-* and an estimated 10 fF of wire on D
+* each bit's receiver, as in the top: a kit buf_1 into a flop's D pin (5 fF), 10 fF of wire on D
 XR0 D0 0 0 DVDD DVDD r0 sky130_fd_sc_hd__buf_1
 XR1 D1 0 0 DVDD DVDD r1 sky130_fd_sc_hd__buf_1
 XR2 D2 0 0 DVDD DVDD r2 sky130_fd_sc_hd__buf_1
@@ -72,14 +58,15 @@ Cl_r5 r5 0 5f
 Cl_r6 r6 0 5f
 Cl_r7 r7 0 5f
 
+* saved: strobe, receivers, taps, bus
 .save v(DVDD) v(CLKC) v(r5) v(r6) v(r7) v(xq.t0) v(xq.t1) v(xq.t2) v(xq.t5) v(xq.t6) v(xq.t7) v(xq.bp) v(xq.bn)
 
-* a latch decision near balance needs tight time-step control (notes/quant-trtol.md), as in decide
+* Set trtol 1: a latch decision near balance needs tight time-step control (notes/quant-trtol.md).
 .option trtol=1
 
 .control
-* Scalars that outlive a run live in the const plot (as in benches/decide.sp). A run that ends short
-* of its stop time is tried again with another largest step, up to three times; then the bench stops.
+* Keep scalars that outlive a run in the const plot, as decide. A run that ends short is run again
+* with another largest step, up to three times; then the bench stops.
 setplot const
 let half = 0
 let vtaps = 0

@@ -1,12 +1,8 @@
-ota: open-loop DC gain, unity-gain frequency and differential output limits of OTA1 and OTA2 in their integrators' loads, for the model
-* Prints a1_gain_db, a1_ugf_hz, a1_vmax_v, a1_vmin_v and the same for OTA2 (a2_*). Corner, models and
-* supplies come from signoff (model/params.py writes the deck). Inputs at each integrator's
-* summing-node common mode (lf_vsum1, lf_vsum2); outputs held at VCM by a DC servo (1 MH) for the AC
-* copy; the limit copies are open loop at +-20 mV.
+ota: open-loop DC gain, unity-gain frequency and output limits of OTA1 and OTA2 in their integrators' loads, for the model
 
 .include $ROOT/spice/loop_filter.spice
 
-* --- the bench around one OTA copy: inputs at vsum, DC servo or a DC overdrive, AC drive through 1 F ----
+* the bench around one OTA copy: inputs at vsum, DC servo or a DC overdrive, AC drive through 1 F
 .subckt ota_ol INP INN OUTP OUTN VCM IB XS params: vcm=0.9 vsum=0.5 servo=1 vod=0 acm=1 cl=30
 VVCM VCMS 0 dc {vcm}
 RVCM VCMS VCM 1k
@@ -28,11 +24,13 @@ CLP OUTP XS {cl*1p}
 CLN OUTN XS {cl*1p}
 .ends ota_ol
 
+* supply; the summing nodes at lf_vsum1, lf_vsum2
 VDD AVDD 0 dc {vdd}
 VS1 0S1 0 dc {lf_vsum1}
 VS 0S 0 dc {lf_vsum2}
 
 * OTA1 (ota_n, inputs at INT1's summing-node CM): R12 to INT2's summing node, C1
+* copies: A with the servo for the .ac, H and L open loop at +20 and -20 mV
 X1A I1AP I1AN O1AP O1AN V1A B1A 0S1 ota_ol vcm={vdd/2} vsum={lf_vsum1} cl={lf_c1_pf}
 XO1A I1AP I1AN O1AP O1AN V1A B1A AVDD 0 ota_n
 X1H I1HP I1HN O1HP O1HN V1H B1H 0S1 ota_ol vcm={vdd/2} vsum={lf_vsum1} cl={lf_c1_pf} servo=0 vod=0.02 acm=0
@@ -59,6 +57,7 @@ RB2AN O2AN B2AN 1.58k
 CB2AN B2AN 0 4p
 
 .control
+* output limits from the .op, gain and unity-gain frequency from the .ac
 op
 let a1_vmax_v = v(o1hp) - v(o1hn)
 let a1_vmin_v = v(o1lp) - v(o1ln)
