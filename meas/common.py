@@ -1,4 +1,4 @@
-"""Reading ngspice's wrdata files and printing figures, shared by the benches' measurements."""
+"""Reading ngspice's wrdata files and printing figures."""
 
 import math
 import os

@@ -1,17 +1,4 @@
-"""dcgain: closed-loop DC gain of the channel against the resistor ratio of 3 (row dc_gain).
-
-For each DC input the bridge's differential voltage Vbr = V(OUTP) - V(OUTN) is averaged over a window
-of 40 whole samples (strobe edge to strobe edge) that starts 5 us after the input settled and the
-bridge began to switch. The first integrator obeys C1 dX1/dt = Vin/Rin - Vbr/Rfb1 (differential), so
-over the window mean(Vbr) = (Rfb1/Rin) Vin - Rfb1 C1 dX1/Tw: the mean is corrected by + Rfb1 C1 dX1/Tw,
-with dX1 taken between two strobes of the same sample parity, so the carrier ripple drops out.
-Rfb1 and C1 are the corner's own, from the bench's unit-resistor and MIM run (benches/rcunit.sp,
-read by read_rc): with the nominal 60 k * 30 pF the correction leaves up to 0.75 % at the RC spreads
-over 40 samples (design-review finding U).
-gain_err_pct = 100 (corrected mean / Vin / 3 - 1), Vin at the 50 ohm sources. Also printed: the code
-range at the strobes and the X1 and X2 peaks in the windows (design-review findings B and C), and
-the Rfb1 and C1 used.
-"""
+"""dcgain: closed-loop DC gain of the channel against the resistor ratio of 3."""
 
 from pathlib import Path
 
@@ -41,7 +28,9 @@ def read_rc(path, units=RFB1_UNITS):
 
 
 def corrected_mean(t, vbr, x1, t0, t1, rfb1, c1):
-    """mean(Vbr) over [t0, t1] plus Rfb1 C1 (X1(t1) - X1(t0)) / (t1 - t0)."""
+    """mean(Vbr) over [t0, t1] plus Rfb1 C1 (X1(t1) - X1(t0)) / (t1 - t0): INT1 obeys
+    C1 dX1/dt = Vin/Rin - Vbr/Rfb1 (differential), so this is (Rfb1/Rin) Vin. With t0 and t1 strobes
+    of the same sample parity the carrier ripple drops out of dX1."""
     dx1 = float(value_at(t, x1, t1)[0] - value_at(t, x1, t0)[0])
     return window_mean(t, vbr, t0, t1) + rfb1 * c1 * dx1 / (t1 - t0)
 
@@ -61,7 +50,9 @@ def codes_at(t, bits, strobes, level, decide=DECIDE):
 
 
 def measure_dc(data, rfb1, c1, settle=SETTLE, samples=SAMPLES, min_input=0.1):
-    """Figures of each DC input segment, in the order of the run, corrected with rfb1 * c1: list of dicts."""
+    """Figures of each DC input segment, in the order of the run, corrected with rfb1 * c1: list of dicts.
+    The window is `samples` whole samples, strobe edge to strobe edge, from `settle` after both the
+    segment's start and switching's start; segments under min_input are left out."""
     t, vin, vbr, x1, x2, clkc = (data[k] for k in ("scale", "vin", "vbr", "x1", "x2", "clkc"))
     bits = [data[f"dq{i}"] for i in range(8)]
     strobes, level = strobe_edges(t, clkc)

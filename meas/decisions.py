@@ -1,19 +1,7 @@
-"""decisions: each comparator decision of a whole-channel record against the comparator's own input.
+"""decisions: each decision of a whole-channel record against the comparator's own input.
 
-A diagnosis, not a bench figure: it tells a simulator setting that lets the comparators' latches
-resolve the wrong way (a time step too coarse for the regeneration) from the circuit's own trip-point
-errors (notes/channel-sim-speed.md). At each rising strobe edge (CLKC at half its peak), comparator i
-(i = 0..7) sees the bus BP - BN against its taps Ti - T(7-i), both read LEAD before the edge (clear of
-the kickback); its decision is bit DQi read DECIDE after the edge. A decision is wrong by m volts when
-the input lies m beyond the threshold on the other side: m = -(BP - BN - (Ti - T(7-i))) * (2 DQi - 1).
-It also prints the bus's common mode minus the taps' (their mean, VCM2 by the ladder's symmetry) at
-the same instants: the dual-difference comparators trip at their taps only while the two are equal
-(notes/quant-in-channel-decisions.md: 40 mV at slow moved the trips of comparators 5 and 6 by 26 %).
-
-Usage: python3 -m meas.decisions RECORD [START_US]
-RECORD is a wrdata file with columns clkc bp bn t0..t7 dq0..dq7; prints the count of decisions wrong
-by 10-25, 25-50, 50-100 and over 100 mV after START_US (default 4), and by comparator; then the
-common-mode gap's mean, least and greatest value in mV.
+A diagnosis, not a bench figure: it tells a time step too coarse for the latches' regeneration from
+the circuit's own trip-point errors (notes/channel-sim-speed.md).
 """
 
 import sys
@@ -31,7 +19,9 @@ NAMES = ["clkc", "bp", "bn"] + [f"t{j}" for j in range(8)] + [f"dq{i}" for i in 
 
 def wrong_margins(data, start=0.0, lead=LEAD, decide=DECIDE):
     """(times, comparator, m) of every decision after `start`, m in volts: m > 0 is a decision on the
-    wrong side of the comparator's own threshold by m."""
+    wrong side of the comparator's own threshold by m. Comparator i sees BP - BN against Ti - T(7-i),
+    both read `lead` before the strobe's half-level crossing; its decision is DQi read `decide` after:
+    m = -(BP - BN - (Ti - T(7-i))) (2 DQi - 1)."""
     t = data["scale"]
     edges, _ = strobe_edges(t, data["clkc"])
     edges = edges[(edges - lead >= t[0]) & (edges + decide <= t[-1]) & (edges >= start)]
@@ -70,6 +60,8 @@ def count_wrong(found, bins_mv=BINS_MV):
 
 
 def run():
+    """python3 -m meas.decisions RECORD [START_US]: print the counts of wrong decisions by bin and by
+    comparator after START_US (default 4), then the common-mode gap's mean, least and greatest value."""
     if len(sys.argv) not in (2, 3):
         raise MeasureError("usage: python3 -m meas.decisions RECORD [START_US]")
     start = float(sys.argv[2]) * 1e-6 if len(sys.argv) == 3 else 4e-6

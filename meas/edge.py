@@ -1,18 +1,4 @@
-"""Edge bench: one rising and one falling edge of one half bridge, figure by figure.
-
-Reads edge.dat (wrdata of benches/edge.sp) from the run folder and prints, with meas/pulse.py's
-functions:
-  dead_rise_ns, dead_fall_ns   dead time before the PMOS turns on (rising edge) and before the
-                NMOS turns on (falling edge): the other switch's gate drive below 10 % of PVDD to
-                this one's above it
-  held_pct      the level the node holds in its one-slot pulse: the highest 5 ns running minimum,
-                % of the PVDD setting
-  over_rise_v, under_rise_v, over_fall_v, under_fall_v   the node's highest excursion above the
-                chip's PVDD and below its PVSS, from the pattern's rise to its fall (rising edge)
-                and from its fall to the end (falling edge), in V
-  diode_rise_pc, diode_fall_pc   body-diode charge of each edge (meas/pulse.py's estimate), pC
-  il_rise_ma, il_fall_ma   inductor current out of the node at the pattern's rise and fall, mA
-"""
+"""edge: one rising and one falling edge of one half bridge, with meas/pulse.py's functions."""
 
 import numpy as np
 
@@ -54,7 +40,8 @@ def edge_diode_charge(t, node, i_l, pvdd_chip, pvss_chip, start, stop):
 
 
 def measure(path=None):
-    """Print every figure of the edge bench from its wrdata file."""
+    """Print the edge bench's figures from edge.dat: dead_rise_ns, dead_fall_ns, held_pct, over_rise_v,
+    under_rise_v, diode_rise_pc, over_fall_v, under_fall_v, diode_fall_pc, il_rise_ma, il_fall_ma."""
     d = read_wrdata(path or run_dir() / "edge.dat", VECTORS)
     t = d["scale"]
     pvdd = float(np.mean(d["pvdd_nom"]))

@@ -1,20 +1,4 @@
-"""eff: efficiency from PVDD to the load at a DC input giving 100 mW (stretch row efficiency).
-
-Over a window of 20 whole samples (5 us, ten carrier periods), 7 us after the bridge began to switch
-(the LC filter's decay time 2Q/w0 = 1.6 us, more than four times over: the energy the filter still
-stores then changes by some nJ over the window, against 500 nJ delivered):
-  p_load  = mean((V(FP) - V(FN))^2) / 32 ohm
-  p_pvdd  = -mean(V * I) of the PVDD regulator (package and board inside)
-  p_bridge_out = mean(V(OUTP) I(LFP) + V(OUTN) I(LFN)), the power leaving the bridge nodes
-  loss_esr = 1.04 ohm * mean(I(LFP)^2 + I(LFN)^2), the inductors' series resistance
-  stored  = (E(t1) - E(t0)) / (t1 - t0), E = L/2 (I(LFP)^2 + I(LFN)^2) + C/2 (V(FP) - V(FN))^2: the
-            power going into the filter's own storage over the window. The loop's shaped noise moves
-            the load by some 0.1 V at 100 kHz, so over 5 us this is a few mW either way; it is
-            neither loss nor load power, so it comes off both the PVDD and the bridge's output power.
-  loss_bridge = p_pvdd - p_bridge_out (switches, gate drive, shifters, package), and the rest of the
-  filter's loss = p_bridge_out - stored - p_load - loss_esr (close to zero: a check of the figures).
-eff_pct = 100 p_load / (p_pvdd - stored).
-"""
+"""eff: efficiency from PVDD to the load at a DC input giving 100 mW."""
 
 import numpy as np
 
@@ -31,6 +15,15 @@ C_FILTER = 25.6e-9   # F across the load
 
 
 def measure_eff(data, settle=SETTLE, samples=SAMPLES):
+    """Powers over `samples` whole samples from `settle` after switching starts, in W:
+      p_load  = mean((V(FP) - V(FN))^2) / 32 ohm
+      p_pvdd  = -mean(V * I) of the PVDD regulator (package and board inside)
+      p_out   = mean(V(OUTP) I(LFP) + V(OUTN) I(LFN)), the power leaving the bridge nodes
+      loss_esr = 1.04 ohm * mean(I(LFP)^2 + I(LFN)^2)
+      stored  = (E(t1) - E(t0)) / (t1 - t0), the power into the filter's storage (filter_energy)
+      loss_bridge = p_pvdd - p_out; loss_filter_rest = p_out - stored - p_load - loss_esr (near zero)
+      eff_pct = 100 p_load / (p_pvdd - stored)
+    The stored power is neither loss nor load power, so it comes off the PVDD power."""
     t = data["scale"]
     strobes, _ = strobe_edges(t, data["clkc"])
     t0, t1 = sample_window(strobes, switching_start(t, data["vbr"]) + settle, samples)
@@ -56,6 +49,7 @@ def filter_energy(t, data, when):
 
 
 def run():
+    """Print eff_pct and the split of the PVDD power from eff.txt."""
     names = ["vbr", "clkc", "vfp", "vfn", "voutp", "voutn", "ilp", "iln", "v_pvdd", "i_pvdd"]
     found = measure_eff(read_wrdata(run_dir() / "eff.txt", names))
     print(f"window {found['window'][0]*1e6:.3f}..{found['window'][1]*1e6:.3f} us, load {found['v_load']:.4f} V DC")

@@ -1,15 +1,4 @@
-"""enable: the load's step at each EN edge with a 1 kHz, -6 dBFS input (design-review finding I).
-
-Reads enable.txt (wrdata of benches/enable.sp): vin (input differential at the sources), vload
-(the 32 ohm load), en (EN inside the chip, at its receiver). EN edges are its crossings of half its
-peak. For each edge at te, over the window te .. te + WINDOW:
-  step = the extreme of vload(t) - vload(te), signed (the largest move away from the value at te)
-Printed: en_fall_step_mv, en_rise_step_mv; pp_before_fall_mv, the load's peak-to-peak over the
-BEFORE before EN falls (at zero input, the carrier's residue that each step also holds); and for the rise, en_rise_over_mv: the highest
-vload(t) - target(t) in the window, target = RATIO * vin(t) * LOAD_SHARE the load's share of the
-ideal bridge voltage (positive: the load overshoots the signal; it holds the LC filter's own step
-overshoot, Q about 0.77, besides any wind-up pop).
-"""
+"""enable: the load's step at each EN edge with a 1 kHz, -6 dBFS input."""
 
 import numpy as np
 
@@ -58,6 +47,9 @@ def overshoot(t, v, target, te, window=WINDOW):
 
 
 def measure(path=None):
+    """Print en_fall_step_mv, en_rise_step_mv, pp_before_fall_mv (the load over BEFORE before EN falls)
+    and en_rise_over_mv: overshoot against target = RATIO * LOAD_SHARE * vin, the load's share of the
+    ideal bridge voltage."""
     d = read_wrdata(path or run_dir() / "enable.txt", ["vin", "vload", "en"])
     t, vload = d["scale"], d["vload"]
     fall, rise = edges(t, d["en"])

@@ -1,12 +1,4 @@
-"""idle: power of the channel at zero input (row idle_power), and its code range and X1, X2 peaks.
-
-Power of each supply is P = -mean(V * I) of its bench source over a window of 40 whole samples
-(strobe edge to strobe edge) that starts 3 us after the bridge began to switch (the supplies' and
-the decoupling's start-up is over by then; the idle codes settle within a few samples); ngspice's source
-current is positive into the source's + terminal, so a supply that delivers power has I < 0.
-power_mw = AVDD + DVDD + PVDD powers, in mW. PVDD is taken at the regulator, so the package and the
-board's decoupling (whose charge no longer changes once settled) are inside the figure.
-"""
+"""idle: power of the channel at zero input, with its code range and X1, X2 peaks."""
 
 import numpy as np
 
@@ -20,11 +12,14 @@ SUPPLIES = ("avdd", "dvdd", "pvdd")
 
 
 def supply_power(t, v, i, t0, t1):
-    """-mean(v * i) over [t0, t1], in watts (power delivered by the source)."""
+    """-mean(v * i) over [t0, t1], in watts: the power the source delivers. ngspice's source current is
+    positive into the + terminal, so a delivering source has i < 0."""
     return -window_mean(t, np.asarray(v) * np.asarray(i), t0, t1)
 
 
 def measure_idle(data, settle=SETTLE, samples=SAMPLES):
+    """Each supply's power over `samples` whole samples from `settle` after switching starts, their
+    total, the code range and the X1, X2 peaks in that window, and the window."""
     t = data["scale"]
     strobes, level = strobe_edges(t, data["clkc"])
     t0, t1 = sample_window(strobes, switching_start(t, data["vbr"]) + settle, samples)
@@ -39,6 +34,8 @@ def measure_idle(data, settle=SETTLE, samples=SAMPLES):
 
 
 def run():
+    """Print power_mw, power_avdd_mw, power_dvdd_mw, power_pvdd_mw, code_min, code_max, x1_peak_v,
+    x2_peak_v from idle.txt."""
     names = ["vbr", "x1", "x2", "clkc"] + [f"dq{i}" for i in range(8)] + [f"{k}_{s}" for s in SUPPLIES for k in ("v", "i")]
     found = measure_idle(read_wrdata(run_dir() / "idle.txt", names))
     print(f"window {found['window'][0]*1e6:.3f}..{found['window'][1]*1e6:.3f} us")

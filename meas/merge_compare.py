@@ -1,11 +1,4 @@
-"""Merged against fingers: one bench's figures from two runs side by side, difference in %.
-
-Usage: python3 -m meas.merge_compare MERGED_RUN FINGERS_RUN
-Each RUN is a run folder of the edge bench from `signoff sim` (post.log holds its figures, run.log
-ngspice's output with the deck's rusage lines, edge.dat its waveforms). Prints Markdown tables of
-the figures, of each waveform's largest difference and of ngspice's times and counts, then
-worst_diff_pct, the largest magnitude of the figures' differences.
-"""
+"""merge_compare: the edge bench's figures from two runs side by side, merged against fingers."""
 
 import re
 import sys
@@ -94,6 +87,8 @@ def rusage(run_log):
 
 
 def main(argv):
+    """python3 -m meas.merge_compare MERGED_RUN FINGERS_RUN: print Markdown tables of the figures, of each
+    waveform's largest difference and of ngspice's times and counts, then worst_diff_pct."""
     if len(argv) != 3:
         raise SystemExit("usage: python3 -m meas.merge_compare MERGED_RUN FINGERS_RUN")
     merged, fingers = Path(argv[1]), Path(argv[2])

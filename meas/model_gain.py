@@ -1,13 +1,4 @@
-"""DC gain from the model's record (model/tb_model.sv +out): the bridge's mean corrected for INT1's change of state.
-
-Row i of the record is the window from the strobe edge before t_i to t_i: vbr_v its mean of OUTP - OUTN,
-x1_v X1 at t_i. Over `samples` whole windows (an even number, so that X1 is taken at two strobes of the
-same sample parity and the carrier ripple drops out), from the first window that starts at or after
-`start`:
-    mean      = sum of vbr_v / samples                    (the windows are equal)
-    corrected = mean + Rfb1 C1 (X1(end) - X1(begin)) / Tw  (C1 dX1/dt = Vin/Rin - Vbr/Rfb1, as meas/dcgain)
-    gain_err_pct = 100 (corrected / (3 Vin) - 1)
-"""
+"""model_gain: DC gain from the model's record, corrected for INT1's change of state."""
 
 import numpy as np
 
@@ -24,7 +15,12 @@ def read_record(path):
 
 def corrected_gain(record, vin, rfb1, c1, start, samples):
     """Figures of `samples` windows from `start` on: {'mean', 'corrected', 'err_pct', 'code_min',
-    'code_max', 't0', 't1'}; vin is the source's differential DC input (before its 50 ohm)."""
+    'code_max', 't0', 't1'}; vin is the source's differential DC input (before its 50 ohm). Row i is the
+    window from the strobe before t_i to t_i (vbr_v its mean, x1_v X1 at t_i); samples is even, so that
+    X1 is taken at two strobes of the same sample parity:
+        mean      = sum of vbr_v / samples
+        corrected = mean + Rfb1 C1 (X1(end) - X1(begin)) / Tw, as meas/dcgain.py
+        err_pct   = 100 (corrected / (3 vin) - 1)"""
     if samples < 2 or samples % 2:
         raise MeasureError(f"{samples} windows: an even number of at least 2 is needed (same-parity ends)")
     t = np.asarray(record["scale"], dtype=float)

@@ -1,11 +1,4 @@
-"""Output noise of the input integrator: integrates the .noise spectra that benches/noise.sp writes.
-
-The bench writes noise_spectra.txt (wrdata of ngspice's noise1 plot): frequency, the total output
-noise density onoise_spectrum and each device's contribution, all in V/sqrt(Hz) at the load
-(the squares of the contributions add up to the square of the total). Prints out_noise_uv, the
-in-band total, noise_res_uv and noise_ota1_uv, the parts of INT1's kit resistors and of OTA1, and
-the parts of each device group of GROUPS.
-"""
+"""noise: the in-band output noise and its parts from the .noise spectra at the load."""
 
 import re
 
@@ -68,7 +61,8 @@ def device_totals(names):
 def group_rms(freq, columns, names, prefix, kinds, leave_out=()):
     """RMS over the band of the devices whose path starts with prefix (a string or a tuple of them),
     whose kind is in kinds and whose path starts with none of leave_out:
-    sqrt(sum over those devices of the integral of their density squared)."""
+    sqrt(sum over those devices of the integral of their density squared), since the squares of the
+    contributions add up to the square of the total."""
     chosen = [name for name, (kind, path) in device_totals(names).items()
               if kind in kinds and path.startswith(prefix) and not path.startswith(tuple(leave_out))]
     if not chosen:
@@ -89,7 +83,8 @@ def header_names(path):
 
 
 def measure():
-    """Print out_noise_uv, noise_res_uv and noise_ota1_uv of the run in $SIGNOFF_DIR."""
+    """Print out_noise_uv, noise_res_uv, noise_ota1_uv and the figures of GROUPS from noise_spectra.txt
+    in $SIGNOFF_DIR (ngspice's noise1 plot: onoise_spectrum and each device's part, V/sqrt(Hz))."""
     path = run_dir() / SPECTRA
     names = header_names(path)
     wanted = [TOTAL] + sorted(device_totals(names[1:]))

@@ -1,12 +1,4 @@
-"""powerup: the bridge and the load while the supplies come up in either order with EN low.
-
-Reads powerup.txt (wrdata of benches/powerup.sp) and prints, over the whole run:
-  vbr_peak_v, vbr_mean_v      max |OUTP - OUTN| and its time average (trapezoids), in V
-  load_peak_v, load_mean_v    the same for the 32 ohm load, in V
-  ls_peak_v                   the higher peak of the two level-shifter outputs (a shifter that picked
-                              a state by mismatch would show PVDD here), in V
-A PVDD or DVDD that never comes up is an error: the run did not sequence the supplies.
-"""
+"""powerup: the bridge and the load while the supplies come up in either order with EN low."""
 
 import numpy as np
 
@@ -22,6 +14,8 @@ def peak_and_mean(t, v):
 
 
 def measure(path=None):
+    """Print vbr_peak_v, vbr_mean_v, load_peak_v, load_mean_v and ls_peak_v over the whole run; a PVDD or
+    DVDD that never rises above 1 V is an error (the run did not sequence the supplies)."""
     d = read_wrdata(path or run_dir() / "powerup.txt", NAMES)
     t = d["scale"]
     for name in ("v_pvdd", "v_dvdd"):

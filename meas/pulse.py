@@ -1,22 +1,4 @@
-"""Pulse bench: the level each bridge node holds in its one-slot pulse, the least dead time of both
-legs, and the nodes' excursions beyond the rails.
-
-Reads pulse.dat (wrdata of benches/pulse.sp) from the run folder and prints
-  peak_pct      once for each bridge node: the level it holds in its one-slot pulse, the highest
-                value of its 5 ns running minimum, % of the PVDD setting (judged; a ring spike
-                does not count)
-  dead_ns       the least dead time over every edge of both legs (judged; > 0: no cross-conduction)
-  dead_max_ns   the largest dead time (target 1 to 3 ns)
-  pw_p_ns, pw_n_ns   width of each one-slot pulse at 50% of PVDD (31.25 ns in the pattern)
-  pvdd_idle_mw  PVDD power of both legs over samples 2 to 5 of the idle pattern
-  ls_skew_ns    level shifter rise delay less fall delay (IN at 50% of DVDD to OUT at 50% of
-                PVDD), mean over the run, the leg with the larger magnitude (target within 1 ns)
-  overshoot_v, undershoot_v   once for each node: its highest excursion above the chip's PVDD and
-                below the chip's PVSS (inside the bond wires) over the switching run, in V
-  diode_pc      the largest body-diode charge of any edge of either leg, in pC (estimate below)
-  rail_dev_v    the chip's largest rail deviation over the switching run, max |(PVDD - PVSS) at
-                the chip - PVDD setting|, in V (the rails' ring against the bond wires)
-"""
+"""pulse: the level each bridge node holds in its one-slot pulse, the dead times, the rail excursions."""
 
 import numpy as np
 
@@ -203,7 +185,9 @@ def idle_power_mw(t, pvdd, i_pvdd, start, stop):
 
 
 def measure(path=None):
-    """Print every figure of the pulse bench from its wrdata file."""
+    """Print the pulse bench's figures from pulse.dat: peak_pct and pw_p_ns (OUTP), peak_pct and pw_n_ns
+    (OUTN), dead_ns, dead_max_ns, ls_skew_ns, pvdd_idle_mw, overshoot_v and undershoot_v of each node,
+    diode_pc, rail_dev_v."""
     d = read_wrdata(path or run_dir() / "pulse.dat", VECTORS)
     t = d["scale"]
     pvdd = float(np.mean(d["pvdd_nom"]))

@@ -1,12 +1,4 @@
-"""The quant bench: each comparator's offset against its own ladder taps, and thermometer bubbles.
-
-The deck (benches/quant.sp) ramps the differential input through the full scale while CLKC strobes
-the eight comparators, and writes quant.dat (linearised): CLKC, the signal bus BP, BN at the
-comparators' pins, the taps T0..T7 and the bits D0..D7. Comparator i compares BP-BN with tap i
-minus tap 7-i.
-
-Prints offset_mv eight times (comparator 0 first) and bubbles once.
-"""
+"""quant: each comparator's offset against its own ladder taps, and thermometer bubbles."""
 
 import numpy as np
 
@@ -98,7 +90,8 @@ def trip_offset(vin, vref, bit):
 
 
 def measure():
-    """Read quant.dat from the run folder; print offset_mv for comparators 0..7, then bubbles."""
+    """Read quant.dat from the run folder (CLKC, the bus BP, BN, taps T0..T7, bits D0..D7); print
+    offset_mv for comparators 0..7, then bubbles. Comparator i compares BP - BN with Ti - T(7-i)."""
     data = read_wrdata(run_dir() / "quant.dat", INPUTS + TAPS + BITS)
     clk = data["v(clkc)"]
     edges = strobe_edges(clk)

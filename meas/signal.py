@@ -1,4 +1,4 @@
-"""Small numerics on simulated waveforms: crossings, exact window averages, sampling, windows of samples."""
+"""Small numerics on simulated waveforms: crossings, window averages, sampling."""
 
 import numpy as np
 

@@ -1,11 +1,4 @@
-"""Deck runner of the command benches: a bench deck with the corner's header and cells, run by
-ngspice in folders of its own, side by side, one thread each.
-
-A deck's text is a title, the corner's header ($SIGNOFF_HEADER: models, temperature, vdd, pvdd),
-the cells ($SIGNOFF_NETLIST), then the bench deck with its .include files read in and $ROOT set to
-the project's root. A run fails (MeasureError) on an ngspice error, a non-zero exit, a time-out or a
-missing output file. Nothing is shared between benches or kept between runs.
-"""
+"""Deck runner of the command benches: decks side by side, one ngspice thread each."""
 
 import os
 import re
@@ -21,8 +14,8 @@ ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|timestep too small|simu
 
 
 def read_in(path, seen=()):
-    """The text of a deck with its .include files read in (relative to the including file), its
-    comments and title kept out, and $ROOT replaced by the project's root."""
+    """The lines of a deck with its .include files read in (relative to the including file) and $ROOT
+    replaced by the project's root; comments and titles stay (deck_text drops the deck's title)."""
     lines = []
     for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
         match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
@@ -38,7 +31,9 @@ def read_in(path, seen=()):
 
 
 def deck_text(deck, title, params=None):
-    """The deck DECK (a path from the project's root, or a name under benches/) with the corner's header and cells, .param lines of `params` replaced."""
+    """The deck's text: title, the corner's header ($SIGNOFF_HEADER: models, temperature, vdd, pvdd) and cells
+    ($SIGNOFF_NETLIST), then the deck DECK (a path from the project's root, or a name under benches/)
+    less its title, with the .param lines of `params` replaced."""
     path = ROOT / deck if "/" in str(deck) else ROOT / "benches" / deck
     body = read_in(path)[1:]   # less its title line
     for name, value in (params or {}).items():
@@ -50,7 +45,9 @@ def deck_text(deck, title, params=None):
 
 
 def simulate(runs, output, minutes):
-    """Start the decks {folder: text} side by side, wait for all; each must leave `output` in its folder."""
+    """Start the decks {folder: text} side by side, wait for all; each must leave `output` in its folder.
+    An ngspice error in the log, a non-zero exit, a time-out or a missing output fails (MeasureError).
+    Nothing is shared between benches or kept between runs."""
     started = {}
     for run, text in runs.items():
         run.mkdir(parents=True, exist_ok=True)

@@ -1,22 +1,4 @@
-"""THD+N of a tone record: 4-term Blackman-Harris window, 20 Hz to 20 kHz, fundamental's bins removed.
-
-A record of N samples at fs holding an integer number of periods P of the tone f0 puts the tone on bin
-P exactly. The periodic 4-term Blackman-Harris window spreads a tone over 7 bins (P-3 .. P+3) and
-nothing else, so, with X the DFT of w (x - mean x):
-    P_fund = sum |X_k|^2 over k = P-3 .. P+3
-    P_h    = sum |X_k|^2 over k = hP-3 .. hP+3           (h = 2 .. 9, in band)
-    P_rest = sum |X_k|^2 over 20 Hz <= f_k <= 20 kHz, the fundamental's bins out
-    THD+N = 10 log10(P_rest / P_fund),  THD = 10 log10(sum P_h / P_fund)
-    noise = the mean |X_k|^2 of the in-band bins of neither tone nor harmonic, times the count of P_rest's bins
-(the same window on tone and noise, so the ratios need no window correction; the noise within the
-fundamental's 7 bins is not counted, 0.2 dB of white noise for 8 periods of 1 kHz at 4 MHz).
-Noise can be added before the measurement: a seeded sequence with a given in-band spectrum.
-
-Run: python3 -m meas.thdn FILE --freq 1000 [--column vload_v] [--periods 8] [--tstart 1e-3]
-                          [--noise TABLE [--noise-column onoise_spectrum] --seed N]
-FILE: a text file with a header line of column names, the first column time in s (as written by
-model/tb_model.sv or ngspice's wrdata). Prints thdn_db, thd_db, noise_db, h2_dbc .. h9_dbc.
-"""
+"""THD+N of a tone record: 4-term Blackman-Harris window, 20 Hz to 20 kHz."""
 
 import argparse
 import math
@@ -69,8 +51,16 @@ def spectrum_power(x):
 
 
 def thdn(x, fs, f0, band=BAND_HZ):
-    """Figures of a record x at fs holding whole periods of f0: {'thdn_db', 'thd_db', 'noise_db',
-    'h2_dbc' .. 'h9_dbc' (None above the band), 'periods', 'fund_rms'}."""
+    """Figures of a record x at fs holding whole periods P of f0: {'thdn_db', 'thd_db', 'noise_db',
+    'h2_dbc' .. 'h9_dbc' (None above the band), 'periods', 'fund_rms'}. The tone sits on bin P, and the
+    periodic window spreads it over bins P-3 .. P+3 alone; with X the DFT of w (x - mean x):
+        P_fund = sum |X_k|^2 over k = P-3 .. P+3
+        P_h    = sum |X_k|^2 over k = hP-3 .. hP+3           (h = 2 .. 9, in band)
+        P_rest = sum |X_k|^2 over 20 Hz <= f_k <= 20 kHz, the fundamental's bins out
+        THD+N = 10 log10(P_rest / P_fund),  THD = 10 log10(sum P_h / P_fund)
+        noise = mean |X_k|^2 of the in-band bins of neither tone nor harmonic, times P_rest's bin count
+    One window on tone and noise, so the ratios need no correction. The noise within the
+    fundamental's 7 bins is not counted: 0.2 dB of white noise for 8 periods of 1 kHz at 4 MHz."""
     x = np.asarray(x, dtype=float)
     if not np.all(np.isfinite(x)):
         raise MeasureError("the record holds nan or inf")
@@ -197,7 +187,10 @@ def select(t, x, fs, f0, periods=None, tstart=None):
 
 
 def measure(argv=None):
-    """Command line: read the record, add the noise if asked, print the figures."""
+    """python3 -m meas.thdn FILE --freq 1000 [--column vload_v] [--periods 8] [--tstart 1e-3]
+    [--noise TABLE [--noise-column onoise_spectrum] --seed N]: read the record (a header line of column
+    names, time in s first, as model/tb_model.sv or wrdata writes), add the seeded noise if asked, print
+    h2_dbc .. h9_dbc, thd_db, noise_db, thdn_db."""
     parser = argparse.ArgumentParser(description="THD+N of a tone record")
     parser.add_argument("record")
     parser.add_argument("--freq", type=float, required=True, help="tone, Hz")

@@ -1,9 +1,4 @@
-"""wave: the datasheet's waveform plot from a run of benches/wave.sp: bridge nodes and load (make wave).
-
-Usage: python3 -m meas.wave RUN_FOLDER OUT.png
-Top: OUTP and OUTN over the run's last 1.5 us at +0.5 V input (double-sided pulses, merged across
-sample boundaries, so the carrier is at 2 MHz). Bottom: the load voltage over the whole run.
-"""
+"""wave: the datasheet's plot of the bridge nodes and the load (make wave)."""
 
 import sys
 from pathlib import Path
@@ -14,6 +9,8 @@ from .common import MeasureError, main, read_wrdata
 
 
 def plot(folder, out):
+    """Plot wave.txt of folder into out: OUTP and OUTN over the run's last 1.5 us (top), the load over
+    the whole run (bottom); a run that ends before 4 us is an error."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -43,6 +40,7 @@ def plot(folder, out):
 
 
 def run():
+    """python3 -m meas.wave RUN_FOLDER OUT.png"""
     if len(sys.argv) != 3:
         raise MeasureError("usage: python3 -m meas.wave RUN_FOLDER OUT.png")
     plot(sys.argv[1], sys.argv[2])
