@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""First check of the real-number model: against the ideal loop, then with plausible typical values.
-
-1. Ideal-ish blocks (a parameter file made from model/loop_design.py's constants: OTAs of 180 dB and
-   1 THz, no source resistance, thresholds (i - 3.5) LSB, no Ron, dead time or package, its output
-   delay, strobe-to-decision time and bus lag) against loop_design's ideal loop: idle codes, -6 dBFS
-   codes, X1 and X2 peaks, THD+N at nominal RC and at RC x0.76 and x1.27 (C1 and C2 scaled). The model's
-   THD+N is the load voltage's (record means over each sample); the ideal loop's is its bridge waveform's,
-   slot by slot at 32 MHz (a record of codes taken as samples aliases the PWM's content near 4 MHz).
-2. model/params/typical_plausible.txt: THD+N at -6 dBFS (also with a white 23.2 uVrms added, run 5's
-   .noise estimate at typical, seed 1), idle codes, DC gain at +0.5 V and -0.5 V corrected as meas/dcgain
-   (40 samples from 5 us after switching starts, and 400 samples from 20 us).
-3. From ideal to typical one group of keys at a time: THD+N at -6 dBFS.
-4. Scatter: THD+N at -6 dBFS with input offsets of 0, +-50, +-100 and 200 uV, ideal and typical, and
-   typical at half the step (the loop has no dither, so a tiny change gives another sequence of codes).
-5. Step size: typical with steps of 3.90625, 1.953125 and 0.9765625 ns: DC gain (400 samples) and THD+N.
-
-Run: python3 model/first_run.py [--bin build/model/Vtb_model] [--work build/model/first_run]
-(make model-first-run). One model run at a time.
-"""
+"""First check of the real-number model: against the ideal loop, then with plausible typical values."""
 
 import argparse
 import re
@@ -71,6 +53,7 @@ def run_model(binary, params, out, **plus):
 
 
 def codes_text(found):
+    """'min..max' of a run's code range."""
     return f"{int(found['code_min'])}..{int(found['code_max'])}"
 
 
@@ -113,6 +96,15 @@ def dc_gain(binary, params, work, vin, rfb1, c1):
 
 
 def first_run():
+    """1. Near-ideal blocks (ideal_params: OTAs of 180 dB and 1 THz, no source resistance, thresholds
+    (i - 3.5) LSB, no Ron, dead time or package; loop_design's output delay, decision time and bus lag)
+    against loop_design's ideal loop: idle and -6 dBFS codes, X1 and X2 peaks, THD+N at RC x1, x0.76
+    and x1.27 (C1 and C2 scaled). The model's THD+N is its load's (means over each sample); the ideal
+    loop's is its bridge waveform's, slot by slot, since codes taken as samples alias the PWM's content
+    near 4 MHz.
+    2. model/params/typical_plausible.txt: THD+N at -6 dBFS (also with white 23.2 uVrms added, run 5's
+    .noise estimate at typical, seed 1), idle codes, DC gain at +-0.5 V corrected as meas/dcgain (40
+    samples from 5 us after switching starts, and 400 samples from 20 us). Then checks()."""
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--bin", default=str(ROOT / "build/model/Vtb_model"))
     parser.add_argument("--work", default=str(ROOT / "build/model/first_run"))
@@ -181,11 +173,15 @@ def typical_keys():
 
 
 def params_text(keys):
+    """key = value lines of a dict."""
     return "".join(f"{key} = {value}\n" for key, value in keys.items())
 
 
 def checks(binary, work):
-    """Sections 3 to 5 of the docstring."""
+    """3. From ideal to typical one group of keys at a time: THD+N at -6 dBFS.
+    4. Scatter: THD+N at -6 dBFS with input offsets of 0, +-50, +-100 and 200 uV, ideal and typical, and
+    typical at half the step (the loop has no dither, so a tiny change gives another code sequence).
+    5. Step size: typical with steps of 3.90625, 1.953125 and 0.9765625 ns: DC gain (400 samples), THD+N."""
     tone = {"amp": 0.5, "freq": F0, "tstop": SETTLE + PERIODS / F0, "tsettle": SETTLE}
     ideal = dict(re.findall(r"^(\w+) = (\S+)$", ideal_params(), re.M))
     typical = typical_keys()

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""model_gain bench: the model's closed-loop DC gain against the transistors' at the same corner.
-
-At the bench's corner, side by side: the block runs of model/params.py (which include the unit
-resistor and MIM run) and the whole channel on transistors, benches/dcgain.sp cut to TSTOP, at +0.5 V
-and -0.5 V. Then the model with the block runs' parameters at the same inputs, through the same
-50 ohm source and with EN at the same time. Both are averaged over the same window (WINDOW samples
-from SETTLE after the bridge starts to switch) and corrected for the first integrator's change of
-state with the corner's own Rfb1*C1 (design-review finding U). Prints each gain error, then
-agree_pct = model's - transistors' (percentage points), for +0.5 V and then -0.5 V.
-"""
+"""model_gain bench: the model's closed-loop DC gain against the transistors' at the same corner."""
 
 import os
 import sys
@@ -30,6 +21,8 @@ MINUTES = 20
 
 
 def run():
+    """Block runs and the transistor runs side by side, then the model at each input; print agree_pct =
+    model's gain error - transistors' (percentage points), +0.5 V first."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     runs = {name: folder / f"tr_{name}" for name in POLARITIES}
     p, _ = params.block_runs_beside(folder, params.channel_texts(folder, POLARITIES, TSTOP, "model_gain"), MINUTES)

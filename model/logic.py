@@ -1,15 +1,6 @@
 #!/usr/bin/env python3
-"""logic bench: the PWM logic's self-checking bench around the model (Verilator) and its reset test
-(Icarus), both built here from the sources, in $SIGNOFF_DIR.
+"""logic bench: the PWM logic's self-checking bench (Verilator) and its reset test (Icarus).
 
-- model/tb_logic.sv with model/pwm_check.sv around the model and rtl/*.sv: case 'run' at typical
-  parameters (every code through the logic, en low with the clock running and stopped, start-up
-  order, strobe phase, a 2x overload and its recovery) and case 'fullscale' at PVDD 3.0 V (full scale
-  at 1 kHz and 20 Hz must not fire the overload detector). failures = the sum of both runs' failed
-  checks. The parameters: model/params/typical_plausible.txt with the loop's values from
-  spice/loop_filter.spice (nominal R and C); at 3.0 V the thresholds scale with PVDD, as the ladder's.
-- model/tb_reset.sv in Icarus: every flop unknown, EN from unknown to 0, the clock stopped and then
-  running: reset_unknowns = outputs unknown or away from their reset level.
 A build or run that fails, or a run that prints no count, exits non-zero with no figure.
 """
 
@@ -32,6 +23,7 @@ BASE = ROOT / "model" / "params" / "typical_plausible.txt"
 
 
 def sources(*names):
+    """Paths of model/NAME.sv for each name and of rtl/*.sv; a missing file is an error."""
     files = [ROOT / "model" / f"{n}.sv" for n in names] + sorted((ROOT / "rtl").glob("*.sv"))
     missing = [str(f) for f in files if not f.is_file()]
     if missing:
@@ -54,6 +46,7 @@ def command(args, folder, log, minutes=MINUTES):
 
 
 def count(text, name, where):
+    """N of the one line 'name = N' in text; none or more than one is an error."""
     found = re.findall(rf"(?m)^{name} = (\d+)\s*$", text)
     if len(found) != 1:
         raise MeasureError(f"{where}: {len(found)} lines '{name} = N', one needed")
@@ -80,6 +73,8 @@ def case_params(pvdd, path):
 
 
 def run():
+    """Build and run tb_logic for each case of CASES and tb_reset; print failures (both cases summed)
+    and reset_unknowns."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     # the self-checking bench, Verilator
     vl = folder / "verilator"

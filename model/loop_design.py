@@ -1,38 +1,9 @@
 #!/usr/bin/env python3
-"""Sampled-data design of the squarewave-driver loop: second-order CIFB, 9-level quantizer, DS-PWM.
+"""Sampled-data design of the loop: second-order CIFB, 9-level quantizer, DS-PWM.
 
-The loop, differential, as the architecture states it (each integrator an active-RC one):
-
-    dX1/dt = Vin/(Rin C1) - Vbr/(Rfb1 C1)
-    dX2/dt = X1/(R12 C2) + Vin/(Rff C2) - Vbr/(Rfb2 C2)          Rff = Rfb2/3 (input feed-in)
-
-The quantizer samples X2 at the comparator strobe (STROBE slots into each 250 ns sample; 7.5 is the
-falling clock edge in the middle of slot 7) against the
-thresholds (i - 3.5) LSB, LSB = 125 mV * PVDD/3.3 V; the code k (0..8) is taken at the next sample's
-slot 0 and the bridge gives Vbr = +PVDD in k slots and -PVDD in the others, ones first in even samples,
-last in odd ones, delayed by the output delay TD. Between slot edges Vin and Vbr are constant, so
-X1 is a line and X2 a parabola (sines with a resonator): the model integrates each piece exactly.
-
-The loop is not an NRZ DAC: the carrier ripple on X2 at the strobe depends on code and sample parity.
-This script (1) computes that sampled ripple with the codes held, (2) linearises the loop about a code
-(a code step of +1 adds one slot of 2 PVDD at the slot edge it moves, by parity), giving the loop
-filter's pulse response at the strobes, its loop gain at 20 kHz and the NTF, (3) runs the loop in
-time at idle and at -6 dBFS for the code ranges and the X1, X2 peaks, and (4) measures the ideal loop's
-THD+N at 1 kHz, -6 dBFS on the bridge waveform (finding Q). For (4) the loop runs strobe to strobe as one
-exact affine map a sample (strobe_map, run_fast), and the bridge waveform is read one value a slot: Vbr
-is constant over each slot, so that sequence's spectrum is the waveform's own in the audio band (a
-per-sample average is not: it aliases the PWM sidebands near 4 and 8 MHz into the band). It prints the
-values in use, which are the ones in spice/loop_filter.spice and rtl/pwm_gen.sv.
-
-A resonator pair (Rres, X2 to INT1's summing nodes, crossed like Rfb1) adds -X2/(Rres C1) to dX1/dt and
-an NTF zero pair at 1/(2 pi sqrt(Rres C1 R12 C2)); the model carries it (Loop(rres=...)), the values in
-use carry the one proposed in notes/loop-resonator-proposal.md, reviewed and built.
-
-Run: python3 model/loop_design.py                     (numpy only; a few seconds)
-     python3 model/loop_design.py --previous          the same figures for the loop before the resonator
-     python3 model/loop_design.py --search            plus the linear search (choose())
-     python3 model/loop_design.py --thdn-search       THD+N over c1, c2 and strobe (2 processes, 5-15 min)
-     python3 model/loop_design.py --resonator-search  THD+N with a resonator (2 processes, 3-5 min)
+The loop is not an NRZ DAC: X2's carrier ripple at the strobe depends on code and sample parity.
+THD+N is read on the bridge waveform one value a slot: a per-sample average aliases the PWM's
+sidebands near 4 and 8 MHz into the band.
 """
 
 import sys
@@ -55,10 +26,9 @@ C2 = 23e-12               # F per side: with the resonator, -90 dB THD+N at ever
 TD = 4e-9                 # s, clock edge to bridge edge (kit buffers, level shifter, non-overlap, driver):
                           # 4.1 ns median in the typical transistor dcgain run (Vbr's zero crossings)
 T_CMP = 1.5e-9            # s, strobe edge to decision: kit strobe buffer and StrongARM at small overdrive
-T_BUS = 11e-9             # s, the quantizer's input bus (1.58 k and 4 pF a line behind OTA2's about 1 k,
-                          # against kickback: 10.4 ns; 11 ns kept from the first bus) lags X2 by
-                          # this time constant; taken as a pure delay, so the comparators see X2 as it was
-                          # T_BUS before the strobe (exact for X2's line pieces, to second order for parabolas)
+T_BUS = 11e-9             # s, the quantizer's input bus lag (1.58 k and 4 pF behind OTA2's about 1 k: 10.4 ns;
+                          # 11 ns kept from the first bus), a pure delay: exact for X2's lines, to second
+                          # order for its parabolas
 RC_CORNERS = {"RC-low (x0.76)": 0.76, "nominal": 1.0, "RC-high (x1.27)": 1.27}
 
 # ---- chosen by choose() below; spice/loop_filter.spice and rtl/pwm_gen.sv carry the same -------------
@@ -69,18 +39,20 @@ STROBE = 7.5              # strobe phase in slots: the falling clock edge in the
 RRES = 8e6                # ohm, the resonator X2 to INT1, a T of res_high_po in spice/loop_filter.spice
 
 
-# The design in use as one set: the resonator proposal (notes/loop-resonator-proposal.md), reviewed
-# (doc/design_review.rst, row Q) and built. Coefficients and strobe alone did not reach -90 dB THD+N at
-# every RC spread with -6 dBFS codes within 1..7 (notes/loop-thdn-headroom.md); PREVIOUS is the loop
-# before the resonator, for comparison.
+# the design in use: the resonator proposal (notes/loop-resonator-proposal.md), reviewed (row Q), built
+# PREVIOUS: the loop before the resonator, for comparison
 IN_USE = dict(r12=R12, rfb2=RFB2, c1=C1, c2=C2, strobe=STROBE, rres=RRES)
 PROPOSAL = IN_USE
 PREVIOUS = dict(r12=40e3, rfb2=180e3, c1=30e-12, c2=20e-12, strobe=7.5, rres=None)
 
 
 class Loop:
-    """The loop's two integrators with exact piecewise integration. rres (ohm, None for none) is a
-    resonator pair from X2 to INT1's summing nodes, crossed so that dX1/dt gets -X2/(Rres C1)."""
+    """The loop's two integrators, differential, integrated exactly piece by piece:
+        dX1/dt = Vin/(Rin C1) - Vbr/(Rfb1 C1) - X2/(Rres C1)
+        dX2/dt = X1/(R12 C2) + Vin/(Rff C2) - Vbr/(Rfb2 C2),   Rff = Rfb2/3 (input feed-in)
+    Between slot edges Vin and Vbr are constant, so X1 is a line and X2 a parabola (sines with a
+    resonator). rres (ohm, None for none) is the resonator pair from X2 to INT1's summing nodes,
+    crossed like Rfb1: an NTF zero pair at 1/(2 pi sqrt(Rres C1 R12 C2))."""
 
     def __init__(self, rc=1.0, c1=C1, c2=C2, r12=R12, rfb2=RFB2, strobe=STROBE, td=TD, rres=None):
         self.k1 = 1 / (RIN * c1 * rc)        # dX1/dt per volt of Vin
@@ -347,6 +319,7 @@ def loop_gain(loop, k=4):
     char[:3] += Q
 
     def L(f):
+        """L(z) = P(z^-1) / Q(z^-1) at frequency f."""
         zi = np.exp(-2j * np.pi * np.asarray(f, dtype=float) / FS)
         return np.polyval(P[::-1], zi) / np.polyval(Q[::-1], zi)
 
@@ -389,10 +362,8 @@ def choose():
 
 
 # ---- the THD+N searches (behind flags; numpy and at most two processes) ------------------------------
-# The loop's codes depend on C1, R12, C2 only through C1 R12 C2 (X1 carries Vbr's integral over Rfb1 C1
-# into C2 through R12), and on Rfb2 through Rfb2 C2; the resonator adds Rres C1. So the searches run on
-# the normalised coefficients c1 = T^2 PVDD / (0.5 Rfb1 C1 R12 C2), c2 = T PVDD / (0.5 Rfb2 C2), the
-# strobe phase and the resonator's frequency at nominal RC, and a found point is then built from whole units.
+# The codes depend on C1 R12 C2, Rfb2 C2 and Rres C1 alone: the searches run on the normalised c1, c2
+# (norm_coefficients), the strobe and the resonance; a found point is then built from whole units.
 
 def norm_coefficients(design):
     """(c1, c2, resonator frequency at nominal RC in Hz, 0 without one) of a design."""
@@ -441,6 +412,7 @@ def thdn_grid(c1s, c2s, strobes, fress, processes=2):
 
 
 def print_grid(rows, title, n=12, file=sys.stdout):
+    """Print the n best rows of thdn_grid that meet the code ranges, and the best with no code limit."""
     print(f"  {title}: {len(rows)} points; {sum(r[1] for r in rows)} with -6 dBFS codes 1..7 and idle "
           f"codes 3..5 at every spread. Best of those (worst THD+N over spreads and lengths first):", file=file)
     for worst, _, (a, b, s, f), v in [r for r in rows if r[1]][:n]:
@@ -480,7 +452,11 @@ def dc_gain_errors(design, vin=0.5, samples=40000, settle=2000):
 
 
 def report(design=None, file=sys.stdout, search=False):
-    """Print the design and its figures; True when every target below is met."""
+    """Print the design and its figures; True when every target below is met: (1) the linearised loop
+    about code 4 at each RC spread (loop gain at 20 kHz, NTF out-of-band gain and poles) and the sampled
+    X2 ripple with the codes held, (2) the loop in time at idle and -6 dBFS (code ranges, X1, X2 peaks),
+    (3) X1's carrier ripple, (4) the ideal loop's THD+N at 1 kHz, -6 dBFS on the bridge waveform
+    (finding Q), (5) the ideal loop's DC gain errors."""
     design = IN_USE if design is None else design
 
     def p(*words):
@@ -538,6 +514,8 @@ def report(design=None, file=sys.stdout, search=False):
     return all(met.values())
 
 
+# flags: --previous (the loop before the resonator), --search (plus choose()), --thdn-search (5-15 min),
+# --resonator-search (3-5 min)
 if __name__ == "__main__":
     if "--thdn-search" in sys.argv:
         thdn_search()

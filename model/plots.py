@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""plots bench: the datasheet's model plots, and the loss-split plot of an eff run.
-
-Bench (`signoff sim signoff/classd.toml plots --corner typical`, make plots): the block runs of
-model/params.py at the bench's corner, then the model (model/run.py) with their parameters, as the
-model_thdn bench runs it. Written in $SIGNOFF_DIR:
-  model_spectrum.png    the load's spectrum at 1 kHz, -6 dBFS: PERIODS periods after TSETTLE, one mean
-                        a sample (4 MHz), the .noise estimate added in band (seed SEED), the 4-term
-                        Blackman-Harris window of meas/thdn.py; THD+N as meas/thdn.py reads it
-  model_thdn_level.png  THD+N against the input level, LEVELS_DBFS, with and without the added noise
-Prints the figures it plots.
-
-Loss split: `python3 model/plots.py --eff RUN_FOLDER [--out PNG] [--run TEXT]` reads the eff bench's
-figures from RUN_FOLDER/post.log (meas/eff.py's printout) and writes the bar chart (default
-doc/loss_split.png).
-"""
+"""plots bench: the datasheet's model plots, and the loss-split plot of an eff run."""
 
 import argparse
 import math
@@ -91,6 +77,7 @@ def tone(param_file, folder, amp, noise_table):
 
 
 def pyplot():
+    """matplotlib.pyplot on the Agg backend."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -248,6 +235,8 @@ def plot_losses(folder, out, run_text):
 
 
 def run():
+    """The bench, or with --eff RUN_FOLDER [--out PNG] [--run TEXT] the loss-split plot of an eff run
+    from its post.log (default doc/loss_split.png)."""
     parser = argparse.ArgumentParser(description="the datasheet's plots")
     parser.add_argument("--eff", help="an eff bench's run folder: plot its loss split, no model run")
     parser.add_argument("--out", default=str(ROOT / "doc" / "loss_split.png"), help="PNG for --eff")

@@ -1,5 +1,4 @@
-"""Runs of the real-number model (model/tb_model.sv, built by make into BINARY) and the readings the
-model benches take from its one-row-a-sample record."""
+"""Runs of the real-number model (build/model/Vtb_model) and readings of its record."""
 
 import re
 import subprocess

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""The model over crossed spreads (design review, row Q): code range and THD+N of a 1 kHz tone at
--6 dBFS over 16 periods, and the code range of a 20 kHz tone at -6 dBFS, for every combination of
-RC (C1 and C2 scaled), PVDD (thresholds scaled with it, as the ladder's), the outer comparators'
-offsets (moved inward by OFFSET, which brings codes 0 and 8 nearer) and the resonator's resistance.
-
-Run: python3 model/spread_check.py PARAMS [-j 2]   (PARAMS: a model parameter file, e.g. a model
-bench's model.params; build/model/Vtb_model from make). No noise is added: the code range and the
-loop's own THD+N.
-"""
+"""The model over crossed spreads (design review, row Q)."""
 
 import argparse
 import itertools
@@ -30,6 +22,7 @@ F0, AMP, TSETTLE, PERIODS = 1e3, 0.5, 1e-3, 16
 
 
 def read(path):
+    """{key: value} of a model parameter file, comments after '#' left out."""
     p = {}
     for line in Path(path).read_text().split("\n"):
         body = line.split("#")[0].strip()
@@ -40,6 +33,8 @@ def read(path):
 
 
 def variant(p, rc, pvdd, offset, rres):
+    """p with C1 and C2 times rc, thresholds times pvdd / p's PVDD, thr0 up and thr7 down by offset,
+    PVDD set, the resonator's conductance over rres."""
     q = dict(p)
     q["c1_f"] *= rc
     q["c2_f"] *= rc
@@ -53,6 +48,7 @@ def variant(p, rc, pvdd, offset, rres):
 
 
 def one(args):
+    """One point: THD+N of 1 kHz over PERIODS periods, the code ranges at 1 kHz and 20 kHz, X1's peak."""
     p, point = args
     with tempfile.TemporaryDirectory() as tmp:
         path = Path(tmp) / "p.txt"
@@ -65,6 +61,9 @@ def one(args):
 
 
 def main():
+    """python3 model/spread_check.py PARAMS [-j 2]: every combination of RC (C1 and C2), PVDD (thresholds
+    with it), the outer comparators moved inward by OFFSET and the resonator, at -6 dBFS, no noise added;
+    print each point, the worst THD+N and the count with codes outside 1..7."""
     parser = argparse.ArgumentParser()
     parser.add_argument("params")
     parser.add_argument("-j", type=int, default=2)

@@ -5,7 +5,7 @@ module tb_logic;
   // plusargs
   //   +params=FILE   the model's parameters (model/params/*.txt)
   //   +case=NAME     run: the logic's checks at nominal parameters, with a 2x overload and its recovery
-  //                  fullscale: full scale at 1 kHz and 100 Hz, which must not fire the overload detector
+  //                  fullscale: full scale at 1 kHz and 20 Hz, which must not fire the overload detector
   // stdout: each failed check, the recovery time, then failures = N
 
   logic       clk = 1'b0;

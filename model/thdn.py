@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""model_thdn bench: THD+N at the load of a 1 kHz tone at -6 dBFS, on the model with this corner's
-block parameters and the .noise estimate added.
-
-The block runs of model/params.py at the bench's corner give the model's parameters and the .noise
-spectrum at the load. The model runs the tone (0.5 V peak differential at the 50 ohm sources) for
-TSETTLE, then PERIODS whole periods; its load voltage, one mean a sample (4 MHz), over those periods
-gets a seeded noise sequence with the .noise estimate's in-band spectrum added (meas/thdn.py), and
-meas/thdn.py reads THD+N from 20 Hz to 20 kHz with a 4-term Blackman-Harris window. Prints the
-harmonics, THD and noise apart, the code range and the X1, X2 peaks, then thdn_db.
-"""
+"""model_thdn bench: THD+N of 1 kHz at -6 dBFS at the load, on the model, .noise estimate added."""
 
 import os
 import sys
@@ -30,6 +21,8 @@ SEED = 1            # the added noise's
 
 
 def run():
+    """Block runs at the corner, the model over TSETTLE + PERIODS periods at AMP, the seeded noise added
+    to its per-sample load means; print the harmonics, thd_db, noise_db, thdn_db."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     p, (freq, density) = params.block_runs(folder)
     params.write_params(p, folder / "model.params")
