@@ -39,7 +39,7 @@ STROBE = 7.5              # strobe phase in slots: the falling clock edge in the
 RRES = 8e6                # ohm, the resonator X2 to INT1, a T of res_high_po in spice/loop_filter.spice
 
 
-# the design in use: the resonator proposal (notes/loop-resonator-proposal.md), reviewed (row Q), built
+# the design in use: the resonator proposal (notes/loop-resonator-proposal.md; design review, row Q), built
 # PREVIOUS: the loop before the resonator, for comparison
 IN_USE = dict(r12=R12, rfb2=RFB2, c1=C1, c2=C2, strobe=STROBE, rres=RRES)
 PROPOSAL = IN_USE
