@@ -519,29 +519,29 @@ bench writes its decks through meas/spicerun.py: each deck gets a title, the cor
 read in, and runs in a folder of its own, side by side with the bench's other decks, one ngspice
 thread each. A run fails on an ngspice error in its log, a non-zero exit, a time-out or a missing
 output file. Nothing is shared between benches or kept between runs. The measurement code in meas/
-reads what its deck wrote into the run folder ($SIGNOFF_DIR) and prints each figure as
-`name = number` in the unit of the locked row; a missing or garbled input raises MeasureError and
-ends the run with a non-zero exit, so a check that can't run fails.
+reads what its deck wrote into the run folder ($SIGNOFF_DIR) and prints each figure as `name =
+number` in the unit of the locked row; a missing or garbled input raises MeasureError and ends the
+run with a non-zero exit, so a check that can't run fails.
 
 ### The channel bench (benches/channel.inc)
 
 The bench around the whole channel on transistors (classd, its PWM logic through d_cosim), included
-by the dcgain, idle, eff, wave, enable and powerup decks, and so by the transistor runs of model_gain
-and compare. Its conditions are the architecture's:
+by the dcgain, idle, eff, wave, enable and powerup decks, and so by the transistor runs of
+model_gain and compare. Its conditions are the architecture's:
 
 - Supplies ramp from zero in 0.5 us (start-up from a supply ramp): AVDD and DVDD from vdd, PVDD from
   pvdd. PVDD and PVSS each come through the package's 50 mOhm and 1 nH from a board with a 10 mOhm
   trace and 1 uF of decoupling (20 mOhm ESR).
 - The 32 MHz clock (0 to vdd, 1 ns edges, 50 ohm) drives a kit clock buffer (clkbuf_4, 20 fF of
   wire); EN comes through 50 ohm and a kit buffer (buf_2). Both buffers run on a bench logic supply
-  that comes up with DVDD, since the clock and EN come from the microcontroller's logic domain; their
-  power is not booked to the IP.
+  that comes up with DVDD, since the clock and EN come from the microcontroller's logic domain;
+  their power is not booked to the IP.
 - IBIAS: 10 uA into the IP from AVDD.
 - Per leg the LC filter, 22 uH with 1.04 ohm (Q 20 at 150 kHz), into 25.6 nF across the 32 ohm load.
-- The deck that includes it gives the 50 ohm input sources (nodes VINP_SRC, VINN_SRC into VINP, VINN)
-  and .param ten, EN's rise. The supply ramps' starts (tav, tpv) and EN's later edges (toff, ton2)
-  have defaults beyond any run, which a deck may set again after the .include (ngspice keeps the
-  last .param): the powerup and enable benches do.
+- The deck that includes it gives the 50 ohm input sources (nodes VINP_SRC, VINN_SRC into VINP,
+  VINN) and .param ten, EN's rise. The supply ramps' starts (tav, tpv) and EN's later edges (toff,
+  ton2) have defaults beyond any run, which a deck may set again after the .include (ngspice keeps
+  the last .param): the powerup and enable benches do.
 - Each channel deck sets trtol 5: with the logic's A devices ngspice cuts it to 1, which doubles the
   time points; at 7 the first-cut comparators resolved wrong at slow (notes/channel-sim-speed.md).
   The channel decks use KLU.
@@ -553,9 +553,9 @@ at the three corners; the half bridge is its extracted netlist.
 
 - The command bench benches/dcgain.py first runs benches/rcunit.sp (seconds): one unit resistor of
   Rin's geometry in an .op (0.5 V across it, its ends at 1.0 and 0.5 V, the summing node's level,
-  body at AVSS) and one MIM of C1's geometry in an .ac at 1 MHz (1 V AC on the bottom plate, met3, at
-  the OTA output's 0.9 V; the top plate held at 0.5 V). It prints r_unit_ohm and c1_f; Rfb1 is 3 of
-  these units in series and C1 this MIM. The geometries are those of XRINP and XC1P in
+  body at AVSS) and one MIM of C1's geometry in an .ac at 1 MHz (1 V AC on the bottom plate, met3,
+  at the OTA output's 0.9 V; the top plate held at 0.5 V). It prints r_unit_ohm and c1_f; Rfb1 is 3
+  of these units in series and C1 this MIM. The geometries are those of XRINP and XC1P in
   spice/loop_filter.spice (lf_int1), and must stay equal. A value more than a factor of 2 from the
   design value fails.
 - Then benches/dcgain.sp twice, side by side, one thread each, at vdiff = +0.5 V and -0.5 V. The two
@@ -565,10 +565,10 @@ at the three corners; the half bridge is its extracted netlist.
   from about 2.6 us, the run ends at 18 us.
 - meas/dcgain.py averages Vbr = OUTP - OUTN over 40 whole samples (10 us, strobe edge to strobe
   edge) from 5 us after switching starts. INT1 obeys C1 dX1/dt = Vin/Rin - Vbr/Rfb1 (differential),
-  so over the window mean(Vbr) = (Rfb1/Rin) Vin - Rfb1 C1 dX1/Tw: the mean is corrected by
-  + Rfb1 C1 dX1/Tw, dX1 taken between two strobes of the same sample parity so that the carrier
-  ripple drops out, with the corner's own Rfb1 and C1. With a nominal Rfb1 C1 (60 k, 30 pF) instead,
-  the correction left up to 0.75 % at the RC spreads over 40 samples (design-review finding U).
+  so over the window mean(Vbr) = (Rfb1/Rin) Vin - Rfb1 C1 dX1/Tw: the mean is corrected by + Rfb1 C1
+  dX1/Tw, dX1 taken between two strobes of the same sample parity so that the carrier ripple drops
+  out, with the corner's own Rfb1 and C1. With a nominal Rfb1 C1 (60 k, 30 pF) instead, the
+  correction left up to 0.75 % at the RC spreads over 40 samples (design-review finding U).
 - Prints gain_err_pct = 100 (corrected mean / Vin / 3 - 1) in %, once for each polarity, +0.5 V
   first, with Vin at the 50 ohm sources; x1_peak_v and x2_peak_v, the largest |X1| and |X2|
   differential in the windows (findings B and C); code_min and code_max, the codes read 14 ns after
@@ -578,39 +578,39 @@ at the three corners; the half bridge is its extracted netlist.
 ### pulse (rows min_pulse, no_cross_conduction)
 
 The power stage on a fixed pattern: per leg a pattern source (0 to vdd, 1 ns edges, 50 ohm), a kit
-buf_1 on DVDD, a kit buf_2 to IN and a kit inv_2 to INB (as the top's logic does), the level shifter,
-the half bridge (its extracted netlist) and the bridge node into the LC filter (per leg 22 uH with
-1.04 ohm, 25.6 nF across the 32 ohm load). PVDD comes from a board (50 mOhm of regulator and trace,
-1 uF of decoupling with 10 mOhm ESR and 0.5 nH ESL) through 1 nH and 50 mOhm bond wires to PVDD and
-PVSS. Run at the three corners; min_pulse is bound at slow.
+buf_1 on DVDD, a kit buf_2 to IN and a kit inv_2 to INB (as the top's logic does), the level
+shifter, the half bridge (its extracted netlist) and the bridge node into the LC filter (per leg 22
+uH with 1.04 ohm, 25.6 nF across the 32 ohm load). PVDD comes from a board (50 mOhm of regulator and
+trace, 1 uF of decoupling with 10 mOhm ESR and 0.5 nH ESL) through 1 nH and 50 mOhm bond wires to
+PVDD and PVSS. Run at the three corners; min_pulse is bound at slow.
 
 - Pattern: both legs low for 100 ns (as with EN low), then double-sided PWM in 250 ns samples of
   eight 31.25 ns slots, ones first in even samples and last in odd ones, OUTN the complement of
   OUTP; slot g starts at 100 ns + g 31.25 ns. Samples 0 to 6: code 4 (idle, merged 8-slot pulses at
   2 MHz). Sample 7 (odd) code 0, sample 8 (even) code 1: OUTP high for slot 64 alone, OUTN low for
   it; the code-0 sample before it keeps bit-order reversal from joining the slot to a neighbour's
-  half pulse. Samples 9 to 11: code 4. Sample 12 (even) code 7, sample 13 (odd) code 8: OUTN high for
-  slot 103 alone, OUTP low for it. Samples 14 to 16: code 4; the pattern ends at slot 136
-  (4.35 us), the run at 4.4 us, with 50 ps steps.
-- A third and a fourth half bridge on a supply of their own, inputs held high and low through
-  10 kohm, each carry 100 mA from a bench current source: ron_p_ohm and ron_n_ohm at the run's end.
+  half pulse. Samples 9 to 11: code 4. Sample 12 (even) code 7, sample 13 (odd) code 8: OUTN high
+  for slot 103 alone, OUTP low for it. Samples 14 to 16: code 4; the pattern ends at slot 136 (4.35
+  us), the run at 4.4 us, with 50 ps steps.
+- A third and a fourth half bridge on a supply of their own, inputs held high and low through 10
+  kohm, each carry 100 mA from a bench current source: ron_p_ohm and ron_n_ohm at the run's end.
 - meas/pulse.py prints peak_pct once for each bridge node (judged): the level it holds in its
   one-slot pulse, the highest value of its 5 ns running minimum (on a 5 ps grid), in % of the PVDD
   setting, so a ring spike does not count. dead_ns (judged; above 0 the bridge never
   cross-conducts): the least dead time over every edge of both legs, from the switch turning off
-  having its gate drive below 10 % of PVDD to the other switch's gate drive rising above it; a turn-on
-  with the other switch still on counts as minus the time both stay on. dead_max_ns, the largest
-  dead time (target 1 to 3 ns). pw_p_ns and pw_n_ns, the width of each one-slot pulse at 50 % of
-  PVDD (31.25 ns in the pattern). ls_skew_ns, the level shifter's rise delay less its fall delay (IN
-  at 50 % of DVDD to OUT at 50 % of PVDD), mean over the run, the leg with the larger magnitude
-  (target within 1 ns). pvdd_idle_mw, the PVDD power of both legs over samples 2 to 5 of idle,
-  filter and load losses included. overshoot_v and undershoot_v once for each node, its highest
-  excursion above the chip's PVDD and below the chip's PVSS (inside the bond wires) over the
+  having its gate drive below 10 % of PVDD to the other switch's gate drive rising above it; a
+  turn-on with the other switch still on counts as minus the time both stay on. dead_max_ns, the
+  largest dead time (target 1 to 3 ns). pw_p_ns and pw_n_ns, the width of each one-slot pulse at 50
+  % of PVDD (31.25 ns in the pattern). ls_skew_ns, the level shifter's rise delay less its fall
+  delay (IN at 50 % of DVDD to OUT at 50 % of PVDD), mean over the run, the leg with the larger
+  magnitude (target within 1 ns). pvdd_idle_mw, the PVDD power of both legs over samples 2 to 5 of
+  idle, filter and load losses included. overshoot_v and undershoot_v once for each node, its
+  highest excursion above the chip's PVDD and below the chip's PVSS (inside the bond wires) over the
   switching run. diode_pc, the largest body-diode charge of any edge of either leg in pC, an
-  estimate: |integral of the inductor current| over each span in which the node lies more than
-  0.4 V beyond a chip rail, spans closer than 5 ns being one edge. rail_dev_v, the chip's largest
-  rail deviation over the switching run, max |(PVDD - PVSS) at the chip - PVDD setting|, the rails'
-  ring against the bond wires.
+  estimate: |integral of the inductor current| over each span in which the node lies more than 0.4 V
+  beyond a chip rail, spans closer than 5 ns being one edge. rail_dev_v, the chip's largest rail
+  deviation over the switching run, max |(PVDD - PVSS) at the chip - PVDD setting|, the rails' ring
+  against the bond wires.
 - The model's block runs use the same deck for each half bridge's Ron, dead time and delay.
 
 ### stage (signoff/power_stage.toml, row min_pulse)
@@ -649,8 +649,8 @@ pulse deck: the same source, kit cells, level shifter, half bridge and board; th
   with `-D netlist=fingers --out build/edge/fingers`, and each with `--at far_sign=-1`. Then
   `python3 -m meas.merge_compare MERGED_RUN FINGERS_RUN` (each a run folder: post.log with the
   figures, run.log with the rusage lines, edge.dat) prints Markdown tables of the figures side by
-  side with their difference in %, of each waveform's largest difference (both records on a common
-  5 ps grid over their shared span) and of ngspice's times and counts, then worst_diff_pct, the
+  side with their difference in %, of each waveform's largest difference (both records on a common 5
+  ps grid over their shared span) and of ngspice's times and counts, then worst_diff_pct, the
   largest magnitude of the figures' differences. The unmerged netlist's runs took 9 and 15 minutes
   at slow, the merged one seconds; 90 minutes was their time-out, chosen before the first.
 
@@ -661,11 +661,11 @@ integrators (the kit resistors and capacitors of lf_int1 and lf_int2), schematic
 corners; the summing nodes' operating point; each OTA's gain at +-0.45 V of output swing.
 
 - Operating point of the running channel: inputs at 0.9 V common mode through 50 ohm a side; the
-  bridge nodes at PVDD/2 through 1 ohm (the bridge's output resistance); VCM1 = AVDD/2 and
-  VCM2 = 0.2727 PVDD (the ladder's centre) through 1 kohm; 10 uA bench sinks out of IB; resets open
-  (RST low, RSTB high, each from a kit buffer on a static rail). In INT1's copies X2 is held at VCM2,
-  the resonator's far end at an AC ground; in INT2's copies X1 sits at VCM1 through 100 ohm, a
-  stand-in for OTA1's closed-loop output. OTA2 carries the quantizer's input load a side as
+  bridge nodes at PVDD/2 through 1 ohm (the bridge's output resistance); VCM1 = AVDD/2 and VCM2 =
+  0.2727 PVDD (the ladder's centre) through 1 kohm; 10 uA bench sinks out of IB; resets open (RST
+  low, RSTB high, each from a kit buffer on a static rail). In INT1's copies X2 is held at VCM2, the
+  resonator's far end at an AC ground; in INT2's copies X1 sits at VCM1 through 100 ohm, a stand-in
+  for OTA1's closed-loop output. OTA2 carries the quantizer's input load a side as
   spice/quantizer.spice draws it: 50 fF of route, then the input bus, one and a half res_high_po
   units (1.58 k) into 4 pF of MIM with the eight signal-pair gates (about 20 fF each) and 30 fF of
   route.
@@ -674,21 +674,21 @@ corners; the summing nodes' operating point; each OTA's gain at +-0.45 V of outp
   low-pass (corner 0.16 mHz), so it sets the DC point and is gone above 1 Hz.
 - Loop-gain probe at each OTA output, between the output stage and all its loads, the OTA's own
   common-mode sense among them (the cell split into its core and its sense), so that both the
-  differential loop and the CMFB loop are broken at one point: a voltage source V
-  (v(O) - v(X) = V) and a current source I into X. Run 1 (V = 1, I = 0) gives v1 = v(X); run 2
-  (V = 0, I = 1) gives i2 = i(V). Tv = -(1 + v1)/v1, Ti = -i2/(1 + i2),
-  T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection, exact for one loop; checked against
-  a known single-pole loop). Differential mode: P side +1, N side -1, v1 = (v(XP) - v(XN))/2,
-  i2 = (i(VP) - i(VN))/2; common mode: both +1, halves summed. Each run is its own copy of the
-  circuit in one .ac (1 Hz to 1 GHz, 50 points a decade). The unity-gain frequency is the last
-  downward 0 dB crossing; the phase margin is 180 deg plus the phase there.
+  differential loop and the CMFB loop are broken at one point: a voltage source V (v(O) - v(X) = V)
+  and a current source I into X. Run 1 (V = 1, I = 0) gives v1 = v(X); run 2 (V = 0, I = 1) gives i2
+  = i(V). Tv = -(1 + v1)/v1, Ti = -i2/(1 + i2), T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double
+  injection, exact for one loop; checked against a known single-pole loop). Differential mode: P
+  side +1, N side -1, v1 = (v(XP) - v(XN))/2, i2 = (i(VP) - i(VN))/2; common mode: both +1, halves
+  summed. Each run is its own copy of the circuit in one .ac (1 Hz to 1 GHz, 50 points a decade).
+  The unity-gain frequency is the last downward 0 dB crossing; the phase margin is 180 deg plus the
+  phase there.
 - Gain at swing: each OTA alone, its outputs held at VCM -+ sw (sw = -0.45 and +0.45 V a side) by a
   DC servo of 1 MH inductors that closes only at DC and only in differential mode: the inputs sit at
-  the summing node's common mode (lf_vsum1 for OTA1, lf_vsum2 for OTA2),
-  INP = vsum + (OUTN - OUTP)/2 + sw and INN = vsum - (OUTN - OUTP)/2 - sw, so OUTP - OUTN = 2 sw; the
-  output common mode is the OTA's own. At 10 Hz the inputs follow the bench's ac source through 1 F.
-  OTA1 is loaded by R12 (kit resistor) to INT2's summing node, a bench source at lf_vsum2 (0.5 V);
-  OTA2's quantizer bus loads no DC. By symmetry the lo and hi copies agree without mismatch.
+  the summing node's common mode (lf_vsum1 for OTA1, lf_vsum2 for OTA2), INP = vsum + (OUTN -
+  OUTP)/2 + sw and INN = vsum - (OUTN - OUTP)/2 - sw, so OUTP - OUTN = 2 sw; the output common mode
+  is the OTA's own. At 10 Hz the inputs follow the bench's ac source through 1 F. OTA1 is loaded by
+  R12 (kit resistor) to INT2's summing node, a bench source at lf_vsum2 (0.5 V); OTA2's quantizer
+  bus loads no DC. By symmetry the lo and hi copies agree without mismatch.
 - Prints pm1_deg and pm2_deg (differential-mode phase margins), cmpm1_deg and cmpm2_deg (CMFB phase
   margins), vsum1_v and vsum2_v (the summing-node common mode of INT1 and INT2), a1_gain_lo_db and
   a1_gain_hi_db (OTA1's differential gain at 10 Hz with its outputs at -0.45 V and +0.45 V a side
@@ -703,28 +703,28 @@ corners. An estimate: ngspice has no periodic noise analysis.
 
 - Conditions: inputs at 0.9 V common mode through 50 ohm a side, VINP carrying the .noise input
   reference; VCM1 = AVDD/2 through 1 kohm, a 10 uA IB sink; resets open (kit buffers on static
-  rails); X2 (OTA2's outputs) held at VCM2, the resonator's far end at an AC ground; X1's route
-  (20 fF) and R12 to INT2's summing node at lf_vsum2 (0.5 V), as in loop_filter.
-- Stand-in for the rest of the channel (bench elements, not part of the IP): a bench VCVS drives
-  the bridge nodes from X1 (Vbr = +100 X1 about PVDD/2, the sign of the real loop) through 1 ohm
-  (the bridge's output resistance). In band the real loop gain is at least 45 dB, so the bridge
-  moves to null the summing-node currents: Vbr = -Rfb1 times the summing-node noise current,
-  whatever carries the loop from X1 to the bridge. With 100 the stand-in's loop gain at 20 kHz is
-  100/(2 pi 20 kHz Rfb1 C1) = 53 dB, so the in-band estimate is within 0.5 % of the ideal-loop one.
-- The off-chip filter is in the bench (per leg 22 uH with 1.04 ohm, 25.6 nF across the 32 ohm
-  load), so the referral by 32/34.08 (the inductors' resistance is outside the loop) and the
-  filter's in-band response come out of the analysis. Bench resistors (source 50 ohm, VCM1's 1 kohm,
-  bridge 1 ohm, filter, load, R12) are noiseless (noisy=0): their noise is not the channel's. A check made
+  rails); X2 (OTA2's outputs) held at VCM2, the resonator's far end at an AC ground; X1's route (20
+  fF) and R12 to INT2's summing node at lf_vsum2 (0.5 V), as in loop_filter.
+- Stand-in for the rest of the channel (bench elements, not part of the IP): a bench VCVS drives the
+  bridge nodes from X1 (Vbr = +100 X1 about PVDD/2, the sign of the real loop) through 1 ohm (the
+  bridge's output resistance). In band the real loop gain is at least 45 dB, so the bridge moves to
+  null the summing-node currents: Vbr = -Rfb1 times the summing-node noise current, whatever carries
+  the loop from X1 to the bridge. With 100 the stand-in's loop gain at 20 kHz is 100/(2 pi 20 kHz
+  Rfb1 C1) = 53 dB, so the in-band estimate is within 0.5 % of the ideal-loop one.
+- The off-chip filter is in the bench (per leg 22 uH with 1.04 ohm, 25.6 nF across the 32 ohm load),
+  so the referral by 32/34.08 (the inductors' resistance is outside the loop) and the filter's
+  in-band response come out of the analysis. Bench resistors (source 50 ohm, VCM1's 1 kohm, bridge 1
+  ohm, filter, load, R12) are noiseless (noisy=0): their noise is not the channel's. A check made
   once (typical, notes/poly-noise.md): a single 20 k res_high_po unit gave the 4kTR density of an
   ideal 20 k resistor in .noise.
 - The deck runs .noise from 20 Hz to 20 kHz, 50 points a decade, and writes ngspice's noise1 plot:
-  the total output density onoise_spectrum and each device's contribution, in V/sqrt(Hz) at the
-  load (their squares add up to the total's square), and an `op:` line of the summing nodes, X1 and
-  the bridge. meas/noise.py prints, in uVrms over the band (sqrt of the integral of the density
-  squared, trapezoids): out_noise_uv, the total referred to the load; noise_res_uv, INT1's kit
-  resistors together; noise_ota1_uv, OTA1's devices together, its own sense resistors included; and
-  per device group noise_rin_uv, noise_rfb1_uv, noise_t_uv (the resonator T), noise_pair_uv,
-  noise_loads_uv and noise_ota1_rest_uv.
+  the total output density onoise_spectrum and each device's contribution, in V/sqrt(Hz) at the load
+  (their squares add up to the total's square), and an `op:` line of the summing nodes, X1 and the
+  bridge. meas/noise.py prints, in uVrms over the band (sqrt of the integral of the density squared,
+  trapezoids): out_noise_uv, the total referred to the load; noise_res_uv, INT1's kit resistors
+  together; noise_ota1_uv, OTA1's devices together, its own sense resistors included; and per device
+  group noise_rin_uv, noise_rfb1_uv, noise_t_uv (the resonator T), noise_pair_uv, noise_loads_uv and
+  noise_ota1_rest_uv.
 - The model's block runs use the same spectrum for the noise added to the model's THD+N.
 
 ### quant (rows comparator_offset, no_bubbles, no_bubbles_mismatch)
@@ -733,30 +733,31 @@ Each comparator's input-referred offset against its own ladder taps, and thermom
 schematic, at the three corners; the mismatch rows run the 20 fixed-seed samples at typical.
 
 - The quantizer in place: the ladder from PVDD (pvdd through the board's 50 mOhm and 1 nH, with 1 uF
-  at the PVDD node), eight comparators, each D loaded by its receiver in the logic (a kit buf_2 on DVDD and
-  an estimated 10 fF of wire). AVDD = DVDD = vdd. The strobe CLKC: 32 MHz, 1 ns edges, 50 ohm,
-  through a kit clock buffer on DVDD standing in for the logic's driver.
+  at the PVDD node), eight comparators, each D loaded by its receiver in the logic (a kit buf_2 on
+  DVDD and an estimated 10 fF of wire). AVDD = DVDD = vdd. The strobe CLKC: 32 MHz, 1 ns edges, 50
+  ohm, through a kit clock buffer on DVDD standing in for the logic's driver.
 - Input: OTA2's outputs about the ladder's centre (OTA2's common-mode loop follows VCM2), each side
   through OTA2's output resistance, estimated at 1 kohm. The differential ramp (half of it on each
   side, in antiphase) holds at vlo for two strobes, then runs from below the lowest threshold to
   beyond the highest (beyond +-0.5 V): slowly (3 mV a strobe) through a +-30 mV window about each
   nominal threshold (i - 3.5) 2 PVDD/53 (124.5 mV spacing at 3.3 V) and fast (4 strobes) between
-  windows: 200 strobes of 31.25 ns, about a minute of one core a run. A trip point outside its window
-  is still found, between strobes farther apart.
+  windows: 200 strobes of 31.25 ns, about a minute of one core a run. A trip point outside its
+  window is still found, between strobes farther apart.
 - trtol 3: a latch decision near balance needs the truncation error held tighter than the default
   (7); with it comparator 0 at the slow corner decided 1 with its input 60 mV below its taps
   (notes/quant-trtol.md); trtol 3 decides right there and costs nothing over the default. The step
   is tper/16 = 1.953125 ns, the grid of linearize; the largest internal step is left at 10 ns (the
-  edges set the step); the run stops two strobes after the ramp's end, at tstart + 198 tper = 6.244 us.
-- The deck writes CLKC, the bus BP, BN at the comparators' pins, the taps T0..T7 and the bits D0..D7,
-  linearised to 16 points a strobe period. meas/quant.py reads the inputs and the previous decision
-  2 grid points (2 to 4 ns) before each strobe's 50 % crossing, clear of the edge and its kickback.
-  Comparator i compares BP - BN with tap i minus tap 7 - i. It prints offset_mv eight times
-  (comparator 0 first), in mV: (BP - BN) - (Ti - T(7-i)) at the trip, the mean of the last strobe
-  deciding 0 and the first deciding 1 (positive: it trips above its taps; a decision that never
-  changes, or changes more than once, fails); bubbles, the decisions whose thermometer code is not
-  monotonic (some D_i = 0 below a D_(i+1) = 1); and a line for each comparator with its trip and its
-  taps in mV.
+  edges set the step); the run stops two strobes after the ramp's end, at tstart + 198 tper = 6.244
+  us.
+- The deck writes CLKC, the bus BP, BN at the comparators' pins, the taps T0..T7 and the bits
+  D0..D7, linearised to 16 points a strobe period. meas/quant.py reads the inputs and the previous
+  decision 2 grid points (2 to 4 ns) before each strobe's 50 % crossing, clear of the edge and its
+  kickback. Comparator i compares BP - BN with tap i minus tap 7 - i. It prints offset_mv eight
+  times (comparator 0 first), in mV: (BP - BN) - (Ti - T(7-i)) at the trip, the mean of the last
+  strobe deciding 0 and the first deciding 1 (positive: it trips above its taps; a decision that
+  never changes, or changes more than once, fails); bubbles, the decisions whose thermometer code is
+  not monotonic (some D_i = 0 below a D_(i+1) = 1); and a line for each comparator with its trip and
+  its taps in mV.
 - The model's block runs take the model's thresholds from the same deck: the bus's differential at
   each comparator's trip.
 
@@ -765,15 +766,15 @@ schematic, at the three corners; the mismatch rows run the 20 fixed-seed samples
 The power of the whole channel from AVDD, DVDD and PVDD at zero input, on transistors with the
 extracted bridge, bound at typical.
 
-- In the channel bench, input at 0 V differential (0.9 V common mode, 50 ohm a side). Start-up from a
-  supply ramp (0.5 us) with EN low, so the integrators start from their resets (design-review
+- In the channel bench, input at 0 V differential (0.9 V common mode, 50 ohm a side). Start-up from
+  a supply ramp (0.5 us) with EN low, so the integrators start from their resets (design-review
   finding I); EN rises at 2 us, the bridge switches from about 2.6 us, the run ends at 16 us. About
   24 minutes on a loaded 8-core machine.
 - meas/idle.py takes each supply's power P = -mean(V I) of its bench source over 40 whole samples
   (10 us, strobe edge to strobe edge) from 3 us after switching starts: the supplies' and the
   decoupling's start-up is over by then, and the idle codes settle within a few samples. ngspice's
-  source current is positive into the source's + terminal, so a supply that delivers power has
-  I < 0. PVDD is taken at the regulator, so the package and the board's decoupling (whose charge no
+  source current is positive into the source's + terminal, so a supply that delivers power has I <
+  0. PVDD is taken at the regulator, so the package and the board's decoupling (whose charge no
   longer changes once settled) are inside the figure.
 - Prints power_mw (AVDD + DVDD + PVDD, in mW), power_avdd_mw, power_dvdd_mw, power_pvdd_mw,
   code_min, code_max, x1_peak_v and x2_peak_v in the window, and the window.
@@ -788,17 +789,17 @@ extracted bridge, at typical.
   from the start. EN rises at 2 us, the bridge switches from about 2.6 us, the run ends at 15 us.
 - meas/eff.py takes a window of 20 whole samples (5 us, ten carrier periods) 7 us after switching
   starts: the LC filter's decay time 2Q/w0 = 1.6 us more than four times over, so the energy the
-  filter still stores changes by some nJ over the window, against 500 nJ delivered.
-  p_load = mean((V(FP) - V(FN))^2)/32 ohm; p_pvdd = -mean(V I) of the PVDD regulator (package and
-  board inside); p_out = mean(V(OUTP) I(LFP) + V(OUTN) I(LFN)), the power leaving the bridge nodes;
-  loss_esr = 1.04 ohm mean(I(LFP)^2 + I(LFN)^2); stored = (E(t1) - E(t0))/(t1 - t0) with
-  E = L/2 (I(LFP)^2 + I(LFN)^2) + C/2 (V(FP) - V(FN))^2, the power going into the filter's own
-  storage. The loop's shaped noise moves the load by some 0.1 V at 100 kHz, so over 5 us the stored
-  power is a few mW either way; it is neither loss nor load power, so it comes off both the PVDD and
-  the bridge's output power.
-- Prints eff_pct = 100 p_load/(p_pvdd - stored); p_load_mw, p_pvdd_mw, p_stored_mw; loss_bridge_mw
-  = p_pvdd - p_out (switches, gate drive, shifters, package); loss_esr_mw; loss_filter_rest_mw =
-  p_out - stored - p_load - loss_esr, close to zero (a check of the figures); and the window and the
+  filter still stores changes by some nJ over the window, against 500 nJ delivered. p_load =
+  mean((V(FP) - V(FN))^2)/32 ohm; p_pvdd = -mean(V I) of the PVDD regulator (package and board
+  inside); p_out = mean(V(OUTP) I(LFP) + V(OUTN) I(LFN)), the power leaving the bridge nodes;
+  loss_esr = 1.04 ohm mean(I(LFP)^2 + I(LFN)^2); stored = (E(t1) - E(t0))/(t1 - t0) with E = L/2
+  (I(LFP)^2 + I(LFN)^2) + C/2 (V(FP) - V(FN))^2, the power going into the filter's own storage. The
+  loop's shaped noise moves the load by some 0.1 V at 100 kHz, so over 5 us the stored power is a
+  few mW either way; it is neither loss nor load power, so it comes off both the PVDD and the
+  bridge's output power.
+- Prints eff_pct = 100 p_load/(p_pvdd - stored); p_load_mw, p_pvdd_mw, p_stored_mw; loss_bridge_mw =
+  p_pvdd - p_out (switches, gate drive, shifters, package); loss_esr_mw; loss_filter_rest_mw = p_out
+  - stored - p_load - loss_esr, close to zero (a check of the figures); and the window and the
   load's DC level. doc/loss_split.png is drawn from these figures (plots, below).
 
 ### model_thdn (rows thdn, thdn_stretch)
@@ -815,17 +816,18 @@ corner's block parameters and the .noise estimate added, at the three corners.
   parameter file and the noise table are written in the bench's own folder.
 - model/ota.sp: each OTA's open-loop DC gain (at 10 Hz), unity-gain frequency and differential
   output limits in its integrator's load, for the model. Inputs at each integrator's summing-node
-  common mode (lf_vsum1, lf_vsum2); outputs held at VCM by a DC servo (1 MH, each input following the
-  other output, gone above 1 Hz) for the AC copy, with the AC drive through 1 F; the limit copies are
-  open loop at +20 and -20 mV. Each OTA sees its integrating capacitor as a load (C1 or C2, far end
-  at the summing node); OTA1 also R12 to INT2's summing node, OTA2 the quantizer's bus, 1.58 k into
-  4 pF a side. Prints a1_gain_db, a1_ugf_hz, a1_vmax_v, a1_vmin_v and the same for OTA2 (a2_*).
+  common mode (lf_vsum1, lf_vsum2); outputs held at VCM by a DC servo (1 MH, each input following
+  the other output, gone above 1 Hz) for the AC copy, with the AC drive through 1 F; the limit
+  copies are open loop at +20 and -20 mV. Each OTA sees its integrating capacitor as a load (C1 or
+  C2, far end at the summing node); OTA1 also R12 to INT2's summing node, OTA2 the quantizer's bus,
+  1.58 k into 4 pF a side. Prints a1_gain_db, a1_ugf_hz, a1_vmax_v, a1_vmin_v and the same for OTA2
+  (a2_*).
 - The model (model/run.py) runs the tone, 0.5 V peak differential at the 50 ohm sources, EN at 2 us,
   for 1 ms (the loop and the LC filter settled), then 8 whole periods. Its load voltage, one mean a
   sample (4 MHz), over those periods gets a seeded noise sequence (seed 1) with the .noise
-  estimate's in-band spectrum added (meas/thdn.py), and meas/thdn.py reads THD+N from 20 Hz to
-  20 kHz with a 4-term Blackman-Harris window over the whole periods: the fundamental's 7 bins
-  against the rest of the band, the harmonics' bins for THD.
+  estimate's in-band spectrum added (meas/thdn.py), and meas/thdn.py reads THD+N from 20 Hz to 20
+  kHz with a 4-term Blackman-Harris window over the whole periods: the fundamental's 7 bins against
+  the rest of the band, the harmonics' bins for THD.
 - Prints h2_dbc to h9_dbc (those in band), thd_db, noise_db and thdn_db; and lines with the
   fundamental at the load, the code range, the X1 and X2 peaks, the added noise's in-band rms
   against the .noise estimate's, and THD+N and THD without the noise.
@@ -837,17 +839,17 @@ corner's block parameters and the .noise estimate added, at the three corners.
 The model's closed-loop DC gain against the transistors' at the same corner, at the three corners.
 
 - Side by side at the corner: the block runs (which include the unit resistor and MIM run) and the
-  whole channel on transistors, benches/dcgain.sp cut to 9.5 us, at +0.5 V and -0.5 V. Then the model
-  with the block runs' parameters at the same inputs, through the same 50 ohm source and with EN at
-  the same time (2 us).
+  whole channel on transistors, benches/dcgain.sp cut to 9.5 us, at +0.5 V and -0.5 V. Then the
+  model with the block runs' parameters at the same inputs, through the same 50 ohm source and with
+  EN at the same time (2 us).
 - Both are averaged over the same window, 16 samples (4 us) from 2.5 us after the bridge starts to
   switch, and corrected for INT1's change of state with the corner's own Rfb1 C1 (design-review
-  finding U; with it the ideal loop leaves 0.000 % over 16 samples; a settle of 1 us left up to
-  0.7 %, notes/model-gain-settle.md). The model's record has one row a sample (the window from one
+  finding U; with it the ideal loop leaves 0.000 % over 16 samples; a settle of 1 us left up to 0.7
+  %, notes/model-gain-settle.md). The model's record has one row a sample (the window from one
   strobe edge to the next: the bridge's mean, X1 at its end); an even count of samples takes X1 at
   two strobes of the same parity.
-- Prints a line for each input with both gain errors, code ranges and X1 peaks, then
-  agree_pct = model's gain error - transistors' (percentage points), for +0.5 V and then -0.5 V.
+- Prints a line for each input with both gain errors, code ranges and X1 peaks, then agree_pct =
+  model's gain error - transistors' (percentage points), for +0.5 V and then -0.5 V.
 
 ### logic (rows logic_bench, logic_reset)
 
@@ -855,17 +857,17 @@ The PWM logic's self-checking bench around the model (Verilator) and its reset t
 built from the sources in the run folder by model/logic.py; no simulation corner bears on it.
 
 - model/tb_logic.sv with model/pwm_check.sv around the model and rtl/*.sv. Case run, at typical
-  parameters: a 20 kHz tone at -6 dBFS runs every code from 1 to 7 through the logic; en low mid-slot
-  with the clock running, and low with the clock stopped, then the clock again; the start-up order;
-  the strobe phase; a 2x overload (2.0 V DC, twice full scale, held 25 ms against the detector's
-  40000-sample run of 10 ms) must fire the overload detector, and the codes must leave 0 and 8
-  within 50 us after it. Case fullscale, at PVDD 3.0 V: full scale at 1 kHz and then at 20 Hz must
-  not fire the detector. The checker reads the levels in each slot: the pulse is as wide as the
-  code, ones first in even samples and last in odd ones; pwm_n is the complement of pwm_p; the
-  strobe rises at a falling clock edge, one slot high, 8 slots apart; the resets open one sample
-  before switching starts; en low clears both bridge nodes, the strobe and closes the resets at
-  once; an overload reset lasts one sample. Fewer than 100 samples checked is a failure.
-  failures = the sum of both runs' failed checks.
+  parameters: a 20 kHz tone at -6 dBFS runs every code from 1 to 7 through the logic; en low
+  mid-slot with the clock running, and low with the clock stopped, then the clock again; the
+  start-up order; the strobe phase; a 2x overload (2.0 V DC, twice full scale, held 25 ms against
+  the detector's 40000-sample run of 10 ms) must fire the overload detector, and the codes must
+  leave 0 and 8 within 50 us after it. Case fullscale, at PVDD 3.0 V: full scale at 1 kHz and then
+  at 20 Hz must not fire the detector. The checker reads the levels in each slot: the pulse is as
+  wide as the code, ones first in even samples and last in odd ones; pwm_n is the complement of
+  pwm_p; the strobe rises at a falling clock edge, one slot high, 8 slots apart; the resets open one
+  sample before switching starts; en low clears both bridge nodes, the strobe and closes the resets
+  at once; an overload reset lasts one sample. Fewer than 100 samples checked is a failure. failures
+  = the sum of both runs' failed checks.
 - The parameters: model/params/typical_plausible.txt with the loop's values from
   spice/loop_filter.spice (nominal R and C); at 3.0 V the thresholds scale with PVDD, as the
   ladder's.
@@ -886,25 +888,24 @@ under it.
 - slack_ns: the worst setup and hold slack over the slow and fast corners of the finished design,
   from the finish step's metrics (finish__timing__setup__ws and finish__timing__hold__ws), which
   must agree within 5 ps with the slack lines of 6_finish.rpt's sections 'finish report_checks
-  -path_delay max' (setup, recovery, max delay: the worst path of each path group over both
-  corners) and '... -path_delay min' (hold), which print 10 ps. The finish step must have read the
-  Liberty of both corners; a slack line that does not read as a number or contradicts itself fails.
-- violations: the detailed-routing DRC violations of the final route, the last
-  '[INFO DRT-0199] Number of violations = N' of 5_2_route.log (the last detailed_route, after any
-  antenna repair), checked against the entries of 5_route_drc.rpt, plus the pins of the last
-  '[INFO ANT-0001] Found N pin violations' (the final check_antennas). 6_final.odb and 6_final.gds
-  must exist.
+  -path_delay max' (setup, recovery, max delay: the worst path of each path group over both corners)
+  and '... -path_delay min' (hold), which print 10 ps. The finish step must have read the Liberty of
+  both corners; a slack line that does not read as a number or contradicts itself fails.
+- violations: the detailed-routing DRC violations of the final route, the last '[INFO DRT-0199]
+  Number of violations = N' of 5_2_route.log (the last detailed_route, after any antenna repair),
+  checked against the entries of 5_route_drc.rpt, plus the pins of the last '[INFO ANT-0001] Found N
+  pin violations' (the final check_antennas). 6_final.odb and 6_final.gds must exist.
 
 ### compare (no row)
 
-make compare's record of the model against the transistors at one corner (design-review finding
-E): side by side, the model's block runs and the whole channel on transistors, benches/dcgain.sp run
-to 22 us at idle (0 V) and at +0.5 V (the -6 dBFS peak, held: a 20 us run spans 2 % of a 1 kHz
-period); then the model at the same inputs with the block runs' parameters. For each input, over
-the samples from 1 us after switching starts: the code histogram (codes read from the comparators'
-outputs after each strobe; the model's decided codes) and the X1 and X2 peaks, printed side by side,
-with a line 'MISMATCH ...' wherever they part by more than the limits (0.10 of a code's share, 25 %
-of an X1 or X2 peak); a mismatch is recorded in notes/.
+make compare's record of the model against the transistors at one corner (design-review finding E):
+side by side, the model's block runs and the whole channel on transistors, benches/dcgain.sp run to
+22 us at idle (0 V) and at +0.5 V (the -6 dBFS peak, held: a 20 us run spans 2 % of a 1 kHz period);
+then the model at the same inputs with the block runs' parameters. For each input, over the samples
+from 1 us after switching starts: the code histogram (codes read from the comparators' outputs after
+each strobe; the model's decided codes) and the X1 and X2 peaks, printed side by side, with a line
+'MISMATCH ...' wherever they part by more than the limits (0.10 of a code's share, 25 % of an X1 or
+X2 peak); a mismatch is recorded in notes/.
 
 ### wave (no row)
 
@@ -924,15 +925,15 @@ signoff/classd.toml reset`; the record of notes/reset-latch.md).
   its summing nodes shorted together). RST falls at a sample boundary (2 us here, after 2 us of
   settling with RST high), and switching starts one sample later (2.25 us) at idle code 4: DS-PWM
   with ones first in even samples and last in odd ones, so OUTP is high in slots 0 to 3 of the first
-  sample, then a 2 MHz square, and OUTN the complement; 1 ns edges through 1 ohm (the bridge's output
-  resistance). Inputs at 0.9 V common mode through 50 ohm; VCM1 = AVDD/2 and VCM2 = 0.2727 PVDD
-  through 1 kohm; 10 uA bench sinks out of IB1 and IB2; RST and RSTB from a 1 ns bench edge through a
-  kit buffer and inverter, as in the top; the quantizer's input load, 210 fF a side.
-- The loop is open (no quantizer), so with the idle code held the differential states are
-  periodic. Echo lines give, at each sample boundary from one before RST falls to nine after, the
-  common mode of both summing nodes and of X1 and X2, and X1 and X2 differential, to compare with
-  their values four samples later (the record linearised to a uniform step, so that sample instants
-  are vector indices).
+  sample, then a 2 MHz square, and OUTN the complement; 1 ns edges through 1 ohm (the bridge's
+  output resistance). Inputs at 0.9 V common mode through 50 ohm; VCM1 = AVDD/2 and VCM2 = 0.2727
+  PVDD through 1 kohm; 10 uA bench sinks out of IB1 and IB2; RST and RSTB from a 1 ns bench edge
+  through a kit buffer and inverter, as in the top; the quantizer's input load, 210 fF a side.
+- The loop is open (no quantizer), so with the idle code held the differential states are periodic.
+  Echo lines give, at each sample boundary from one before RST falls to nine after, the common mode
+  of both summing nodes and of X1 and X2, and X1 and X2 differential, to compare with their values
+  four samples later (the record linearised to a uniform step, so that sample instants are vector
+  indices).
 - reset_dx1_mv and reset_dx2_mv: the larger difference, in mV, of X1 (X2) differential at the first
   two sample boundaries after switching starts (2 and 3 samples after RST falls) from its value four
   samples (two carrier periods) later: how far each integrator still is from its periodic state.
@@ -962,15 +963,16 @@ is the pop a listener hears.
 - In the channel bench. Input: 0.5 V peak differential at 1 kHz (-6 dBFS, 0.9 V common mode, 50 ohm
   a side, half a side in antiphase), at its positive peak at 12 us, so that EN falls with the load
   near its 1.41 V peak and rises again with the full input (the loop restarts from its resets with
-  the largest -6 dBFS input). EN rises at 2 us, falls at 12 us, rises again at 20 us; the run ends at
-  30 us.
+  the largest -6 dBFS input). EN rises at 2 us, falls at 12 us, rises again at 20 us; the run ends
+  at 30 us.
 - meas/enable.py takes the EN edges inside the chip (at its receiver) at half its peak: exactly a
   rise, a fall and a rise. For each edge at te, over te to te + 8 us, the step is the signed extreme
   of vload(t) - vload(te). Prints en_fall_step_mv and en_rise_step_mv; pp_before_fall_mv, the load's
   peak-to-peak over the 2 us before EN falls (at zero input, the carrier's residue that each step
   also holds); en_rise_over_mv, the highest vload(t) - target(t) in the window after the rise,
-  target = 3 vin 32/34.08, the load's share of the ideal bridge voltage (positive: the load overshoots
-  the signal; it holds the LC filter's own step overshoot, Q about 0.77, besides any wind-up pop).
+  target = 3 vin 32/34.08, the load's share of the ideal bridge voltage (positive: the load
+  overshoots the signal; it holds the LC filter's own step overshoot, Q about 0.77, besides any
+  wind-up pop).
 
 ### decide (no row)
 
@@ -987,25 +989,25 @@ from it.
 - For each comparator two runs (two strobes each, the input held) check that it decides 0 at 20 mV
   below its taps and 1 at 20 mV above, and a bisection of 14 such runs finds the differential input
   at which the second strobe's decision changes, within 40 mV / 2^14 = 2.4 uV. Then one run of four
-  strobes puts the input at trip - 1 mV, + 1 mV, - 1 mV, + 1 mV at the strobes (20, 270, 520 and
-  770 ns), so the receiver rises at the second strobe and falls at the third. The overdrive is a
-  2 MHz sine whose peaks fall on the strobes: a sine has no breakpoints, and a stepped source's
-  corners let a time step land within 1e-22 s of them and stop the run at slow. A run that ends
-  short is run again with another largest step, up to three times. A trip outside +-20 mV of the
-  taps, a run that stops short or an edge missing stops the bench (exit 1).
+  strobes puts the input at trip - 1 mV, + 1 mV, - 1 mV, + 1 mV at the strobes (20, 270, 520 and 770
+  ns), so the receiver rises at the second strobe and falls at the third. The overdrive is a 2 MHz
+  sine whose peaks fall on the strobes: a sine has no breakpoints, and a stepped source's corners
+  let a time step land within 1e-22 s of them and stop the run at slow. A run that ends short is run
+  again with another largest step, up to three times. A trip outside +-20 mV of the taps, a run that
+  stops short or an edge missing stops the bench (exit 1).
 - trtol 1, and largest steps of 0.5 ns in the bisection and 20 ps in the timing run (on the deck's
   first cut, against 0.1 ns and 10 ps: the same trip within 25 uV and times within 3 ps, comparator
   0, typical; notes/quant-trtol.md).
 - Prints tdec_rise_cN_ns and tdec_fall_cN_ns (N = 0, 3, 4, 7): from the strobe's rise at the
   comparators' clock pins (CLKC, 50 % of DVDD) to the rise (fall) of comparator N's receiver output
-  (50 % of DVDD), its input 1 mV above (below) its own trip point; trip_cN_mv and taps_cN_mv, the trip
-  point found and its taps' differential just before the strobe (mean over 260 to 268 ns); and each
-  comparator's overdrive at its pins at strobes 2 and 3.
+  (50 % of DVDD), its input 1 mV above (below) its own trip point; trip_cN_mv and taps_cN_mv, the
+  trip point found and its taps' differential just before the strobe (mean over 260 to 268 ns); and
+  each comparator's overdrive at its pins at strobes 2 and 3.
 
 ### tripcm (no row)
 
-The trip points of comparators 5, 6 and 7 against their taps with the bus common mode 0, 20 and
-40 mV above VCM2, schematic (`signoff sim signoff/classd.toml tripcm --corner slow`;
+The trip points of comparators 5, 6 and 7 against their taps with the bus common mode 0, 20 and 40
+mV above VCM2, schematic (`signoff sim signoff/classd.toml tripcm --corner slow`;
 notes/quant-in-channel-decisions.md). A dual-difference comparator trips at its taps only while its
 signal pair (the bus) and its reference pair (two taps about VCM2) sit at one common mode; in the
 channel the bus takes OTA2's output common mode.
@@ -1026,15 +1028,14 @@ The datasheet's model plots: `make plots` runs `signoff sim signoff/classd.toml 
 typical --out build/plots` and copies the PNGs into doc/. model/plots.py runs the block runs at the
 corner, then the model with their parameters, as model_thdn runs it, and writes:
 
-- model_spectrum.png: the load's spectrum at 1 kHz, -6 dBFS, 8 periods after 1 ms, one mean a
-  sample (4 MHz), the .noise estimate added in band (seed 1), with meas/thdn.py's 4-term
-  Blackman-Harris window; THD+N as meas/thdn.py reads it. The fundamental's bin must read the
-  fundamental's rms within 0.01 dB.
-- model_thdn_level.png: THD+N against the input level, -60 to 0 dBFS in 6 dB steps (the level's
-  peak 1.0 V x 2^(dBFS/6), so that -6 dBFS is the thdn row's 0.5 V), with and without the added
-  noise.
-- Prints the figures it plots at -6 dBFS (the harmonics, fund_rms_v, thd_db, noise_db, thdn_db) and a
-  line for each level. A PNG of 60 kB or more is written again with 64 colours, and fails if still
+- model_spectrum.png: the load's spectrum at 1 kHz, -6 dBFS, 8 periods after 1 ms, one mean a sample
+  (4 MHz), the .noise estimate added in band (seed 1), with meas/thdn.py's 4-term Blackman-Harris
+  window; THD+N as meas/thdn.py reads it. The fundamental's bin must read the fundamental's rms
+  within 0.01 dB.
+- model_thdn_level.png: THD+N against the input level, -60 to 0 dBFS in 6 dB steps (the level's peak
+  1.0 V x 2^(dBFS/6), so that -6 dBFS is the thdn row's 0.5 V), with and without the added noise.
+- Prints the figures it plots at -6 dBFS (the harmonics, fund_rms_v, thd_db, noise_db, thdn_db) and
+  a line for each level. A PNG of 60 kB or more is written again with 64 colours, and fails if still
   over.
 - The loss split: `python3 model/plots.py --eff RUN_FOLDER [--out PNG] [--run TEXT]` (`make plots
   EFF=RUN_FOLDER`) reads the eff bench's figures from RUN_FOLDER/post.log and writes the bar chart
@@ -1046,10 +1047,10 @@ corner, then the model with their parameters, as model_thdn runs it, and writes:
 - model/loop_design.py (`make model` runs it with --search): the ideal sampled-data loop in numpy,
   integrated exactly between slot edges. It prints the values in use (those of
   spice/loop_filter.spice and rtl/pwm_gen.sv) and, at RC x0.76, nominal and x1.27, the linearised
-  loop's gain at 20 kHz, NTF out-of-band gain and poles, the sampled X2 ripple, the idle and
-  -6 dBFS code ranges with the X1 and X2 peaks, X1's carrier ripple, the ideal loop's THD+N at
-  1 kHz, -6 dBFS on the bridge waveform (8 and 16 periods; finding Q) and its DC gain errors, then
-  which targets are met; a few seconds. --previous gives the same figures for the loop before the
+  loop's gain at 20 kHz, NTF out-of-band gain and poles, the sampled X2 ripple, the idle and -6 dBFS
+  code ranges with the X1 and X2 peaks, X1's carrier ripple, the ideal loop's THD+N at 1 kHz, -6
+  dBFS on the bridge waveform (8 and 16 periods; finding Q) and its DC gain errors, then which
+  targets are met; a few seconds. --previous gives the same figures for the loop before the
   resonator; --search adds the linear search; --thdn-search (THD+N over c1, c2 and strobe, 2
   processes, 5 to 15 minutes) and --resonator-search (with a resonator, 2 processes, 3 to 5
   minutes).
@@ -1058,25 +1059,25 @@ corner, then the model with their parameters, as model_thdn runs it, and writes:
   plausible typical values, one model run at a time; its five sections are in its functions'
   docstrings.
 - model/spread_check.py (`python3 model/spread_check.py PARAMS [-j 2]`, PARAMS a model parameter
-  file such as a model bench's model.params; build/model/Vtb_model from make): the model over crossed
-  spreads (design review, row Q), every combination of RC (C1 and C2 scaled), PVDD (thresholds
-  scaled with it, as the ladder's), the outer comparators' offsets (moved inward by 0 or 30 mV, which
-  brings codes 0 and 8 nearer) and the resonator's resistance (x0.85 to x1.15): the code range and
-  THD+N of 1 kHz at -6 dBFS over 16 periods, and the code range of 20 kHz at -6 dBFS. No noise is
-  added: the code range and the loop's own THD+N.
+  file such as a model bench's model.params; build/model/Vtb_model from make): the model over
+  crossed spreads (design review, row Q), every combination of RC (C1 and C2 scaled), PVDD
+  (thresholds scaled with it, as the ladder's), the outer comparators' offsets (moved inward by 0 or
+  30 mV, which brings codes 0 and 8 nearer) and the resonator's resistance (x0.85 to x1.15): the
+  code range and THD+N of 1 kHz at -6 dBFS over 16 periods, and the code range of 20 kHz at -6 dBFS.
+  No noise is added: the code range and the loop's own THD+N.
 - meas/decisions.py (`python3 -m meas.decisions RECORD [START_US]`): a diagnosis, not a bench
   figure. It tells a simulator setting that lets the comparators' latches resolve the wrong way (a
   time step too coarse for the regeneration) from the circuit's own trip-point errors
-  (notes/channel-sim-speed.md). RECORD is a wrdata file with columns clkc, bp, bn, t0..t7,
-  dq0..dq7. At each rising strobe edge (CLKC at half its peak) comparator i sees BP - BN against
-  Ti - T(7-i), both read 0.5 ns before the edge (clear of the kickback); its decision is DQi read
-  14 ns after the edge, as meas/dcgain.py reads the codes; a decision is wrong by m volts when the
-  input lies m beyond the threshold on the other side. It prints the count of decisions wrong by
-  10-25, 25-50, 50-100 and over 100 mV after START_US (default 4), and by comparator; then the bus's
-  common mode minus the taps' (their mean, VCM2 by the ladder's symmetry) at the same instants, its
-  mean, least and greatest value in mV. The dual-difference comparators trip at their taps only
-  while the two are equal (notes/quant-in-channel-decisions.md: 40 mV at slow moved the trips of
-  comparators 5 and 6 by 26 %).
+  (notes/channel-sim-speed.md). RECORD is a wrdata file with columns clkc, bp, bn, t0..t7, dq0..dq7.
+  At each rising strobe edge (CLKC at half its peak) comparator i sees BP - BN against Ti - T(7-i),
+  both read 0.5 ns before the edge (clear of the kickback); its decision is DQi read 14 ns after the
+  edge, as meas/dcgain.py reads the codes; a decision is wrong by m volts when the input lies m
+  beyond the threshold on the other side. It prints the count of decisions wrong by 10-25, 25-50,
+  50-100 and over 100 mV after START_US (default 4), and by comparator; then the bus's common mode
+  minus the taps' (their mean, VCM2 by the ladder's symmetry) at the same instants, its mean, least
+  and greatest value in mV. The dual-difference comparators trip at their taps only while the two
+  are equal (notes/quant-in-channel-decisions.md: 40 mV at slow moved the trips of comparators 5 and
+  6 by 26 %).
 
 ## Not met
 
