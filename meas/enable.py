@@ -1,20 +1,4 @@
-"""enable: the load's step at each EN edge with a 1 kHz, -6 dBFS input (design-review finding I).
-
-Reads enable.txt (wrdata of benches/enable.sp): vin (input differential at the sources), vload
-(the 32 ohm load), en (EN inside the chip, at its receiver). EN edges are its crossings of half its
-peak. For each edge at te, over the window te .. te + WINDOW:
-  step = the extreme of vload(t) - vload(te), signed (the largest move away from the value at te)
-Printed: en_fall_step_mv, en_rise_step_mv; the same steps of the load's mean over one carrier period
-(CARRIER, the running mean of the last 500 ns: the 2 MHz carrier's residue taken out), en_fall_mean_step_mv
-and en_rise_mean_step_mv; the load's mean over LEVEL (5 us, two periods of the idle pattern of one
-code up and one down every 2.5 us) before EN falls, before it rises again and at the record's end,
-level_before_fall_mv, level_low_mv, level_end_mv (their differences are the steps that reach the
-audio band); pp_before_fall_mv, the load's peak-to-peak over the
-BEFORE before EN falls (at zero input, the carrier's residue that each step also holds); and for the rise, en_rise_over_mv: the highest
-vload(t) - target(t) in the window, target = RATIO * vin(t) * LOAD_SHARE the load's share of the
-ideal bridge voltage (positive: the load overshoots the signal; it holds the LC filter's own step
-overshoot, Q about 0.77, besides any wind-up pop).
-"""
+"""enable: the load's steps and levels at each EN edge, with a tone or at zero input."""
 
 import numpy as np
 
@@ -88,6 +72,11 @@ def overshoot(t, v, target, te, window=WINDOW):
 
 
 def measure(path=None):
+    """Print en_fall_step_mv, en_rise_step_mv (step of the load at each edge), the same steps of its
+    CARRIER running mean, level_before_fall_mv, level_low_mv, level_end_mv (its mean over LEVEL before
+    the fall, before the second rise and at the end), pp_before_fall_mv (over BEFORE before the fall)
+    and en_rise_over_mv: overshoot against target = RATIO * LOAD_SHARE * vin, the load's share of the
+    ideal bridge voltage."""
     d = read_wrdata(path or run_dir() / "enable.txt", ["vin", "vload", "en"])
     t, vload = d["scale"], d["vload"]
     fall, rise = edges(t, d["en"])
