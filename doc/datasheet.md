@@ -1015,9 +1015,13 @@ is the pop a listener hears.
   at 30 us.
 - meas/enable.py takes the EN edges inside the chip (at its receiver) at half its peak: exactly a
   rise, a fall and a rise. For each edge at te, over te to te + 8 us, the step is the signed extreme
-  of vload(t) - vload(te). Prints en_fall_step_mv and en_rise_step_mv; pp_before_fall_mv, the load's
-  peak-to-peak over the 2 us before EN falls (at zero input, the carrier's residue that each step
-  also holds); en_rise_over_mv, the highest vload(t) - target(t) in the window after the rise,
+  of vload(t) - vload(te). Prints en_fall_step_mv and en_rise_step_mv; en_fall_mean_step_mv and
+  en_rise_mean_step_mv, the same steps of the load's running mean over the last 500 ns (one carrier
+  period: the 2 MHz carrier's residue taken out); level_before_fall_mv, level_low_mv and
+  level_end_mv, the load's mean over the 5 us before EN falls, before it rises again and at the
+  record's end (at zero input their differences are the steps that reach the audio band: 5 us holds
+  two periods of the 400 kHz idle pattern); pp_before_fall_mv, the load's peak-to-peak over the 2 us
+  before EN falls (at zero input, the carrier's residue that each step also holds); en_rise_over_mv, the highest vload(t) - target(t) in the window after the rise,
   target = 3 vin 32/34.08, the load's share of the ideal bridge voltage (positive: the load
   overshoots the signal; it holds the LC filter's own step overshoot, Q about 0.77, besides any
   wind-up pop).
