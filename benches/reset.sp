@@ -43,7 +43,7 @@ CQN X2N 0 210f
 
 .control
 tran 0.5n 4.5u 0 0.5n
-* uniform 1 ns time steps, so that sample instants are vector indices
+* uniform 0.5 ns time steps (linearize takes the tran step), so that sample instants are vector indices
 linearize v(xlf.sp1) v(xlf.sn1) v(xlf.x1p) v(xlf.x1n) v(xlf.sp2) v(xlf.sn2) v(x2p) v(x2n)
 * summing-node and output common modes, X1 and X2 differential
 let s1 = (v(xlf.sp1) + v(xlf.sn1))/2
