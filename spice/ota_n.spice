@@ -16,8 +16,8 @@ XMNL PL NB AVSS AVSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.
 XMPL PL PL AVDD AVDD sky130_fd_pr__pfet_01v8 w=360 l=10 nf=24 ad=52.2 as=56.55 pd=367 ps=397.5
 
 * input stage
-* fixed tail, 150 uA: 15 units; the CMFB's injector returns 30 of it
-XMNT TAIL NB AVSS AVSS sky130_fd_pr__nfet_01v8 w=150 l=1 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
+* fixed tail, 180 uA: 18 units; the CMFB's injector returns 60 of it
+XMNT TAIL NB AVSS AVSS sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8
 * input pair, 60 uA each: LVT takes the 0.97-1.19 V summing node at 1.62 V; 1000 um2 against 1/f;
 * gm/Id 20
 XMN1 N1 INP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=500 l=2 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.1
@@ -53,8 +53,9 @@ XMPD1 PD1 DC1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd
 XMDD1 DC1 AVSS PD1 AVDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMPD2 PD2 DC2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMDD2 DC2 AVSS PD2 AVDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-* injector into the tail: 3 x the sense side, 30 uA at balance, 0..60 uA of range
-XMTC TAIL DC1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* injector into the tail: 6 x the sense side, 60 uA at balance, 0..120 uA of range; 3 x left the
+* output common mode 2.5 us to settle after the supply ramp against Cc (notes/ota-n-startup.md)
+XMTC TAIL DC1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
 
 * estimated wire loads
 * first-stage outputs
