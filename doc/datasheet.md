@@ -327,11 +327,11 @@ largest noise source (13.0 of 24.0 uVrms at typical) and raised OTA1's noise gai
 
 - Operating point (stb bench .op, typical / slow / fast, schematic): pair 58 / 56 / 60 uA a device,
   Vgs 0.54 / 0.59 / 0.49 V, gm1 1.33 / 1.48 / 1.22 mS (gm/Id about 20, weak to moderate inversion);
-  tail node 0.55 / 0.45 / 0.63 V (fixed sink 150 uA, 15 units of the reference, Vdsat 0.11 V);
+  tail node 0.55 / 0.45 / 0.63 V (fixed sink 180 uA, 18 units of the reference, Vdsat 0.11 V);
   first-stage outputs N1 at 1.22 / 0.85 / 1.58 V, so the pair keeps |Vds| 0.67 / 0.39 / 0.95 V;
   the loads (PMOS 360/10) have |Vds| 0.58 / 0.77 / 0.40 V against Vdsat 0.19 / 0.16 / 0.21 V; the
   second stage (pfet_01v8_lvt 240/1, 120 uA) Vsg 0.58 / 0.77 / 0.40 V, gm6 1.43 / 1.75 / 1.25 mS;
-  CMFB injector 32 / 34 / 30 uA. AVDD current 510.7 / 509.2 / 512.2 uA a cell (ota cell: 522.6).
+  CMFB injector 61 / 64 / 60 uA. AVDD current 525.4 / 523.7 / 527.1 uA a cell (ota cell: 522.6).
 - Why LVT on both sides of N1: the second stage's Vsg sets N1 = AVDD - Vsg6 and so both the pair's
   drain room at slow (a regular pfet's 1.1 V Vsg would put N1 under the tail) and the loads' room at
   fast (ff, 85 C leaves 0.40 V). Loads at L 10 rather than 20 keep Vdsat near 0.2 V under that.
@@ -344,12 +344,18 @@ largest noise source (13.0 of 24.0 uVrms at typical) and raised OTA1's noise gai
 - Frequency response: the PMOS second stage needs 240 um2 of gate for its gm6, and that gate sits
   on N1; with Cc 4.4 pF the output pole came under the crossing (pm1 20 deg at fast). Cc 7.7 pF puts
   gm1/(2 pi Cc) at about 27 MHz and the integrator loop's crossing at 26 / 49 / 21 MHz; Rz 1.43 kohm
-  puts the zero on the output pole at fast: pm1 79.4 / 72.7 / 66.0 deg, cmpm1 81.5 / 85.7 / 77.7 deg;
+  puts the zero on the output pole at fast: pm1 79.4 / 72.7 / 66.0 deg, cmpm1 75.5 / 83.8 / 68.0 deg;
   OTA1's gain at +-0.45 V a side 66.7 / 66.0 / 65.9 dB (notes/ota-n-first-cut.md). The architecture's
   GBW target, 50 MHz, is not met (signoff/pending, ota1_gbw): the model's block run reads 14.5 MHz
   of unity-gain frequency in the integrator's load at typical (22.2 MHz for the ota cell) and
   67.4 dB of gain (72.3), and carries them into the THD+N figures.
-- Crossings (stb, schematic): fast at AVDD 1.62 V, slow at 1.98 V, slow at 85 C, fast at -40 C,
+- CMFB and start-up: the injector is 6 x the sense side, 60 uA at balance and 0..120 uA of range,
+  so a rising output common mode can take the pair down to 30 uA a side. With 3 x (0..60 uA) the
+  output common mode came within 10 mV of its final value only 2.45 to 2.52 us after the start of a
+  0.5 us supply ramp, slewing out of the rail against Cc on the CMFB's range; with 6 x, 1.59 / 1.66 /
+  1.55 us at typical / slow / fast (the cell alone, AVDD and IB ramped, schematic;
+  notes/ota-n-startup.md). Output common mode 5.4 / 12.4 / 2.0 mV above VCM (stb .op).
+- Crossings (stb, schematic; with the injector at 3 x, which moves only the CMFB): fast at AVDD 1.62 V, slow at 1.98 V, slow at 85 C, fast at -40 C,
   fast at PVDD 3.0 V, slow at 3.6 V: pm1 65.9 deg or more, cmpm1 77.4 or more, OTA1's gain 63.6 dB or
   more; input CM 0.8 and 1.0 V at slow and fast (summing nodes 0.97 to 1.19 V): pm1 66.0 deg or more.
 
