@@ -8,6 +8,7 @@
 #   make layout-png draw doc/half_bridge_layout.png from the drawn half bridge
 #   make plots      the datasheet's model plots (model/plots.py); EFF=RUN_FOLDER adds doc/loss_split.png
 #   make compare    the model against a 22 us transistor run at typical (model/compare.py, finding E)
+#   make tone       the model against a 270 us transistor run of a 4 kHz tone at typical (model/tone.py)
 #   make build/model/Vtb_model   the real-number model's testbench, Verilator (model/*.sv, rtl/*.sv)
 #   make build/model/tb_model.vvp the same in Icarus Verilog
 #   make model-first-run          the model against the ideal loop, then at plausible typical values
@@ -100,3 +101,8 @@ plots: $(MERGED) build/model/Vtb_model
 .PHONY: compare
 compare: $(SO) $(MERGED) build/model/Vtb_model
 	signoff sim signoff/classd.toml compare --corner typical --out build/compare
+
+# The model against the transistors on a 4 kHz, -6 dBFS tone: one-period THD+N, code shares, mean step.
+.PHONY: tone
+tone: $(SO) $(MERGED) build/model/Vtb_model
+	signoff sim signoff/classd.toml tone --corner typical --out build/tone
