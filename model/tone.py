@@ -24,7 +24,9 @@ SETTLE = 10e-6       # s of switching before TSTART, at least
 T = model.T          # s, one sample
 COUNT = 1000         # samples in one period: 4 MHz / 4 kHz
 PERIODS = 32         # the model's periods, from TSTART
-MINUTES = 150        # the transistor run's time-out: 270 us of circuit time took about an hour
+# Give the transistor run 300 minutes: beside other work its 270 us advanced at about 1.3 us a minute,
+# past the 150 minutes first given.
+MINUTES = 300
 SHARE_LIMIT = 0.10   # a code's share, as make compare
 # Judge the mean code step within 0.08. One code wider spread moved it by 0.15 at review (0.50 on the
 # transistors, 0.65 on the model); one period of the model scatters by 0.02 (one sigma, period to period).
