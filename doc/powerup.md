@@ -13,10 +13,10 @@ and -1481.8 / +1537.0 mV, +139.1 and +138.7 mV over.
 
 ## On the circuit after INT1's noise cut
 
-The whole channel as it stands after INT1's noise cut (OTA1 the NMOS-input cell spice/ota_n.spice,
-no Rcm1; the OTA2, loop, quantizer, level shifters and PWM logic as in run 7), the drawn half
-bridge as its merged extracted netlist, every other block its schematic; the tree of commit 4daa216
-(the circuit of 6af23c6), 2026-12-21, one thread a run, beside other work on the machine.
+The whole channel as it stands after INT1's noise cut (OTA1 the NMOS-input cell spice/ota_n.spice
+with its CMFB injector at 6 x, no Rcm1; OTA2, the loop, quantizer, level shifters and PWM logic as in
+run 7), the drawn half bridge as its merged extracted netlist, every other block its schematic; the
+tree of commit 453e555, 2026-12-21, one thread a run, beside other work on the machine.
 
 Supply sequencing, EN low (finding H; benches/powerup.sp, as below):
 
@@ -24,50 +24,51 @@ Supply sequencing, EN low (finding H; benches/powerup.sp, as below):
 
 | corner | order | OUTP-OUTN peak | OUTP-OUTN mean | load peak | load mean | level-shifter output peak |
 |---|---|---|---|---|---|---|
-| slow | PVDD first | 4.59 nV | 2.2 pV | 4.7 pV | 2.1 pV | 0.94 V at 0.28 us (PVDD 1.63 V, DVDD 0) |
-| slow | PVDD last | 0.64 nV | 0.7 pV | 1.8 pV | 0.6 pV | 0.67 V at 2.20 us (PVDD 1.13 V) |
-| fast | PVDD first | 0.36 nV | 0.2 pV | 0.4 pV | 0.2 pV | 0.60 V at 0.16 us (PVDD 1.10 V, DVDD 0) |
-| fast | PVDD last | 0.13 nV | 0.04 pV | 0.09 pV | 0.04 pV | 0.43 V at 2.12 us (PVDD 0.77 V) |
+| slow | PVDD first | 4.83 nV | 2.4 pV | 5.1 pV | 2.3 pV | 0.94 V at 0.28 us (PVDD 1.63 V, DVDD 0) |
+| slow | PVDD last | 0.31 nV | 0.4 pV | 1.0 pV | 0.2 pV | 0.67 V at 2.20 us (PVDD 1.13 V) |
+| fast | PVDD first | 0.05 nV | 0.05 pV | 0.10 pV | 0.05 pV | 0.60 V at 0.16 us (PVDD 1.10 V, DVDD 0) |
+| fast | PVDD last | 0.14 nV | 0.05 pV | 0.08 pV | 0.05 pV | 0.43 V at 2.12 us (PVDD 0.77 V) |
 
-The peaks and the level-shifter times come from the runs' powerup.txt (meas/powerup.py prints the
-peaks; the times were read from the same records by a short script). Met as before: the bridge
-nodes stay together in both orders at slow and fast (under 5 nV across the bridge), and the level
-shifters' outputs rise only while PVDD is below 1.7 V and end at 0 V. The slow, PVDD-first peak
-grew from 0.13 to 4.6 nV: still nothing a speaker shows.
+The peaks come from meas/powerup.py; the level-shifter times were read from the same records
+(powerup.txt) by a short script. Met as before: the bridge nodes stay together in both orders at slow
+and fast (under 5 nV across the bridge), and the level shifters' outputs rise only while PVDD is
+below 1.7 V and end at 0 V. The slow, PVDD-first peak grew from 0.13 to 4.8 nV: still nothing a
+speaker shows.
 
 EN toggled at zero input (the pop; benches/enable.sp with its amplitude at 0): EN rises at 2 us,
 falls at 12 us, rises again at 20 us; run to 30 us.
 
     signoff sim signoff/classd.toml enable --corner typical --at amp=0 --out build/rec/enable0
 
-The run on the tree of 4daa216; its post step (meas/enable.py of commit 59d3205, which adds the
-mean figures) run again on the same run folder.
-
 | figure (typical, zero input) | value |
 |---|---|
-| en_fall_step_mv, en_rise_step_mv: the load's largest move within 8 us of the edge | +58.4, +38.7 mV |
-| pp_before_fall_mv: the load's peak-to-peak over the 2 us before EN falls | 121.8 mV |
-| en_fall_mean_step_mv, en_rise_mean_step_mv: the same moves of the load's 500 ns running mean | -41.2, +17.1 mV |
-| level_before_fall_mv, level_low_mv, level_end_mv: the load's mean over 5 us before the fall, before the second rise, at the end | -1.46, +1.53, +0.10 mV |
+| en_fall_step_mv, en_rise_step_mv: the load's largest move within 8 us of the edge | -36.5, +38.6 mV |
+| pp_before_fall_mv: the load's peak-to-peak over the 2 us before EN falls | 68.5 mV |
+| en_fall_mean_step_mv, en_rise_mean_step_mv: the same moves of the load's 500 ns running mean | -67.1, +17.0 mV |
+| level_before_fall_mv, level_low_mv, level_end_mv: the load's mean over 5 us before the fall, before the second rise, at the end | +1.57, +0.52, +0.10 mV |
 
-Reading: the raw steps hold the carrier's residue (122 mV peak-to-peak at the load at idle). With the
-carrier taken out the 500 ns mean still swings by tens of mV: at idle the loop runs a pattern of one
-code up and one down every 2.5 us (the bridge's mean over each 500 ns carrier period is 0, then
-+0.40 V, then -0.42 V, then 0 three times: a 400 kHz pattern, read from the run's vbr), which the
-150 kHz filter passes in part; EN's fall stops it mid-swing. What reaches the audio band is the step of
-the load's mean level: -1.5 mV before the fall, +1.5 mV while EN is low (the filter's ring-down), 0.1
-mV after the rise, a step of about 3 mV at each edge. The run 7 circuit idled at code 4 in every
-sample (idle bench); the 400 kHz pattern is new with the NMOS-input OTA1 (the idle bench now reads
-codes 3..5).
+Reading: the raw steps hold the carrier's residue (69 mV peak-to-peak at the load at idle). The
+loop idles at code 4 in every sample (the bridge's mean over each 500 ns carrier period is 0 within
+10 mV, read from the run's vbr). When EN falls the carrier stops and the filter rings down at its
+150 kHz corner, which the 500 ns mean still shows (-67 mV); it is out of band. What reaches the audio
+band is the step of the load's mean level: +1.6 mV before the fall, +0.5 mV while EN is low, +0.1 mV
+after the rise: about 1 mV at each edge.
+
+A first run of the same record with OTA1's CMFB injector at 3 x (tree of 4daa216, its post step
+from commit 59d3205) read -41.2 / +17.1 mV of mean steps and levels -1.5 / +1.5 / +0.1 mV, with the
+loop idling in a pattern of one code up and one down every 2.5 us (a 400 kHz pattern); that OTA1's
+output common mode was still settling when the resets opened (notes/ota-n-startup.md). The idle bench
+of that tree read codes 3..5.
 
 Enable with a -6 dBFS signal (finding I; benches/enable.sp as below), the same tree:
 
     signoff sim signoff/classd.toml enable --corner typical --out build/rec/enable6
 
-en_fall_step_mv -1492.6, en_rise_step_mv +1523.1, en_rise_over_mv +124.0 (168.3 on run 7's circuit,
-134.1 on the tree of 23cef59); the load's mean over 5 us before the fall 1422.9 mV, while EN is low
--41.2 mV (the filter's ring-down below 0), at the end 1412.5 mV. No wind-up: the load comes to the
-signal after EN rises with 124 mV over it, the LC filter's own step overshoot and the first samples.
+en_fall_step_mv -1467.1, en_rise_step_mv +1532.6, en_rise_over_mv +134.1 (168.3 on run 7's circuit,
+134.1 on the tree of 23cef59); the load's mean over 5 us before the fall 1419.8 mV, while EN is low
+-40.5 mV (the filter's ring-down below 0), at the end 1412.7 mV. No wind-up: the load comes to the
+signal after EN rises with 134 mV over it, the LC filter's own step overshoot and the first samples.
+(With the injector at 3 x: -1492.6, +1523.1, +124.0 mV.)
 
 ## Supply sequencing, EN low (finding H), on the tree of 23cef59
 
