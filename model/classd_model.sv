@@ -32,7 +32,7 @@ module classd_model (
   //              ota1_gain_db ota1_gbw_hz ota1_xmax_v   DC gain, unity-gain frequency, output limit
   //   INT2       r12_ohm rff_ohm rfb2_ohm rcm2_ohm c2_f
   //              ota2_gain_db ota2_gbw_hz ota2_xmax_v
-  //   quantizer  tbus_s tcmp_s             input bus lag, strobe to decision
+  //   quantizer  tbus_s tcmp_s             input bus lag, strobe edge to the sampling instant
   //              thr0_v .. thr7_v          trip points, differential
   //   bridge     pvdd_v rpk_pvdd_ohm rpk_pvss_ohm     board supply, package resistances
   //              tdel_s tdead_s ron_hs_ohm ron_ls_ohm vdiode_v
@@ -74,7 +74,7 @@ module classd_model (
       .gcm(1.0 / rcm2_ohm), .c(c2_f), .a0(a2), .gbw(ota2_gbw_hz), .xmax(ota2_xmax_v),
       .x(x2), .x_avg(), .vs(vs2));
 
-  // quantizer: X2 through the bus lag, decided at the strobe plus tcmp
+  // quantizer: X2 through the bus lag, sampled tcmp after the strobe edge
   quantizer u_quant (
       .step(ph_quant), .t0(t0), .t1(t1), .x2(x2), .clkc(clkc), .tbus(tbus_s), .tcmp(tcmp_s),
       .thr0(thr0_v), .thr1(thr1_v), .thr2(thr2_v), .thr3(thr3_v),

@@ -1,13 +1,16 @@
 """Block runs of the model benches: the channel's blocks simulated at the bench's own corner, and the
 model's parameters taken from them.
 
-Five decks at the corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; meas/spicerun.py), side by side:
+Seven decks at the corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; meas/spicerun.py), side by side:
   rcunit.sp   one unit resistor of Rin's geometry and one MIM of C1's geometry: every loop resistor
               scales with the unit (one res_high_po width), C2 with C1 (one MIM)
   model/ota.sp  each OTA's open-loop DC gain, unity-gain frequency and differential output limits,
               in its integrator's load
   quant.sp    the eight comparators' trip points in place on the ladder (the bus's differential
               at each decision), which are the model's thresholds
+  model/qbus.sp  the lag of the quantizer's input bus from its ports (X2) to the comparators' pins
+  model/qcmp.sp  the comparators' sampling instant after the logic's strobe edge, inputs ramping
+              at the loop's 1 mV/ns through the trip point
   pulse.sp    each half bridge's Ron (high and low side), its dead time and the delay from the
               logic's edge to the bridge node's edge
   noise.sp    the .noise estimate's spectrum at the load, for the seeded noise sequence
@@ -22,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import dcgain, pulse, quant
+from meas import dcgain, pulse, qtime, quant
 from meas.common import MeasureError, log_figures, read_wrdata
 from meas.spicerun import ROOT, deck_text, simulate
 
@@ -31,10 +34,6 @@ LOOP_FILTER = ROOT / "spice" / "loop_filter.spice"
 # bench conditions (benches/channel.inc): source, package, filter, load; the model's time step
 BENCH = {"rs_ohm": 50.0, "rpk_pvdd_ohm": 0.05, "rpk_pvss_ohm": 0.05, "lf_h": 22e-6, "rl_ohm": 1.04,
          "cf_f": 25.6e-9, "rload_ohm": 32.0, "step_s": 31.25e-9 / 8}
-# comparator delay, strobe edge to decision at 1 mV (decide bench, notes/quant-decision-time.md); fast
-# was not measured: typical's, the longer
-TCMP = {"typical": 1.0e-9, "slow": 1.9e-9, "fast": 1.0e-9}
-TBUS = 10.4e-9   # s, the quantizer's input bus: 1.58 k + OTA2's about 1 k into 4 pF (spice/quantizer.spice)
 VDIODE = 0.8     # V, a g5v0d10v5 body diode at the inductor's current
 
 
@@ -130,10 +129,11 @@ def corner():
 
 
 def block_runs(folder):
-    """Run the five block decks at the corner in folder/blocks/*; return (parameters, noise table).
+    """Run the seven block decks at the corner in folder/blocks/*; return (parameters, noise table).
     The parameters are the model's, in SI units, keyed as model/tb_model.sv reads them."""
-    name, pvdd = corner()
-    runs = {"rc": "rcunit.sp", "ota": "model/ota.sp", "quant": "quant.sp", "pulse": "pulse.sp", "noise": "noise.sp"}
+    _, pvdd = corner()
+    runs = {"rc": "rcunit.sp", "ota": "model/ota.sp", "quant": "quant.sp", "pulse": "pulse.sp", "noise": "noise.sp",
+            "qbus": "model/qbus.sp", "qcmp": "model/qcmp.sp"}
     blocks = {key: folder / "blocks" / key for key in runs}
     simulate({blocks[key]: deck_text(deck, f"{key} block run for the model") for key, deck in runs.items()},
              None, MINUTES)
@@ -147,7 +147,8 @@ def block_runs(folder):
          "rcm1_ohm": lf["lf_rcm1"] * scale, "rcm2_ohm": lf["lf_rcm2"] * scale,
          "gres_s": 1.0 / rres if rres > 0 else 0.0,
          "c1_f": c1, "c2_f": c1 * lf["lf_c2_pf"] / lf["lf_c1_pf"],
-         "tbus_s": TBUS * scale * c1 / (lf["lf_c1_pf"] * 1e-12), "tcmp_s": TCMP.get(name, max(TCMP.values())),
+         "tbus_s": qtime.bus_lag_file(blocks["qbus"] / "qbus.dat"),
+         "tcmp_s": qtime.sampling_instant(blocks["qcmp"] / "run.log"),
          "vdiode_v": VDIODE}
     p.update(ota_values(blocks["ota"] / "run.log"))
     p.update({f"thr{i}_v": v for i, v in enumerate(trip_points(blocks["quant"] / "quant.dat"))})

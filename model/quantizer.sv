@@ -5,9 +5,9 @@ module quantizer (
   input  real        t0,     // s
   input  real        t1,     // s
   input  real        x2,     // INT2 output at t1, V differential
-  input  logic       clkc,   // strobe, decisions at its rising edge plus tcmp
+  input  logic       clkc,   // strobe, decisions on the bus at its rising edge plus tcmp
   input  real        tbus,   // input bus: first-order lag, s
-  input  real        tcmp,   // strobe edge to decision, s
+  input  real        tcmp,   // strobe edge to the instant the comparators sample, s
   input  real        thr0,   // comparator i trips at thr_i (tap pair times PVDD plus its offset), V differential
   input  real        thr1,
   input  real        thr2,
