@@ -29,7 +29,8 @@ module classd_model (
   //   source     rs_ohm                    input source, per side
   //   INT1       rin_ohm rfb1_ohm rcm1_ohm c1_f    per side
   //              gres_s                    resonator conductance X2 -> INT1, 0 = none
-  //              ota1_gain_db ota1_gbw_hz ota1_xmax_v   DC gain, unity-gain frequency, output limit
+  //              ota1_gain_db ota1_gbw_hz ota1_xmax_v   DC gain, unity-gain frequency (the pole that
+  //                                        gives the integrator its lag in place), output limit
   //   INT2       r12_ohm rff_ohm rfb2_ohm rcm2_ohm c2_f
   //              ota2_gain_db ota2_gbw_hz ota2_xmax_v
   //   quantizer  tbus_s tcmp_s             input bus lag, strobe edge to the sampling instant

@@ -1,11 +1,12 @@
 """Block runs of the model benches: the channel's blocks simulated at the bench's own corner, and the
 model's parameters taken from them.
 
-Seven decks at the corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; meas/spicerun.py), side by side:
+Eight decks at the corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; meas/spicerun.py), side by side:
   rcunit.sp   one unit resistor of Rin's geometry and one MIM of C1's geometry: every loop resistor
               scales with the unit (one res_high_po width), C2 with C1 (one MIM)
-  model/ota.sp  each OTA's open-loop DC gain, unity-gain frequency and differential output limits,
-              in its integrator's load
+  model/ota.sp  each OTA's open-loop DC gain and differential output limits, in its integrator's load
+  model/intlag.sp  each integrator's lag behind its ideal ramp after a bridge edge, in the loop
+              filter; the model's OTA pole is the one that gives its integrator the same lag
   quant.sp    the eight comparators' trip points in place on the ladder (the bus's differential
               at each decision), which are the model's thresholds
   model/qbus.sp  the lag of the quantizer's input bus from its ports (X2) to the comparators' pins
@@ -25,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import dcgain, pulse, qtime, quant
+from meas import dcgain, intlag, pulse, qtime, quant
 from meas.common import MeasureError, log_figures, read_wrdata
 from meas.spicerun import ROOT, deck_text, simulate
 
@@ -56,14 +57,13 @@ def loop_values(path=LOOP_FILTER):
 
 
 def ota_values(log):
-    """OTA1 and OTA2: DC gain (dB), unity-gain frequency in the integrator's load (Hz), differential
-    output limit (V, the smaller magnitude of the two open-loop limits)."""
-    names = [f"a{i}_{k}" for i in (1, 2) for k in ("gain_db", "ugf_hz", "vmax_v", "vmin_v")]
+    """OTA1 and OTA2: DC gain (dB) and differential output limit (V, the smaller magnitude of the two
+    open-loop limits)."""
+    names = [f"a{i}_{k}" for i in (1, 2) for k in ("gain_db", "vmax_v", "vmin_v")]
     f = log_figures(log, names)
     out = {}
     for i in (1, 2):
         out[f"ota{i}_gain_db"] = f[f"a{i}_gain_db"]
-        out[f"ota{i}_gbw_hz"] = f[f"a{i}_ugf_hz"]
         out[f"ota{i}_xmax_v"] = min(abs(f[f"a{i}_vmax_v"]), abs(f[f"a{i}_vmin_v"]))
         if out[f"ota{i}_gain_db"] < 20 or out[f"ota{i}_xmax_v"] < 0.05:
             raise MeasureError(f"{log}: OTA{i} gain {out[f'ota{i}_gain_db']:.3g} dB or limit "
@@ -90,6 +90,19 @@ def trip_points(path):
     if any(b <= a for a, b in zip(trips, trips[1:])):
         print(f"{path}: trip points not in order (a bubble-prone quantizer): {trips}")
     return trips
+
+
+def ota_poles(path, p):
+    """ota1_gbw_hz and ota2_gbw_hz: the OTA pole that gives each of the model's integrators the lag
+    its transistors show in intlag.dat, with the loop's values and OTA gains of p (model keys)."""
+    values = {"rin": p["rin_ohm"], "rfb1": p["rfb1_ohm"], "c1": p["c1_f"], "r12": p["r12_ohm"],
+              "rff": p["rff_ohm"], "rfb2": p["rfb2_ohm"], "c2": p["c2_f"],
+              "rres": 1.0 / p["gres_s"] if p["gres_s"] > 0 else 0.0}
+    tau1, tau2 = intlag.integrator_lags(path, values)
+    gt1 = 1 / p["rin_ohm"] + 1 / p["rfb1_ohm"] + p["gres_s"] + 1 / p["rcm1_ohm"]
+    gt2 = 1 / p["r12_ohm"] + 1 / p["rff_ohm"] + 1 / p["rfb2_ohm"] + 1 / p["rcm2_ohm"]
+    return {"ota1_gbw_hz": intlag.pole_for_lag(tau1, p["c1_f"], gt1, 10 ** (p["ota1_gain_db"] / 20)),
+            "ota2_gbw_hz": intlag.pole_for_lag(tau2, p["c2_f"], gt2, 10 ** (p["ota2_gain_db"] / 20))}
 
 
 def bridge_values(folder):
@@ -129,11 +142,11 @@ def corner():
 
 
 def block_runs(folder):
-    """Run the seven block decks at the corner in folder/blocks/*; return (parameters, noise table).
+    """Run the eight block decks at the corner in folder/blocks/*; return (parameters, noise table).
     The parameters are the model's, in SI units, keyed as model/tb_model.sv reads them."""
     _, pvdd = corner()
     runs = {"rc": "rcunit.sp", "ota": "model/ota.sp", "quant": "quant.sp", "pulse": "pulse.sp", "noise": "noise.sp",
-            "qbus": "model/qbus.sp", "qcmp": "model/qcmp.sp"}
+            "qbus": "model/qbus.sp", "qcmp": "model/qcmp.sp", "intlag": "model/intlag.sp"}
     blocks = {key: folder / "blocks" / key for key in runs}
     simulate({blocks[key]: deck_text(deck, f"{key} block run for the model") for key, deck in runs.items()},
              None, MINUTES)
@@ -151,6 +164,7 @@ def block_runs(folder):
          "tcmp_s": qtime.sampling_instant(blocks["qcmp"] / "run.log"),
          "vdiode_v": VDIODE}
     p.update(ota_values(blocks["ota"] / "run.log"))
+    p.update(ota_poles(blocks["intlag"] / "intlag.dat", p))
     p.update({f"thr{i}_v": v for i, v in enumerate(trip_points(blocks["quant"] / "quant.dat"))})
     p.update(bridge_values(blocks["pulse"]))
     return p, noise_table(blocks["noise"] / "noise_spectra.txt")
