@@ -49,7 +49,7 @@ stake), low (a statement or a record).
      - A model with NRZ feedback and no swing limits agrees on DC gain while the transistors overload
      - medium
      - The real-number model (model/, SystemVerilog) carries the slot-timed DS-PWM waveform (rtl/pwm_gen.sv itself), the strobe and the comparators' delay, the bus lag, each half bridge's delay, dead time, Ron and package, and both OTAs' gain, pole and output limit, all from block runs at the bench's corner (model/params.py)
-     - `make compare` (model/compare.py, typical, 22 us transistor runs with the extracted bridge against the model): code shares within 0.03 at idle and +0.5 V, X1 peak 0.212 / 0.254 V and 0.374 / 0.395 V, X2 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors), 0 mismatches (notes/compare-peaks-at-strobes.md; on the tree of 6b57302, before the resonator); on the final circuit (tree of 72bee34) one mismatch: code 6 takes 0.603 of the samples at +0.5 V on the model against 0.712 on transistors, the peaks within 16 %, its cause not found (notes/compare-final-code-share.md); the model_dc_gain row, run 7: agree_pct -0.03 / -0.15, -0.09 / -0.06, +0.33 / +0.09 % at typical / slow / fast
+     - `make compare` (model/compare.py, typical, 22 us transistor runs with the extracted bridge against the model): code shares within 0.03 at idle and +0.5 V, X1 peak 0.212 / 0.254 V and 0.374 / 0.395 V, X2 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors), 0 mismatches (notes/compare-peaks-at-strobes.md; on the tree of 6b57302, before the resonator); on the final circuit (tree of 72bee34) one mismatch: code 6 took 0.603 of the samples at +0.5 V on the model against 0.712 on transistors, the peaks within 16 %; with the bus lag, the comparators' decision instant and the OTA poles from block runs (510a8c6; notes/compare-final-code-share.md) 0 mismatches at typical and fast, the +0.5 V window's figures depending on the integrators' state at the reset's release; the model_dc_gain row, run 7: agree_pct -0.03 / -0.15, -0.09 / -0.06, +0.33 / +0.09 % at typical / slow / fast
    * - F
      - Supply crossings move the loop; a ratiometric ladder fails the offset row
      - Ladder on AVDD moves the thresholds 31-44 mV at +-10% AVDD

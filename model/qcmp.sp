@@ -5,9 +5,10 @@ qcmp: the comparators' sampling instant, from the strobe's source edge to the mo
 * the decision to change, found by bisection within 8 ns / 2^8 = 31 ps. A rising and a falling ramp
 * on the same comparator cancel a static trip error (a trip dV off the taps moves the two by
 * -dV/slope and +dV/slope). meas/qtime.py takes their mean.
-* The loop's bus moves 0.4 to 1.1 mV/ns at its strobes (10th to 90th percentile, the typical
-* channel at +0.5 V): the ramp crosses the trip at the sampling instant and overdrives the latch by
-* 1 mV a ns after it, as the loop's decisions nearest a threshold do.
+* The loop's bus moves 0.43 mV/ns at its strobes (median; 1.07 mV/ns at the 90th percentile, 1.19
+* at most: the typical channel at +0.5 V, 225 strobes): the ramp crosses the trip at the sampling
+* instant and overdrives the latch by 1 mV a ns after it, as the loop's decisions nearest a
+* threshold do.
 * Inputs and taps from ideal sources at the pins: the bus's lag and the taps' kick are the
 * quantizer's, measured in place by model/qbus.sp and the quant bench.
 

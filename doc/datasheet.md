@@ -219,8 +219,18 @@ The model against the transistors (`make compare`, typical, on the tree of 6b573
 resonator): code shares within 0.03 at idle and at +0.5 V, X1 peaks 0.212 / 0.254 V and 0.374 /
 0.395 V, X2 peaks 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors). On the final circuit
 (`make compare` on the tree of 72bee34, run 7's circuit): X1 peaks 0.236 / 0.279 V and 0.429 / 0.447 V, X2 0.107 / 0.117 V and 0.426 / 0.405 V,
-idle code 4 on both, but at +0.5 V code 6 takes 0.603 of the samples on the model against 0.712 on
-the transistors: one mismatch over the 0.10 limit, its cause not found (notes/compare-final-code-share.md).
+idle code 4 on both, but at +0.5 V code 6 took 0.603 of the samples on the model against 0.712 on
+the transistors, one mismatch over the 0.10 limit. Its causes (notes/compare-final-code-share.md):
+the model's quantizer bus lag (10.4 ns against the 6.55 ns the bus shows behind X2), its decision
+instant (1.0 ns against 0.70 ns), OTA1's pole (22.2 MHz, open loop into a grounded capacitor, against
+40.9 MHz for INT1's lag in place), and a window that starts inside the start-up, where the
+73-sample figures depend on the integrators' state at the reset's release. Since 510a8c6 the model
+takes the three from block runs at its corner (model/qbus.sp, model/qcmp.sp, model/intlag.sp); the
+model rows' figures above are from run 7, before that change. `make compare` on 510a8c6 (schematic,
+extracted bridge): 0 mismatches at typical (+0.5 V code 6 0.630 / 0.712, X1 0.439 / 0.447 V, X2
+0.421 / 0.405 V; idle X1 0.244 / 0.279 V) and at fast (+0.5 V code 6 0.589 / 0.493, X1 0.448 / 0.586 V,
+X2 0.445 / 0.451 V; idle X1 0.420 / 0.475 V), model / transistors. The model's X1 has no spike at the
+bridge edges, so its X1 peaks read low (notes/model-x1-edge-spike.md).
 
 What was not run: THD+N on transistors (too long a record; the model carries it); noise in a
 switching transient (ngspice has no periodic noise analysis and its devices are silent in a
@@ -404,10 +414,14 @@ thermometer code k = sum D_i rises with X2. Decisions on the rising edge of CLKC
   and the same RC for each gate it feeds: taps 1 pF each (500 fF a gate; 14 to 31 fC give 28 to
   62 mV, tau 9 to 13 ns, settled before the next strobe; against a PVDD spike the 37 kohm top
   segment and 1 pF make a 37 ns low-pass); VCM2 2 pF; the signal bus BP/BN 4 pF behind 1.58 kohm
-  (1.5 ladder units), which with OTA2's output resistance (about 1 kohm) gives 2.6 kohm, a tap's
-  over four: tau 10.4 ns like the taps. Its cost is a 10.4 ns first-order lag between X2 and the
-  comparators (a 15 MHz pole, 7 degrees at the 2 MHz carrier), which the loop design includes
-  (notes/quant-bus-lag-ripple.md). MIM in all 18 pF, 9000 um2.
+  (1.5 ladder units), designed with OTA2's output resistance (about 1 kohm) for 2.6 kohm, a tap's
+  over four, and tau 10.4 ns like the taps. In the channel C2's feedback holds OTA2's output, and
+  the bus follows X2 6.55 ns late at typical and 5.18 ns at fast (model/qbus.sp, schematic; 6.75 ns
+  fitted on a 60 us whole-channel run at typical, notes/compare-final-code-share.md): a first-order
+  lag between X2 and the comparators (a 24 MHz pole at typical), which the loop design took as 11 ns
+  (notes/quant-bus-lag-ripple.md; model/loop_design.py not run again with the measured lag). The
+  comparators decide on their input 0.70 ns (typical) and 0.51 ns (fast) after the strobe's source
+  edge (model/qcmp.sp, schematic). MIM in all 18 pF, 9000 um2.
 - In the channel the quantizer's bus common mode is OTA2's output common mode; the comparators trip
   at their taps only while both sides share it (notes/quant-in-channel-decisions.md).
 
