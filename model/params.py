@@ -1,13 +1,17 @@
 """Block runs of the model benches: the channel's blocks simulated at the bench's own corner, and the
 model's parameters taken from them.
 
-Five decks at the corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; meas/spicerun.py), side by side:
+Eight decks at the corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; meas/spicerun.py), side by side:
   rcunit.sp   one unit resistor of Rin's geometry and one MIM of C1's geometry: every loop resistor
               scales with the unit (one res_high_po width), C2 with C1 (one MIM)
-  model/ota.sp  each OTA's open-loop DC gain, unity-gain frequency and differential output limits,
-              in its integrator's load
+  model/ota.sp  each OTA's open-loop DC gain and differential output limits, in its integrator's load
+  model/intlag.sp  each integrator's lag behind its ideal ramp after a bridge edge, in the loop
+              filter; the model's OTA pole is the one that gives its integrator the same lag
   quant.sp    the eight comparators' trip points in place on the ladder (the bus's differential
               at each decision), which are the model's thresholds
+  model/qbus.sp  the lag of the quantizer's input bus from its ports (X2) to the comparators' pins
+  model/qcmp.sp  the comparators' sampling instant after the logic's strobe edge, inputs ramping
+              at the loop's 1 mV/ns through the trip point
   pulse.sp    each half bridge's Ron (high and low side), its dead time and the delay from the
               logic's edge to the bridge node's edge
   noise.sp    the .noise estimate's spectrum at the load, for the seeded noise sequence
@@ -22,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import dcgain, pulse, quant
+from meas import dcgain, intlag, pulse, qtime, quant
 from meas.common import MeasureError, log_figures, read_wrdata
 from meas.spicerun import ROOT, deck_text, simulate
 
@@ -31,10 +35,6 @@ LOOP_FILTER = ROOT / "spice" / "loop_filter.spice"
 # bench conditions (benches/channel.inc): source, package, filter, load; the model's time step
 BENCH = {"rs_ohm": 50.0, "rpk_pvdd_ohm": 0.05, "rpk_pvss_ohm": 0.05, "lf_h": 22e-6, "rl_ohm": 1.04,
          "cf_f": 25.6e-9, "rload_ohm": 32.0, "step_s": 31.25e-9 / 8}
-# comparator delay, strobe edge to decision at 1 mV (decide bench, notes/quant-decision-time.md); fast
-# was not measured: typical's, the longer
-TCMP = {"typical": 1.0e-9, "slow": 1.9e-9, "fast": 1.0e-9}
-TBUS = 10.4e-9   # s, the quantizer's input bus: 1.58 k + OTA2's about 1 k into 4 pF (spice/quantizer.spice)
 VDIODE = 0.8     # V, a g5v0d10v5 body diode at the inductor's current
 
 
@@ -57,14 +57,13 @@ def loop_values(path=LOOP_FILTER):
 
 
 def ota_values(log):
-    """OTA1 and OTA2: DC gain (dB), unity-gain frequency in the integrator's load (Hz), differential
-    output limit (V, the smaller magnitude of the two open-loop limits)."""
-    names = [f"a{i}_{k}" for i in (1, 2) for k in ("gain_db", "ugf_hz", "vmax_v", "vmin_v")]
+    """OTA1 and OTA2: DC gain (dB) and differential output limit (V, the smaller magnitude of the two
+    open-loop limits)."""
+    names = [f"a{i}_{k}" for i in (1, 2) for k in ("gain_db", "vmax_v", "vmin_v")]
     f = log_figures(log, names)
     out = {}
     for i in (1, 2):
         out[f"ota{i}_gain_db"] = f[f"a{i}_gain_db"]
-        out[f"ota{i}_gbw_hz"] = f[f"a{i}_ugf_hz"]
         out[f"ota{i}_xmax_v"] = min(abs(f[f"a{i}_vmax_v"]), abs(f[f"a{i}_vmin_v"]))
         if out[f"ota{i}_gain_db"] < 20 or out[f"ota{i}_xmax_v"] < 0.05:
             raise MeasureError(f"{log}: OTA{i} gain {out[f'ota{i}_gain_db']:.3g} dB or limit "
@@ -91,6 +90,19 @@ def trip_points(path):
     if any(b <= a for a, b in zip(trips, trips[1:])):
         print(f"{path}: trip points not in order (a bubble-prone quantizer): {trips}")
     return trips
+
+
+def ota_poles(path, p):
+    """ota1_gbw_hz and ota2_gbw_hz: the OTA pole that gives each of the model's integrators the lag
+    its transistors show in intlag.dat, with the loop's values and OTA gains of p (model keys)."""
+    values = {"rin": p["rin_ohm"], "rfb1": p["rfb1_ohm"], "c1": p["c1_f"], "r12": p["r12_ohm"],
+              "rff": p["rff_ohm"], "rfb2": p["rfb2_ohm"], "c2": p["c2_f"],
+              "rres": 1.0 / p["gres_s"] if p["gres_s"] > 0 else 0.0}
+    tau1, tau2 = intlag.integrator_lags(path, values)
+    gt1 = 1 / p["rin_ohm"] + 1 / p["rfb1_ohm"] + p["gres_s"]
+    gt2 = 1 / p["r12_ohm"] + 1 / p["rff_ohm"] + 1 / p["rfb2_ohm"] + 1 / p["rcm2_ohm"]
+    return {"ota1_gbw_hz": intlag.pole_for_lag(tau1, p["c1_f"], gt1, 10 ** (p["ota1_gain_db"] / 20)),
+            "ota2_gbw_hz": intlag.pole_for_lag(tau2, p["c2_f"], gt2, 10 ** (p["ota2_gain_db"] / 20))}
 
 
 def bridge_values(folder):
@@ -130,10 +142,11 @@ def corner():
 
 
 def block_runs(folder):
-    """Run the five block decks at the corner in folder/blocks/*; return (parameters, noise table).
+    """Run the eight block decks at the corner in folder/blocks/*; return (parameters, noise table).
     The parameters are the model's, in SI units, keyed as model/tb_model.sv reads them."""
-    name, pvdd = corner()
-    runs = {"rc": "rcunit.sp", "ota": "model/ota.sp", "quant": "quant.sp", "pulse": "pulse.sp", "noise": "noise.sp"}
+    _, pvdd = corner()
+    runs = {"rc": "rcunit.sp", "ota": "model/ota.sp", "quant": "quant.sp", "pulse": "pulse.sp", "noise": "noise.sp",
+            "qbus": "model/qbus.sp", "qcmp": "model/qcmp.sp", "intlag": "model/intlag.sp"}
     blocks = {key: folder / "blocks" / key for key in runs}
     simulate({blocks[key]: deck_text(deck, f"{key} block run for the model") for key, deck in runs.items()},
              None, MINUTES)
@@ -147,9 +160,11 @@ def block_runs(folder):
          "rcm2_ohm": lf["lf_rcm2"] * scale,
          "gres_s": 1.0 / rres if rres > 0 else 0.0,
          "c1_f": c1, "c2_f": c1 * lf["lf_c2_pf"] / lf["lf_c1_pf"],
-         "tbus_s": TBUS * scale * c1 / (lf["lf_c1_pf"] * 1e-12), "tcmp_s": TCMP.get(name, max(TCMP.values())),
+         "tbus_s": qtime.bus_lag_file(blocks["qbus"] / "qbus.dat"),
+         "tcmp_s": qtime.sampling_instant(blocks["qcmp"] / "run.log"),
          "vdiode_v": VDIODE}
     p.update(ota_values(blocks["ota"] / "run.log"))
+    p.update(ota_poles(blocks["intlag"] / "intlag.dat", p))
     p.update({f"thr{i}_v": v for i, v in enumerate(trip_points(blocks["quant"] / "quant.dat"))})
     p.update(bridge_values(blocks["pulse"]))
     return p, noise_table(blocks["noise"] / "noise_spectra.txt")
