@@ -968,9 +968,10 @@ under it.
 
 make compare's record of the model against the transistors at one corner (design-review finding E):
 side by side, the model's block runs and the whole channel on transistors, benches/dcgain.sp run to
-22 us at idle (0 V) and at +0.5 V (the -6 dBFS peak, held: a 20 us run spans 2 % of a 1 kHz period);
-then the model at the same inputs with the block runs' parameters. For each input, over the samples
-from 1 us after switching starts: the code histogram (codes read from the comparators' outputs after
+26 us at idle (0 V) and at +0.5 V (the -6 dBFS peak, held: the run spans 2.4 % of a 1 kHz period);
+then the model at the same inputs with the block runs' parameters. For each input, over the 72
+samples from 5.5 us after switching starts (about 8 us; before it the samples hold the start from
+the integrators' release state, which the model, reset to zero, does not carry): the code histogram (codes read from the comparators' outputs after
 each strobe; the model's decided codes) and the X1 and X2 peaks, printed side by side, with a line
 'MISMATCH ...' wherever they part by more than the limits (0.10 of a code's share, 25 % of an X1 or
 X2 peak); a mismatch is recorded in notes/.
