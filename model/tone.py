@@ -24,12 +24,13 @@ SETTLE = 10e-6       # s of switching before TSTART, at least
 T = model.T          # s, one sample
 COUNT = 1000         # samples in one period: 4 MHz / 4 kHz
 PERIODS = 32         # the model's periods, from TSTART
-# Give the transistor run 300 minutes: beside other work its 270 us advanced at about 1.3 us a minute,
-# past the 150 minutes first given.
+# Give the transistor run 300 minutes: beside other work its 270 us took 148 minutes (1.8 us a minute),
+# within 2 minutes of the 150 first given (notes/tone-run-time.md).
 MINUTES = 300
 SHARE_LIMIT = 0.10   # a code's share, as make compare
 # Judge the mean code step within 0.08. One code wider spread moved it by 0.15 at review (0.50 on the
-# transistors, 0.65 on the model); one period of the model scatters by 0.02 (one sigma, period to period).
+# transistors, 0.65 on the model); one period of the model scatters by 0.019 (one sigma over its 32
+# periods at typical, doc/tone.md), so 0.08 is about 4 sigma of the transistors' one period.
 STEP_LIMIT = 0.08
 
 
