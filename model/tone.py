@@ -109,10 +109,10 @@ def run():
     """The runs in $SIGNOFF_DIR, then the measurement; with --from FOLDER, the measurement alone on
     the runs that an earlier bench left in FOLDER (the model is run again)."""
     if len(sys.argv) == 3 and sys.argv[1] == "--from":
-        folder = Path(sys.argv[2])
+        folder = Path(sys.argv[2]).resolve()
         print(f"measured again from the runs in {folder}")
     elif len(sys.argv) == 1:
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
         run_beside(folder)
     else:
         raise MeasureError("usage: model/tone.py [--from FOLDER]")

@@ -49,7 +49,10 @@ The model's periods, in order (dB): -86.7 -83.8 -77.4 -78.9 -94.7 -83.7 -83.2 -8
 -85.4 -87.9 -84.2 -84.3 -81.0 -89.0 -90.2 -89.7 -91.6 -83.7 -92.3 -83.3 -87.2 -87.6 -87.3 -88.4 -84.6
 -86.8 -77.8 -78.1 -91.1.
 
-The bench printed `thdn_inside = 1` and `mismatches = 0`.
+The bench printed `thdn_inside = 1` and `mismatches = 0`. The measurement again on the same runs
+with the later code (`python3 model/tone.py --from build/tone/spec/tone/typical`, which reruns the
+model; commit after 3a3c75d, whose only change to model/tone.py is the folder made absolute) printed
+the same lines.
 
 ## Reading
 
