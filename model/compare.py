@@ -16,11 +16,13 @@ from meas.signal import strobe_edges, switching_start  # noqa: E402
 from model import params, run as model  # noqa: E402
 
 INPUTS = {"idle": 0.0, "peak": 0.5}
-# Start the window 5.5 us after switching starts (8 us): before it the samples hold the start from the
-# integrators' release state, which the model does not carry (notes/compare-final-code-share.md).
-TSTOP = 26e-6       # s: 72 samples in the window
+# Raise EN 3.5 us after the supply ramp starts, as the datasheet asks (2.5 us or more after the
+# supplies), and start the window 5.5 us after switching starts: with EN at 2 us the OTAs were still
+# settling, and the transistors left X1 with an offset that drove a limit cycle at idle, a start the
+# model does not carry (notes/compare-final-code-share.md).
+TSTOP = 27.5e-6     # s: 72 samples in the window
 SETTLE = 5.5e-6     # s after switching starts
-TEN = 2e-6
+TEN = 3.5e-6
 START = 0.55e-6     # s from EN to switching: two synchronising flops and two samples
 MINUTES = 40
 HIST_LIMIT = 0.10   # largest difference of a code's share
@@ -57,7 +59,7 @@ def histogram(codes):
 def run():
     """Block runs and transistor runs side by side, then the model; prints both and the mismatches."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    p, _ = params.block_runs_beside(folder, params.channel_texts(folder, INPUTS, TSTOP, "compare"), MINUTES)
+    p, _ = params.block_runs_beside(folder, params.channel_texts(folder, INPUTS, TSTOP, "compare", TEN), MINUTES)
     params.write_params(p, folder / "model.params")
     mismatches = 0
     for name, vdiff in INPUTS.items():

@@ -170,11 +170,13 @@ def block_runs(folder):
     return p, noise_table(blocks["noise"] / "noise_spectra.txt")
 
 
-def channel_texts(folder, inputs, tstop, title):
-    """benches/dcgain.sp cut to tstop at each input {name: vdiff}: {run folder: deck text}."""
+def channel_texts(folder, inputs, tstop, title, ten=None):
+    """benches/dcgain.sp cut to tstop at each input {name: vdiff}, EN at ten (s) if given, else the
+    deck's: {run folder: deck text}."""
     texts = {}
     for name, vdiff in inputs.items():
-        text = deck_text("dcgain.sp", f"{title}: transistors at vdiff = {vdiff} V", {"vdiff": vdiff})
+        values = {"vdiff": vdiff} if ten is None else {"vdiff": vdiff, "ten": f"{ten * 1e6:g}u"}
+        text = deck_text("dcgain.sp", f"{title}: transistors at vdiff = {vdiff} V", values)
         cut = text.replace(".tran 0.5n 18u 0 5n", f".tran 0.5n {tstop * 1e6:g}u 0 5n")
         if cut == text:
             raise MeasureError("benches/dcgain.sp has no '.tran 0.5n 18u 0 5n' line to cut")
