@@ -1,20 +1,4 @@
-"""Each integrator's lag behind its ideal ramp after a bridge edge (model/intlag.sp), and the OTA pole
-that gives the model's integrator the same lag.
-
-An ideal integrator follows dx/dt = s(t), its slope from the branch equations of the loop filter:
-  INT1  s1 = Vin/(Rin C1) - Vbr/(Rfb1 C1) - X2/(Rres C1)
-  INT2  s2 = X1/(R12 C2) + Vin/(Rff C2) - Vbr/(Rfb2 C2)
-with the other integrator's actual output in it. The excess e = x - x(0) - integral of s steps at
-each bridge edge by -tau ds for an integrator that lags its ideal ramp by tau (ds the step of the
-ideal slope there). Lines fitted to e and to s on a window before and one after each edge, both
-taken at the edge, give de and ds; tau = -de / ds. An offset tilts e but moves both lines alike,
-so it drops out.
-
-The model's integrator (model/integrator.sv: summing node at the OTA's input, OTA x = -a(s) vs with
-a(s) = a0 / (1 + s a0 / wt), conductance gt from the summing node) answers a step of its input
-current by a ramp of 1/A the ideal slope, delayed by B/A, with A = C (1 + 1/a0) + gt/wt and
-B = C/wt; read as above it lags tau = (B/A)(C/A) = C^2 / (wt A^2). pole_for_lag solves this for wt.
-"""
+"""intlag: each integrator's lag behind its ideal ramp, and the OTA pole that gives the model the same."""
 
 import numpy as np
 
@@ -27,7 +11,8 @@ NAMES = ["vin", "vbr", "x1", "x2"]
 
 
 def ideal_slopes(vin, vbr, x1, x2, v):
-    """(s1, s2) in V/s by the branch equations above; v holds rin, rfb1, rres (0 for none), c1, r12,
+    """(s1, s2) in V/s by the loop filter's branch equations, s1 = Vin/(Rin C1) - Vbr/(Rfb1 C1) - X2/(Rres C1),
+    s2 = X1/(R12 C2) + Vin/(Rff C2) - Vbr/(Rfb2 C2); v holds rin, rfb1, rres (0 for none), c1, r12,
     rff, rfb2, c2 in ohm and F."""
     gres = 1.0 / v["rres"] if v["rres"] > 0 else 0.0
     s1 = vin / (v["rin"] * v["c1"]) - vbr / (v["rfb1"] * v["c1"]) - gres * x2 / v["c1"]

@@ -1,15 +1,4 @@
-"""The quantizer's timing for the model: the input bus's lag (model/qbus.sp) and the comparators'
-sampling instant (model/qcmp.sp).
-
-The bus lag: a first-order lag tau driven by a ramp of slope s settles to pin(t) = port(t - tau), so
-port - pin = s tau. qbus.dat holds the strobe at the comparators' clock pins and the differential
-port and pin voltages; the lag is taken over a window just before the first strobe, clear of its
-kickback.
-
-The sampling instant: qcmp.sp bisects, for each of its comparators and ramp directions, the time at
-which a ramp through the comparator's trip point must cross it for the decision to change, from
-the strobe's source edge; it prints tsample_<name>_ns for each. The model takes their mean.
-"""
+"""qtime: the quantizer's timing for the model, the input bus's lag and the comparators' sampling instant."""
 
 import numpy as np
 

@@ -1,18 +1,7 @@
-"""requant: the model's quantizer run on a transistor record's own X2, against the transistors' decisions.
+"""requant: the model's quantizer on a transistor record's own X2, a diagnosis.
 
-A diagnosis, not a bench figure: if the model's quantizer is right, it decides as the comparators did
-from the same X2, and a difference between model and transistors lies upstream (the integrators).
-At each rising strobe edge t_s (CLKC at half its peak) the model's bus, X2 through a first-order lag
-tbus (exact for the record's piecewise-linear X2), is read at t_s + tcmp and counted against the
-thresholds thr0..thr7; the transistors' code is the count of dq0..dq7 read DECIDE after t_s (as
-meas/dcgain.py reads it). The model's tcmp runs from the logic's strobe edge, the record's strobe is
-CLKC at the comparators, a few hundred ps later: the difference is within the bus's slope times that.
-
-Usage: python3 -m meas.requant RECORD PARAMS [START_US]
-RECORD: dcgain.txt of a whole-channel run (vin vbr x1 x2 clkc dq0..dq7); PARAMS: the model.params
-of the same corner (tbus_s, tcmp_s, thr0_v..thr7_v). Prints the strobes compared from START_US after
-switching starts (default 1), the count that differ, and each difference with the bus's margin to
-its nearest threshold.
+Usage: python3 -m meas.requant RECORD PARAMS [START_US] (RECORD a whole-channel dcgain.txt, PARAMS its
+corner's model.params).
 """
 
 import sys
@@ -78,6 +67,8 @@ def compare(data, tbus, tcmp, thresholds, start):
 
 
 def run():
+    """Print the strobes compared, the count whose codes differ and each difference with the bus's
+    margin to its nearest threshold."""
     if len(sys.argv) not in (3, 4):
         raise MeasureError("usage: python3 -m meas.requant RECORD PARAMS [START_US]")
     start = float(sys.argv[3]) * 1e-6 if len(sys.argv) == 4 else 1e-6

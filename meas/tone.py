@@ -1,4 +1,4 @@
-"""Tone readings of one period"""
+"""tone: one period of a tone, read alike from the transistors and the model."""
 
 import math
 

@@ -1,11 +1,4 @@
 intlag: each integrator's lag behind its ideal ramp after a bridge edge, the loop filter as in the channel (resets open), bridge nodes switching 0 to pvdd in idle code 4 (2 MHz, 1 ns edges), input at 0.9 V common mode, X2 into the quantizer, AVDD = vdd
-* A block run of the model (model/params.py): the model's integrators carry their OTA as one pole,
-* and meas/intlag.py takes for each the pole that gives the model's integrator the lag its
-* transistors show here, in their own network: C1 and C2 as feedback, the summing nodes' devices,
-* resistors and wires, OTA1 loaded by R12, OTA2 by the quantizer's bus. The OTA's open-loop
-* crossing with its capacitor as a grounded load (model/ota.sp) is not that pole: in the
-* integrator the capacitor's far end is the OTA's own input. Written for meas/intlag.py
-* (intlag.dat): the input, the bridge's differential voltage, X1 and X2.
 
 .include $ROOT/spice/loop_filter.spice
 .include $ROOT/spice/quantizer.spice

@@ -1,10 +1,5 @@
 qbus: lag of the quantizer's input bus from its ports to the comparators' pins at a strobe, differential ramp of 1 mV/ns about VCM2, the quantizer in place, strobe 4 MHz, AVDD = DVDD = vdd, PVDD = pvdd
-* A block run of the model (model/params.py): the model's quantizer puts a first-order lag tbus_s
-* between X2 and its comparators. Written for meas/qtime.py (qbus.dat): the strobe at the
-* comparators' clock pins, the ports INP/INN and the pins BP/BN; the lag is their difference over
-* the ramp's slope just before the strobe.
-* The ports are driven by ideal sources: in the channel they are OTA2's outputs, the integrator's
-* output node that the model's X2 stands for (its feedback through C2 holds that node).
+* Drive the ports from ideal sources: in the channel they are OTA2's outputs, which C2's feedback holds.
 
 .include $ROOT/spice/quantizer.spice
 

@@ -1,16 +1,5 @@
 qcmp: the comparators' sampling instant, from the strobe's source edge to the moment whose input they decide on, inputs ramping at 1 mV/ns through the trip point, comparators 4 and 6 rising and falling, AVDD = DVDD = vdd, PVDD = pvdd
-* A block run of the model (model/params.py): the model's quantizer decides on the bus tcmp_s after
-* the logic's strobe edge. Prints tsample_<c>_<dir>_ns (c = c4, c6; dir = rise, fall): the time, from
-* the strobe source's edge at half of vdd, at which the input must cross the comparator's taps for
-* the decision to change, found by bisection within 8 ns / 2^8 = 31 ps. A rising and a falling ramp
-* on the same comparator cancel a static trip error (a trip dV off the taps moves the two by
-* -dV/slope and +dV/slope). meas/qtime.py takes their mean.
-* The loop's bus moves 0.43 mV/ns at its strobes (median; 1.07 mV/ns at the 90th percentile, 1.19
-* at most: the typical channel at +0.5 V, 225 strobes): the ramp crosses the trip at the sampling
-* instant and overdrives the latch by 1 mV a ns after it, as the loop's decisions nearest a
-* threshold do.
-* Inputs and taps from ideal sources at the pins: the bus's lag and the taps' kick are the
-* quantizer's, measured in place by model/qbus.sp and the quant bench.
+* Ramp 1 mV/ns, as the loop's bus at its strobes (median 0.43, at most 1.19 mV/ns).
 
 * supplies
 VAVDD AVDD 0 {vdd}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""tone bench: model against transistors on a tone"""
+"""tone bench: the model against the transistors on a 4 kHz tone."""
 
 import os
 import sys

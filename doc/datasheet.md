@@ -875,13 +875,31 @@ extracted bridge, at typical.
 THD+N at the load of a 1 kHz tone at -6 dBFS, 20 Hz to 20 kHz, on the real-number model with this
 corner's block parameters and the .noise estimate added, at the three corners.
 
-- Block runs (model/params.py): five decks at the bench's corner, side by side: rcunit.sp (the unit
+- Block runs (model/params.py): eight decks at the bench's corner, side by side: rcunit.sp (the unit
   resistor and MIM: every loop resistor scales with the unit, one res_high_po width, and C2 with C1,
   one MIM); model/ota.sp; quant.sp (the eight comparators' trip points in place on the ladder, the
   bus's differential at each decision, which are the model's thresholds); pulse.sp (each half
   bridge's Ron, high and low side, its dead time and the delay from the logic's edge to the bridge
-  node's edge); noise.sp (the .noise spectrum at the load, for the seeded noise sequence). The
-  parameter file and the noise table are written in the bench's own folder.
+  node's edge); noise.sp (the .noise spectrum at the load, for the seeded noise sequence);
+  model/qbus.sp, model/qcmp.sp and model/intlag.sp (below). The parameter file and the noise table
+  are written in the bench's own folder.
+- model/qbus.sp: the quantizer in place, its ports driven by a differential ramp of 1 mV/ns about
+  VCM2 from ideal sources (in the channel they are OTA2's outputs, which C2's feedback holds), the
+  strobe at 4 MHz; meas/qtime.py reads the bus's lag from the ports to the comparators' pins, tbus =
+  (port - pin) / slope just before the first strobe: the model's tbus_s (6.55 ns at typical).
+- model/qcmp.sp: comparators 4 and 6 with their inputs ramping at 1 mV/ns through the trip point,
+  rising and falling (the loop's bus moves 0.43 mV/ns at its strobes, median, 1.19 at most); a
+  bisection within 8 ns / 2^8 finds the time from the strobe's source edge at which the input must
+  cross the taps for the decision to change (tsample_c4_rise_ns and the others); a rising and a
+  falling ramp cancel a static trip error, and meas/qtime.py takes their mean: the model's tcmp_s,
+  the comparators' sampling instant (0.70 ns at typical), not their output delay.
+- model/intlag.sp: the loop filter as in the channel, resets open, the bridge nodes switching 0 to
+  PVDD in idle code 4 (2 MHz, 1 ns edges), X2 into the quantizer; meas/intlag.py reads each
+  integrator's lag behind its ideal ramp after each bridge edge (the excess over the ideal integral
+  steps by -tau ds) and takes the OTA pole that gives the model's integrator the same lag: the
+  model's ota1_gbw_hz and ota2_gbw_hz. model/ota.sp's unity-gain frequency into a grounded capacitor
+  is not that pole (in the integrator the capacitor's far end is the OTA's own input) and is no
+  longer read.
 - model/ota.sp: each OTA's open-loop DC gain (at 10 Hz), unity-gain frequency and differential
   output limits in its integrator's load, for the model. Inputs at each integrator's summing-node
   common mode (lf_vsum1, lf_vsum2); outputs held at VCM by a DC servo (1 MH, each input following
@@ -901,6 +919,24 @@ corner's block parameters and the .noise estimate added, at the three corners.
   against the .noise estimate's, and THD+N and THD without the noise.
 - The planted fault small_input_pair (OTA1's input pair at 2 um2 a device) is aimed at this row
   through its noise block run.
+
+### tone (no row)
+
+make tone's record of the model against the transistors on a tone (design-review finding E, beyond
+DC; doc/tone.md): the whole channel on transistors at typical with a 4 kHz tone at 0.5 V peak
+differential (-6 dBFS, 0.9 V common mode, 50 ohm a side, zero phase at time 0), EN at 2 us, to
+270.5 us (benches/tone.sp; hours on one thread), beside the corner's block runs; then the model with
+those parameters and the same tone for 32 periods. meas/tone.py reads both alike: the load's mean
+over each sample, strobe edge to strobe edge; one period of 1000 samples from the first strobe at or
+after 20 us; THD+N of one period with DC and the fundamental fitted by least squares and the
+residual through a 4-term Blackman-Harris window (one period of a delta-sigma record is a noisy
+estimate, so the transistors' one period is placed within the model's spread over its 32 periods);
+the code shares and the mean code step (mean |code[k] - code[k-1]|). Prints the transistors'
+figure, the model's mean, least and greatest (thdn_tr_db, thdn_model_mean_db, thdn_model_min_db,
+thdn_model_max_db, thdn_inside), both code-share rows and mean steps (step_tr, step_model), a line
+'MISMATCH ...' for a share more than 0.10 apart, mean steps more than 0.08 apart or the transistors'
+figure outside the model's range, and mismatches. `python3 model/tone.py --from FOLDER` measures an
+earlier run's folder again.
 
 ### model_gain (row model_dc_gain)
 
