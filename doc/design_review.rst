@@ -2,10 +2,11 @@ Design review table
 ===================
 
 One row per finding of the two design reviews (A to M before the first circuit, N to W on the first
-circuit), rows for faults this project found in its own runs (X, Y, Z, AA), and the review of the
-resonator before it was built (Q1 to Q12, in the second table): the failing case, its severity, the fix or the reason for none, and the test or the run
-that covers it. Figures name their run and say whether they come from the model, the schematic or
-the extracted core. "Run N" is a whole `.ci/run` recorded in README.md.
+circuit), rows for faults this project found in its own runs (X to AB), and the review of the
+resonator before it was built (Q1 to Q12, in the second table): the failing case, its severity, the
+fix or the reason for none, and the test or the run that covers it. Figures name their run and say
+whether they come from the model, the schematic or the extracted core. "Run N" is a whole `.ci/run`
+recorded in README.md (runs 9 and 10) or doc/changes.md (the earlier ones).
 
 Severity: high (a binding row or the channel's function fails), medium (margin or a figure is at
 stake), low (a statement or a record).
@@ -49,7 +50,7 @@ stake), low (a statement or a record).
      - A model with NRZ feedback and no swing limits agrees on DC gain while the transistors overload
      - medium
      - The real-number model (model/, SystemVerilog) carries the slot-timed DS-PWM waveform (rtl/pwm_gen.sv itself), the strobe and the comparators' delay, the bus lag, each half bridge's delay, dead time, Ron and package, and both OTAs' gain, pole and output limit, all from block runs at the bench's corner (model/params.py)
-     - `make compare` (model/compare.py, typical, 22 us transistor runs with the extracted bridge against the model): code shares within 0.03 at idle and +0.5 V, X1 peak 0.212 / 0.254 V and 0.374 / 0.395 V, X2 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors), 0 mismatches (notes/compare-peaks-at-strobes.md; on the tree of 6b57302, before the resonator); on the final circuit (tree of 72bee34) one mismatch: code 6 took 0.603 of the samples at +0.5 V on the model against 0.712 on transistors, the peaks within 16 %; with the bus lag, the comparators' decision instant and the OTA poles from block runs (510a8c6; notes/compare-final-code-share.md) 0 mismatches at typical and fast, the +0.5 V window's figures depending on the integrators' state at the reset's release; the model_dc_gain row, run 7: agree_pct -0.03 / -0.15, -0.09 / -0.06, +0.33 / +0.09 % at typical / slow / fast
+     - `make compare` (model/compare.py, typical, 22 us transistor runs with the extracted bridge against the model): code shares within 0.03 at idle and +0.5 V, X1 peak 0.212 / 0.254 V and 0.374 / 0.395 V, X2 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors), 0 mismatches (notes/compare-peaks-at-strobes.md; on the tree of 6b57302, before the resonator); on run 7's circuit (tree of 72bee34) one mismatch: code 6 took 0.603 of the samples at +0.5 V on the model against 0.712 on transistors, the peaks within 16 %; with the bus lag, the comparators' decision instant and the OTA poles from block runs (510a8c6; notes/compare-code-share.md) 0 mismatches at typical and fast, the +0.5 V window's figures depending on the integrators' state at the reset's release; on the shipped circuit (tree of 7256dd0, EN at 3.5 us) 0 mismatches at typical and fast; the model_dc_gain row, run 7: agree_pct -0.03 / -0.15, -0.09 / -0.06, +0.33 / +0.09 % at typical / slow / fast
    * - F
      - Supply crossings move the loop; a ratiometric ladder fails the offset row
      - Ladder on AVDD moves the thresholds 31-44 mV at +-10% AVDD
@@ -182,6 +183,12 @@ stake), low (a statement or a record).
      - high
      - rst from a flop set by en low, clocked with the next state of the phase and the detector (notes/flow-rst-output.md)
      - run 7: logic_slack +0.167 ns, logic_bench 0 failures (start-up order and the one-sample overload reset)
+   * - AB
+     - Documents kept run 7's figures after INT1's noise cut
+     - README and datasheet quoted 24 uVrms, run 7's margins and THD+N, and "final circuit" for older trees
+     - low
+     - Figures of a run on the shipped tree; trees named
+     - run 10
 
 Review of the resonator before it was built
 -------------------------------------------
@@ -211,7 +218,7 @@ each. Verdict: build with the listed changes.
      - Codes at 0 or 8 open the loop and leave a free resonator; a limit cycle at f0 after a clip is plausible
      - high
      - The overload detector (rtl/overload.sv) and the logic bench's 2x overload, held 25 ms with the integrators clipped at the OTAs' limits, then a -6 dBFS tone
-     - logic bench (run 7): codes back within 1..7 4.56 us after the overload; enable transient (doc/powerup.md) not rerun with the resonator
+     - logic bench (run 7): codes back within 1..7 4.56 us after the overload (run 10: codes 0 or 8 last seen 5.31 us after it); enable transient (doc/powerup.md) on the shipped circuit, with the resonator: 134 mV over the signal after EN rises
    * - Q3
      - Codes within 1..7 shown only at 3.3 V, no offsets, one record
      - 5 of 27 neighbours touch code 0 or 8 at RC x0.76

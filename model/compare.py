@@ -19,7 +19,7 @@ INPUTS = {"idle": 0.0, "peak": 0.5}
 # Raise EN 3.5 us after the supply ramp starts, as the datasheet asks (2.5 us or more after the
 # supplies), and start the window 5.5 us after switching starts: with EN at 2 us the OTAs were still
 # settling, and the transistors left X1 with an offset that drove a limit cycle at idle, a start the
-# model does not carry (notes/compare-final-code-share.md).
+# model does not carry (notes/compare-code-share.md).
 TSTOP = 27.5e-6     # s: 72 samples in the window
 SETTLE = 5.5e-6     # s after switching starts
 TEN = 3.5e-6

@@ -6,7 +6,8 @@ current figures.
 ## Step 3: the model, the logic, the flow, the faults and the datasheet (run 7, commit 182a499)
 
 The README of that step, as it stood at commit f361712 (its results, the model and the logic, what
-changed, the drawn half bridge and the bench times), moved here when the README became a user's page.
+changed, the drawn half bridge and the bench times), kept here as that step's record. Its circuit is
+the one before INT1's noise cut (OTA1 the ota cell, with Rcm1).
 
 ### Results of run 7
 
@@ -22,7 +23,7 @@ and quant are **schematic** throughout. The **model** rows run the real-number S
 MIM, both OTAs, the comparators' trip points, the extracted half bridges' Ron, dead time and delay, the
 .noise estimate). Typical: tt, 1.8 V, 27 C, PVDD 3.3 V; slow: ss, 1.62 V, -40 C, PVDD 3.0 V, res and
 cap high; fast: ff, 1.98 V, 85 C, PVDD 3.6 V, res and cap low. Run 8, the same command on a clean
-clone of the final code commit 3eef36d, exited 0 in 25.4 min with SIGNOFF PASS on both configurations,
+clone of the code commit 3eef36d, exited 0 in 25.4 min with SIGNOFF PASS on both configurations,
 the same faults caught, and a values table (build/signoff/classd/spec/values.csv) equal to run 7's.
 
 | row (locked limit) | figure | typical | slow | fast | source | met |
@@ -111,11 +112,11 @@ Other figures of run 7:
   both; +0.5 V: 0.192 / 0.671 / 0.123 / 0.014 of codes 5 / 6 / 7 / 8 on the model against 0.219 /
   0.630 / 0.151 / 0 on transistors), X1 peak 0.212 / 0.254 V at idle and 0.374 / 0.395 V at +0.5 V, X2
   peak 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors); 0 mismatches
-  (notes/compare-peaks-at-strobes.md). On the final circuit (the resonator; `make compare` on the tree
+  (notes/compare-peaks-at-strobes.md). On run 7's circuit (the resonator; `make compare` on the tree
   of 72bee34, run 7's circuit, typical): idle code 4 in every sample on both, X1 peak 0.236 / 0.279 V, X2
   0.107 / 0.117 V; at +0.5 V X1 0.429 / 0.447 V, X2 0.426 / 0.405 V, but code 6 takes 0.603 of the
   samples on the model against 0.712 on the transistors (limit 0.10): one mismatch, its cause not
-  found (notes/compare-final-code-share.md).
+  found (notes/compare-code-share.md).
 - The PWM logic (rtl/pwm_gen.sv, rtl/overload.sv): the code is registered at the capture edge, slot
   0's level comes from one gate of the raw bits (any bit set on even samples, all set on odd ones) and
   slots 1 to 7 from the registered count (finding S); EN low clears both drives and the strobe and

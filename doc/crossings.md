@@ -69,8 +69,8 @@ stb and noise were run again on the OTA of db74d4f with the same commands less `
 The OTA's second stages went from 140 to 120 uA with the nulling resistor at 1.08 kohm
 (notes/avdd-idle-budget.md) and the loop took the resonator with C1 27 pF and C2 23 pF
 (notes/loop-resonator-build.md) after the record above. The stb bench was run again at the crossings
-on the final circuit (schematic): `signoff sim signoff/classd.toml stb --corner CORNER --at ...` and
-`signoff sim benches/crossings.toml stb --corner fast_rchigh,slow_rclow`.
+on run 7's circuit (the ota cell as OTA1, with Rcm1; schematic): `signoff sim signoff/classd.toml stb
+--corner CORNER --at ...` and `signoff sim benches/crossings.toml stb --corner fast_rchigh,slow_rclow`.
 
 | crossing | pm1 | pm2 | cmpm1 | cmpm2 | OTA1 gain at +-0.45 V a side | summing nodes INT1 / INT2 |
 |---|---|---|---|---|---|---|
@@ -86,3 +86,7 @@ on the final circuit (schematic): `signoff sim signoff/classd.toml stb --corner 
 Every phase margin holds; the least is OTA1's, 63.2 deg at fast with AVDD 1.62 V. pulse, quant and
 noise were not run again at the crossings (their blocks did not change, but for the noise bench's
 INT1 network).
+
+After INT1's noise cut (OTA1 the NMOS-input cell, no Rcm1) OTA1 was run again at the first six
+crossings above and at input common mode 0.8 and 1.0 V: pm1 65.9 deg or more and its gain at +-0.45 V
+a side 63.6 dB or more (schematic, notes/ota-n-first-cut.md). The table above is not rerun on it.

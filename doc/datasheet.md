@@ -1,8 +1,8 @@
 # squarewave-driver datasheet
 
-The figures come from run 7 (see Results) unless they name another run. Every figure names the run
-that made it and whether it comes from the model, the schematic or the extracted layout. Nothing
-here was measured on silicon.
+The figures come from run 10 (see Results), on the circuit that ships, unless they name another run
+or record. Every figure names the run that made it and whether it comes from the model, the
+schematic or the extracted layout. Nothing here was measured on silicon.
 
 ## What it is
 
@@ -92,22 +92,26 @@ There is no RC trim, so every figure in this datasheet is untrimmed.
 | AVSS | ground | 0 V | ground of AVDD and DVDD (the kit cells' ground is AVSS) and the ladder's bottom |
 | PVDD | supply | 3.0 to 3.6 V | the half bridges, the level shifters' output side and the quantizer ladder (59 uA at 3.3 V). The benches feed it through 50 mOhm and 1 nH from 1 uF of board decoupling (20 mOhm ESR); on chip each half bridge has 13 pF behind 15 ohm |
 | PVSS | ground | 0 V | ground of the bridge, through 50 mOhm and 1 nH in the benches, joined to AVSS off chip |
-| OUTP, OUTN | outputs | 0 to PVDD, antiphase, 2 MHz carrier | each to a 22 uH inductor of the filter. At each edge a node goes up to 0.87 to 0.99 V above PVDD and 0.67 to 0.72 V below PVSS for 1.5 to 2 ns while a body diode carries the inductor current (pulse bench, typical, extracted bridge, run 7); up to 1.08 V at slow |
+| OUTP, OUTN | outputs | 0 to PVDD, antiphase, 2 MHz carrier | each to a 22 uH inductor of the filter. At each edge a node goes up to 0.87 to 0.99 V above PVDD and 0.67 to 0.72 V below PVSS for 1.5 to 2 ns while a body diode carries the inductor current (pulse bench, typical, extracted bridge, run 10); up to 1.08 V at slow |
 
-Enable and power-up. Keep EN low until AVDD, DVDD and PVDD are up and the OTAs are biased: the
-OTA's output common mode comes within 10 mV of VCM 1.9 to 2.2 us after a 0.5 us supply ramp (the
-OTA alone, schematic, notes/avdd-idle-budget.md), so hold EN low 2.5 us or more; the benches ramp
-the supplies in 0.5 us and raise EN at 2 us. The supplies may come up in either order
-with EN low: PVDD first or last, at slow and fast, under 1 nV appears across the bridge
-(`signoff sim signoff/classd.toml powerup --corner slow,fast --at pvfirst=1,0`, extracted bridge,
-other blocks schematic; doc/powerup.md). After power-up EN serves as the shutdown. Lowering it
-with a signal present clears both bridge nodes at once; from its 1.41 V peak the load falls by
-1494 mV through the filter's own ring-down, which undershoots 0 V by about 6 %. Raising it again
+Enable and power-up. Keep EN low until AVDD, DVDD and PVDD are up and the OTAs are biased: after a
+0.5 us supply ramp OTA1's output common mode comes within 10 mV of its final value at 1.55 to 1.66
+us (notes/ota-n-startup.md) and OTA2's within 10 mV of VCM at 1.9 to 2.2 us (the cells alone,
+schematic, notes/avdd-idle-budget.md), so hold EN low 2.5 us or more after the supplies. The channel
+benches ramp the supplies in 0.5 us and raise EN at 2 us, earlier than this: the loop then may idle
+in a limit cycle of a 5 and a 3 every 8 or 9 samples (out of band), where with EN at 3.5 us it idles
+at code 4 (notes/compare-code-share.md). The supplies may come up in either order with EN low: PVDD
+first or last, at slow and fast, under 5 nV appears across the bridge (`signoff sim
+signoff/classd.toml powerup --corner slow,fast --at pvfirst=1,0`, the shipped circuit on the tree of
+453e555, extracted bridge, other blocks schematic; doc/powerup.md). After power-up EN serves as the
+shutdown. At zero input each EN edge moves the load's mean level by about 1 mV (+1.6 mV before the
+fall, +0.5 mV while EN is low, +0.1 mV after the rise, means over 5 us), under the carrier's 69 mV
+peak-to-peak residue (`signoff sim signoff/classd.toml enable --corner typical --at amp=0`, the same
+tree). Lowering it with a signal present clears both bridge nodes at once; from its 1.41 V peak the
+load falls by 1467 mV through the filter's own ring-down, which undershoots 0 V. Raising it again
 brings the load to the signal in about 2 us with 134 mV of overshoot, about 10 % of the signal
-(168 mV, about 12 %, on the final circuit: the same bench on the tree of 72bee34)
-(`signoff sim signoff/classd.toml enable --corner typical`, extracted bridge, other blocks
-schematic; doc/powerup.md). EN toggled at zero input was not run. The power-up records were made
-before the OTA's power cut and the resonator, and were not run again; the enable record was.
+(`signoff sim signoff/classd.toml enable --corner typical`, the same tree). doc/powerup.md holds
+these records on the shipped circuit with their commands.
 
 ## Operating conditions
 
@@ -128,13 +132,15 @@ resistors and capacitors high; fast is ff, 1.98 V, 85 C, PVDD 3.6 V, resistors a
 Six crossed cases (slow and hot, fast and cold, each at the other end of PVDD, ff with resistors and
 capacitors high, ss with them low) were run on each block's shortest bench (stb, noise, quant,
 pulse) on the blocks as they stood before run 5: every row held (doc/crossings.md). stb ran again
-on the final OTA and loop at these six and two more (fast at AVDD 1.62 V, slow at 1.98 V): OTA phase
-margins 63.2 deg or more, CMFB margins 61.9 deg or more (schematic, doc/crossings.md). The
-whole-channel benches and the mismatch samples were not run at the crossings. On the model
-(model/spread_check.py, typical's block runs with C x0.76 to x1.27, PVDD 3.0 to 3.6 V, the outer
-comparators 30 mV inward and the resonator x0.85 to x1.15) THD+N stays at -87.4 dB or better
-without the noise, but 14 of the 54 points reach code 0 or 8 at -6 dBFS, all at C x0.76
-(notes/loop-resonator-build.md).
+on run 7's OTA and loop (before INT1's noise cut) at these six and two more (fast at AVDD 1.62 V,
+slow at 1.98 V): OTA phase margins 63.2 deg or more, CMFB margins 61.9 deg or more (schematic,
+doc/crossings.md). The shipped OTA1 (the NMOS-input cell) ran at six of these eight and at input
+common mode 0.8 and 1.0 V: pm1 65.9 deg or more, its gain at +-0.45 V a side 63.6 dB or more
+(schematic, notes/ota-n-first-cut.md). The whole-channel benches and the mismatch samples were not
+run at the crossings. On the model (model/spread_check.py, the typical block runs of the resonator
+step, before INT1's noise cut, with C x0.76 to x1.27, PVDD 3.0 to 3.6 V, the outer comparators 30 mV
+inward and the resonator x0.85 to x1.15) THD+N stays at -87.4 dB or better without the noise, but
+14 of the 54 points reach code 0 or 8 at -6 dBFS, all at C x0.76 (notes/loop-resonator-build.md).
 
 ## Levels
 
@@ -143,8 +149,8 @@ without the noise, but 14 of the 54 points reach code 0 or 8 at -6 dBFS, all at 
 - -6 dBFS is 0.5 V peak differential in. It gives 1.5 V peak at the bridge and 1.41 V peak at the
   load: the two inductors' 1.04 ohm each (2.08 ohm) sit outside the loop, so the load sees
   32/34.08 of the bridge (design-review finding M). The dcgain bench's corrected bridge mean at
-  +0.5 V in is 1.493 V (-0.48 %, run 7, extracted bridge); the model reads 0.9913 Vrms, 1.402 V
-  peak, at the load at -6 dBFS (model_thdn, typical, run 7).
+  +0.5 V in is 1.4927 V (-0.485 %, run 10, extracted bridge); the model reads 0.9913 Vrms, 1.402 V
+  peak, at the load at -6 dBFS (model_thdn, typical, run 10).
 - Full scale is 1.0 V peak differential in: 3.0 V peak at the bridge, 100 % modulation at PVDD
   3.0 V, 91 % at 3.3 V. At the load that is 2.82 V peak, about 124 mW of sine into 32 ohm (from
   the gain; the model reads 1.985 Vrms at 0 dBFS, typical, 123 mW).
@@ -152,84 +158,103 @@ without the noise, but 14 of the 54 points reach code 0 or 8 at -6 dBFS, all at 
 
 ## Results
 
-One row per locked row, at the typical, slow and fast corners, from **run 7**: `bash .ci/run` on a
-clean clone of commit 182a499 with an empty HOME, 2026-12-21, 23.0 min in all on 8 cores. Inside it
-`signoff run signoff/classd.toml` and `signoff run signoff/power_stage.toml` both ended **SIGNOFF
-PASS**. The whole-channel benches (dcgain, idle, eff, model_gain's transistor runs) and the pulse and
-stage benches simulate the **extracted** half bridge; every other block in them is its **schematic**
-with estimated wire loads; stb, noise and quant are schematic throughout. The model rows run the
+One row per locked row, at the typical, slow and fast corners, from **run 10**: `bash .ci/run` on a
+clean clone of commit a56f5f6 with an empty HOME, 2026-12-22, 36.8 min in all on 8 cores (README.md,
+Bench times, says where the time went). Inside it `signoff run signoff/classd.toml` and `signoff run
+signoff/power_stage.toml` both ended **SIGNOFF PASS**. Its circuit is the one that ships, after INT1's
+noise cut (OTA1 the NMOS-input cell, no Rcm1; commit 453e555, the last circuit change). Run 9, on
+7256dd0 (the same circuit and code), gave a values table equal to run 10's. Runs 7 and 8 (182a499,
+3eef36d) signed off the circuit before the noise cut; their figures are in doc/changes.md (Step 3).
+The whole-channel benches (dcgain, idle, eff, model_gain's transistor runs) and the pulse and stage
+benches simulate the **extracted** half bridge; every other block in them is its **schematic** with
+estimated wire loads; stb, noise and quant are schematic throughout. The model rows run the
 real-number model with parameters from block runs at the row's corner: the unit resistor and MIM,
-both OTAs and the comparators on their schematics, the half bridges extracted, the .noise estimate.
+both OTAs, the integrators' lag in place, the quantizer bus's lag and the comparators' trip points
+and sampling instant on their schematics, the half bridges extracted, the .noise estimate.
 
 | row (locked limit) | figure | typical | slow | fast | source | met |
 |---|---|---|---|---|---|---|
-| dc_gain, dc_gain_typical (+-2 %) | gain_err_pct at +0.5 V / -0.5 V | -0.477 / -0.459 | -0.443 / -0.441 | -0.487 / -0.543 | extracted bridge | yes |
-| idle_power (<= 8 mW, typical) | power_mw | 3.81 (AVDD 1.91, DVDD 0.01, PVDD 1.88) | | | extracted bridge | yes |
-| efficiency (stretch, >= 85 %, typical) | eff_pct | 87.6 | | | extracted bridge | yes |
+| dc_gain, dc_gain_typical (+-2 %) | gain_err_pct at +0.5 V / -0.5 V | -0.485 / -0.509 | -0.441 / -0.440 | -0.578 / -0.579 | extracted bridge | yes |
+| idle_power (<= 8 mW, typical) | power_mw | 3.90 (AVDD 1.95, DVDD 0.01, PVDD 1.94) | | | extracted bridge | yes |
+| efficiency (stretch, >= 85 %, typical) | eff_pct | 87.7 | | | extracted bridge | yes |
 | min_pulse (>= 90 %, slow) | peak_pct (held level) OUTP / OUTN | 100.39 / 99.98 | 100.37 / 99.98 | 100.39 / 99.97 | extracted bridge | yes |
 | power_stage min_pulse (>= 90 %, slow) | stage.peak_pct | | 100.36 / 99.98 | | extracted bridge | yes |
 | no_cross_conduction (> 0 ns) | dead_ns | 1.67 | 1.77 | 1.56 | extracted bridge | yes |
-| ota1_phase_margin (>= 55 deg) | pm1_deg | 76.8 | 86.1 | 64.1 | schematic | yes |
+| ota1_phase_margin (>= 55 deg) | pm1_deg | 79.4 | 72.7 | 66.0 | schematic | yes |
 | ota2_phase_margin (>= 55 deg) | pm2_deg | 78.6 | 93.8 | 65.1 | schematic | yes |
-| cmfb1_phase_margin (>= 45 deg) | cmpm1_deg | 71.6 | 75.3 | 67.2 | schematic | yes |
+| cmfb1_phase_margin (>= 45 deg) | cmpm1_deg | 75.5 | 83.8 | 68.0 | schematic | yes |
 | cmfb2_phase_margin (>= 45 deg) | cmpm2_deg | 67.5 | 71.6 | 63.1 | schematic | yes |
-| output_noise (<= 60 uVrms) | out_noise_uv (.noise estimate) | 24.0 | 21.8 | 25.2 | schematic | yes |
+| output_noise (<= 60 uVrms) | out_noise_uv (.noise estimate) | 13.4 | 12.3 | 13.9 | schematic | yes |
 | comparator_offset (+-30 mV, 20 samples) | offset_mv | -4.9..+5.3 nominal; -12.7..+18.7 over the 20 samples | -3.6..+3.6 | -4.6..+5.4 | schematic | yes |
 | no_bubbles, no_bubbles_mismatch (0) | bubbles | 0; 0 in all 20 samples | 0 | 0 | schematic | yes |
-| thdn (<= -80 dB) | model_thdn.thdn_db, .noise estimate added | -87.77 | -86.92 | -87.78 | model (block runs: schematic, extracted bridge) | yes |
-| thdn_stretch (stretch, <= -90 dB) | model_thdn.thdn_db | -87.77 | -86.92 | -87.78 | model | no (stretch) |
-| model_dc_gain (+-1 %) | agree_pct at +0.5 V / -0.5 V | -0.025 / -0.155 | -0.092 / -0.056 | +0.333 / +0.087 | model against transistors, extracted bridge | yes |
+| thdn (<= -80 dB) | model_thdn.thdn_db, .noise estimate added | -89.54 | -87.78 | -90.40 | model (block runs: schematic, extracted bridge) | yes |
+| thdn_stretch (stretch, <= -90 dB) | model_thdn.thdn_db | -89.54 | -87.78 | -90.40 | model | no (stretch): met at fast only |
+| model_dc_gain (+-1 %) | agree_pct at +0.5 V / -0.5 V | +0.044 / -0.017 | -0.162 / -0.005 | +0.025 / +0.086 | model against transistors, extracted bridge | yes |
 | logic_bench (0) | logic.failures | 0 | | | logic around the model | yes |
 | logic_reset (0) | logic.reset_unknowns | 0 | | | logic and model, Icarus | yes |
 | logic_slack (>= 0 ns) | flow.slack_ns, slow and fast Liberty, 5 % derate | +0.167 (hold, fast; setup +0.194 at slow) | | | logic, routed | yes |
 | logic_routed (0) | flow.violations | 0 | | | logic, routed | yes |
-| power_stage DRC, LVS | KLayout deck and Magic's full rules; netgen | no violation; 27 devices, 4 ports match | | | layout | yes |
+| power_stage DRC, LVS | KLayout deck and Magic's full rules; netgen | no violation; 28 devices and 4 ports match | | | layout | yes |
 
 The mismatch rows run at typical alone; the other rows with one corner are bound at that corner.
-The four planted faults were caught in run 7: odd_slot0 by logic_bench (67,013 failed checks),
-small_input_pair by thdn (-75.9 to -75.4 dB), swapped_taps by no_bubbles (49 at every corner), the
-layout fault by LVS.
+The four planted faults were caught in run 10: odd_slot0 by logic_bench (67,005 failed checks),
+small_input_pair by thdn (-76.2 to -74.3 dB at the three corners), swapped_taps by no_bubbles (49 at
+every corner), the layout fault by LVS (the ports PVDD and PVSS shorted).
 
-Other figures of run 7 (typical / slow / fast where three are given):
-- Loop on transistors (dcgain): codes 1..7 at both polarities; X1 peak 0.34 / 0.27 / 0.50 V and X2
-  peak 0.39 / 0.34 / 0.43 V differential. At idle (typical) code 4 throughout, X1 0.28 V, X2 0.12 V.
-  The resonator's share of the gain error is about -0.11 % (0.5/PVDD of Rfb1/Rres).
-- The model (model_thdn): THD -92.2 / -93.3 / -89.8 dB, in-band noise -87.7 / -86.1 / -90.1 dB, the
-  largest harmonic h9 at fast, -94.0 dBc; the .noise estimate added, 23.96 / 21.77 / 25.22 uVrms;
-  without it THD+N -89.5 / -88.8 / -90.4 dB; codes 1..7; X1 peak 0.39 / 0.29 / 0.54 V.
-- model_gain's own gains at +0.5 V: transistors -0.42 / -0.48 / -0.53 %, model -0.45 / -0.57 / -0.20 %;
-  at -0.5 V -0.42 / -0.44 / -0.47 % and -0.57 / -0.50 / -0.38 %.
-- Switch on-resistance with the drawn metal: PMOS 0.66 / 0.63 / 0.67 ohm, NMOS 0.695 / 0.62 /
-  0.75 ohm (pulse bench devices plus the strap figures of layout/half_bridge.tcl; only capacitance
-  is extracted).
-- Dead time, largest: 1.98 / 2.17 / 1.85 ns. Body-diode charge at an edge, largest: 40.5 / 41.7 /
-  38.6 pC. The chip's rail deviation 0.34 / 0.30 / 0.38 V.
-- Efficiency at typical: 98.6 mW in the load; losses: bridge and supply path 7.4 mW, inductor
-  resistance 6.5 mW; the filter's change of stored energy, 3.4 mW, comes off the PVDD power.
-- Idle power splits into AVDD 1.91 mW (the two OTAs, about 0.52 mA each), DVDD 0.01 mW and PVDD
-  1.88 mW (gate charge, the ladder's 0.2 mW, the level shifters). The DVDD figure counts only the
+Other figures of run 10 (typical / slow / fast where three are given):
+- Loop on transistors (dcgain): codes 5..7 at +0.5 V (6..7 at slow) and 1..3 at -0.5 V; X1 peak 0.36 /
+  0.25 / 0.42 V and X2 peak 0.39 / 0.34 / 0.43 V differential. The correction's Rfb1 and C1 from the
+  bench's own unit runs: 60.00 / 65.86 / 53.26 kohm and 27.07 / 30.23 / 24.05 pF. The resonator's
+  share of the gain error is about -0.11 % (0.5/PVDD of Rfb1/Rres).
+- Idle (typical): codes 3..5 and X1 0.33 V, X2 0.13 V: the idle bench raises EN at 2 us, before the
+  OTAs have settled, and the loop then idles in a limit cycle of a 5 and a 3 every 8 or 9 samples; with
+  EN at 3.5 us, as the Pins section asks, it idles at code 4 in every sample
+  (notes/compare-code-share.md).
+- The model (model_thdn): THD -94.8 / -94.0 / -92.4 dB, in-band noise -89.1 / -87.0 / -92.7 dB; the
+  .noise estimate added, 13.37 / 12.25 / 13.93 uVrms; without it THD+N -90.69 / -88.67 / -90.79 dB;
+  codes 1..7; X1 peak 0.41 / 0.29 / 0.55 V.
+- model_gain's own gains at +0.5 V: transistors -0.50 / -0.35 / -0.46 %, model -0.45 / -0.51 / -0.44 %;
+  at -0.5 V -0.50 / -0.46 / -0.52 % and -0.52 / -0.47 / -0.44 %. Its transistor runs' X1 peaks: 0.33 /
+  0.30 / 0.48 V at +0.5 V and 0.36 / 0.27 / 0.50 V at -0.5 V.
+- stb: OTA1's gain at +-0.45 V a side 66.7 / 66.0 / 65.9 dB, OTA2's 77.3 / 77.9 / 76.0 dB; INT1's
+  summing nodes 1.081 / 1.042 / 1.120 V, INT2's 0.500 / 0.467 / 0.533 V.
+- Noise parts at typical (noise bench): Rin 10.2, Rfb1 5.9, the resonator T 3.2, OTA1's pair 4.8, its
+  loads 2.2, the rest of OTA1 0.6 uVrms.
+- Comparator offsets without mismatch: -4.9..+5.3 / -3.6..+3.6 / -4.6..+5.4 mV.
+- Pulse bench: dead time, largest, 1.98 / 2.17 / 1.85 ns; body-diode charge at an edge, largest, 40.5 /
+  41.7 / 38.6 pC; the chip's rail deviation 0.34 / 0.30 / 0.38 V; level-shifter skew -0.15 / -0.13 /
+  -0.15 ns.
+- Switch on-resistance (pulse bench; only capacitance is extracted): PMOS 0.643 / 0.609 / 0.650 ohm,
+  NMOS 0.644 / 0.570 / 0.697 ohm; with the drawn metal (the strap figures of layout/half_bridge.tcl)
+  PMOS 0.66 / 0.63 / 0.67 ohm, NMOS 0.695 / 0.62 / 0.75 ohm.
+- Efficiency at typical: 99.3 mW in the load, PVDD 113.3 mW; losses: bridge and supply path 7.4 mW,
+  inductor resistance 6.5 mW.
+- Idle power splits into AVDD 1.95 mW (OTA1 about 0.53 mA, OTA2 0.52 mA), DVDD 0.01 mW and PVDD
+  1.94 mW (gate charge, the ladder's 0.2 mW, the level shifters). The DVDD figure counts only the
   kit cells at the logic's boundary: the PWM logic runs as RTL through d_cosim, and its own power
   is not in it.
-- The logic's flow: worst setup +0.194 ns at slow, worst hold +0.167 ns at fast (en's synchroniser);
-  the die 56 x 56 um.
-- Area of a half bridge: 90.38 x 329.93 um, 0.0298 mm2 (`make`, the drawn core).
+- The logic's flow: worst setup +0.194 ns at slow, worst hold +0.167 ns at fast; the die 79.3 x
+  79.3 um, its core 5507 um2 at 35 % utilisation.
+- Area of a half bridge: 90.38 x 329.93 um, 0.0298 mm2 (`make`, the drawn core; signoff's figure
+  29,819 um2). MIM on the chip: 0.0713 mm2 (C1, C2 0.050; OTA1's Cc and sense 0.0079; OTA2's 0.0035;
+  the quantizer's 0.0090; VCM1 0.0009; summed from the capacitor sizes in spice/, not by a bench).
+- Run 7, on the circuit before INT1's noise cut, for comparison: output noise 24.0 / 21.8 / 25.2
+  uVrms (Rcm1 13.0, OTA1's pair 11.4, its loads 11.1 at typical); THD+N -87.77 / -86.92 / -87.78 dB,
+  -89.5 / -88.8 / -90.4 dB without the noise; pm1 76.8 / 86.1 / 64.1 deg.
 
-The model against the transistors (`make compare`, typical, on the tree of 6b57302, before the
-resonator): code shares within 0.03 at idle and at +0.5 V, X1 peaks 0.212 / 0.254 V and 0.374 /
-0.395 V, X2 peaks 0.122 / 0.131 V and 0.438 / 0.437 V (model / transistors). On the final circuit
-(`make compare` on the tree of 72bee34, run 7's circuit): X1 peaks 0.236 / 0.279 V and 0.429 / 0.447 V, X2 0.107 / 0.117 V and 0.426 / 0.405 V,
-idle code 4 on both, but at +0.5 V code 6 took 0.603 of the samples on the model against 0.712 on
-the transistors, one mismatch over the 0.10 limit. Its causes (notes/compare-final-code-share.md):
-the model's quantizer bus lag (10.4 ns against the 6.55 ns the bus shows behind X2), its decision
-instant (1.0 ns against 0.70 ns), OTA1's pole (22.2 MHz, open loop into a grounded capacitor, against
-40.9 MHz for INT1's lag in place), and a window that starts inside the start-up, where the
-73-sample figures depend on the integrators' state at the reset's release. Since 510a8c6 the model
-takes the three from block runs at its corner (model/qbus.sp, model/qcmp.sp, model/intlag.sp); the
-model rows' figures above are from run 7, before that change. `make compare` on 510a8c6 (schematic,
-extracted bridge): 0 mismatches at typical (+0.5 V code 6 0.630 / 0.712, X1 0.439 / 0.447 V, X2
-0.421 / 0.405 V; idle X1 0.244 / 0.279 V) and at fast (+0.5 V code 6 0.589 / 0.493, X1 0.448 / 0.586 V,
-X2 0.445 / 0.451 V; idle X1 0.420 / 0.475 V), model / transistors. The model's X1 has no spike at the
-bridge edges, so its X1 peaks read low (notes/model-x1-edge-spike.md).
+The model against the transistors (finding E), `make compare` on the shipped circuit (tree of 7256dd0,
+typical and fast, 27.5 us transistor runs with EN at 3.5 us, 72 samples from 5.5 us after switching;
+schematic with the extracted bridge against the model with the same corner's block runs): 0
+mismatches at both. Typical: idle code 4 in every sample on both; at +0.5 V codes 5 / 6 / 7 0.169 /
+0.732 / 0.099 on the transistors against 0.113 / 0.831 / 0.056 on the model (0.099 apart, against the
+0.10 limit); X1 peak 0.287 / 0.238 V at idle and 0.330 / 0.323 V at +0.5 V, X2 0.113 / 0.105 V and
+0.376 / 0.365 V (transistors / model). Fast: idle codes 3 / 4 / 5 in thirds on both; at +0.5 V 0.042
+apart; X1 0.486 / 0.413 V and 0.497 / 0.421 V. The causes of the mismatch that run 7's circuit showed
+(the model's quantizer bus lag, its decision instant, OTA1's pole, and a window inside the
+start-up) are in notes/compare-code-share.md; since then the model takes the three values from
+block runs at its corner (model/qbus.sp, model/qcmp.sp, model/intlag.sp). The model's X1 has no spike
+at the bridge edges, so its X1 peaks read 2 to 17 % low (notes/model-x1-edge-spike.md). On a tone,
+`make tone` (doc/tone.md).
 
 What was not run: THD+N on transistors (too long a record; the model carries it); noise in a
 switching transient (ngspice has no periodic noise analysis and its devices are silent in a
@@ -244,15 +269,20 @@ counts codes 0 or 8 in a row; 40000 of them (10 ms at 4 MHz) close the integrato
 sample (250 ns), and the count starts again.
 
 - Full scale must not fire it. On the model at full scale, 20 Hz, PVDD 3.0 V, the longest run of
-  codes 0 or 8 was 18,254 samples (4.6 ms), under half the detector's 40000 (model, the logic
+  codes 0 or 8 was 18,250 samples (4.6 ms), under half the detector's 40000 (model, the logic
   bench's case fullscale, model/params/typical_plausible.txt with the loop filter's nominal values,
-  thresholds scaled to 3.0 V; run 7). The run length was chosen on the model before the resonator,
-  whose longest run was 18,911 samples.
-- A 2x overload (2.0 V DC in, twice full scale) held for 25 ms fired it twice. The codes were back
-  within 1..7 4.56 us after the overload ended (model, the logic bench's case run, the same
-  parameters at 3.3 V; run 7).
+  thresholds scaled to 3.0 V; run 10; 18,254 in run 7). The run length was chosen on the model
+  before the resonator, whose longest run was 18,911 samples.
+- A 2x overload (2.0 V DC in, twice full scale) held for 25 ms fired it twice. Codes 0 or 8 were
+  last seen 5.31 us after the overload ended (model, the logic bench's case run, the same
+  parameters at 3.3 V; run 10; 4.56 us in run 7).
 
 ## Plots
+
+The four plots of the channel (the model's spectrum and THD+N against level, the loss split and the
+bridge waveform) were made on run 7's circuit, before INT1's noise cut, and were not made again on
+the shipped circuit; each names its tree below. The layout plot shows the drawn half bridge as it
+ships.
 
 ![Load spectrum at 1 kHz, -6 dBFS, model, typical](model_spectrum.png)
 
@@ -466,7 +496,7 @@ thermometer code k = sum D_i rises with X2. Decisions on the rising edge of CLKC
   (1.5 ladder units), designed with OTA2's output resistance (about 1 kohm) for 2.6 kohm, a tap's
   over four, and tau 10.4 ns like the taps. In the channel C2's feedback holds OTA2's output, and
   the bus follows X2 6.55 ns late at typical and 5.18 ns at fast (model/qbus.sp, schematic; 6.75 ns
-  fitted on a 60 us whole-channel run at typical, notes/compare-final-code-share.md): a first-order
+  fitted on a 60 us whole-channel run at typical, notes/compare-code-share.md): a first-order
   lag between X2 and the comparators (a 24 MHz pole at typical), which the loop design took as 11 ns
   (notes/quant-bus-lag-ripple.md; model/loop_design.py not run again with the measured lag). The
   comparators decide on their input 0.70 ns (typical) and 0.51 ns (fast) after the strobe's source
@@ -1192,26 +1222,36 @@ corner, then the model with their parameters, as model_thdn runs it, and writes:
 
 What signoff/pending lists, in plain words:
 
-- THD+N of -90 dB (the stretch row thdn_stretch, which gates nothing): -87.8 / -86.9 / -87.8 dB at
-  typical / slow / fast on the model (run 7). Without the .noise estimate the model reads -89.5 /
-  -88.8 / -90.4 dB; the noise alone (22 to 25 uVrms) is -93 dB. Three recorded attempts: the
-  coefficients and strobe phase (the ideal loop's best -87.8 dB at the worst RC spread), the
-  resonator (-90.3 dB), its neighbours (-88.4 to -90.8 dB); a third-order loop or less thermal noise
-  would be needed (notes/loop-thdn-headroom.md, notes/loop-resonator-build.md).
-- X1's swing at the fast corner: 0.50 V differential in the dcgain bench (run 7) against the
-  architecture's +-0.35 V budget; the carrier ripple alone is 0.335 V at RC x0.76 on the ideal
-  model. OTA1's gain at +-0.45 V a side is 69.0 dB there (stb), above the 60 dB it needs. More C1
-  would cut it but breaks the MIM area total; no attempt was built.
-- The merged extraction of the half bridge against Magic's unmerged netlist on the whole stage
-  bench: not done. The unmerged netlist (3,150 devices a half bridge, four in the deck) did not
-  finish in three tries: 120 minutes, a run stopped after 45 minutes, and 265 minutes on one
-  thread, against 101 s merged. Only the bench's on-resistance operating point was compared: equal
-  to seven digits.
+- THD+N of -90 dB (the stretch row thdn_stretch, which gates nothing): -89.54 / -87.78 / -90.40 dB
+  at typical / slow / fast on the model (run 10; -87.8 / -86.9 / -87.8 in runs 7 and 8, before INT1's
+  noise cut), so met at fast only. Without the .noise estimate (13.37 / 12.25 / 13.93 uVrms) the model
+  reads -90.69 / -88.67 / -90.79 dB: at slow the loop's own residue is the limit. Four recorded
+  attempts: the coefficients and strobe phase (the ideal loop's best -87.8 dB at the worst RC
+  spread), the resonator (-90.3 dB), its neighbours (-88.4 to -90.8 dB), INT1's noise cut (24 to
+  13 uVrms); the third-order mode is the way to it (notes/loop-thdn-headroom.md,
+  notes/loop-resonator-build.md, notes/loop-resonator-proposal.md, notes/ota-n-first-cut.md).
+- X1's swing at the fast corner: 0.42 V differential in the dcgain bench and 0.48 / 0.50 V in
+  model_gain's transistor runs (run 10; 0.50 V in dcgain in runs 6 to 8) against the architecture's
+  +-0.35 V budget; the carrier ripple alone is 0.335 V at RC x0.76 on the ideal model, about 0.366 V
+  scaled to PVDD 3.6 V. OTA1's gain at +-0.45 V a side is 65.9 dB there (stb, run 10), above the 60 dB
+  it needs. R12 30 k with C1 36 pF would give 0.251 V of ripple but needs 118 pF of MIM
+  (notes/loop-resonator-proposal.md); no attempt was built.
+- The model's agreement on a tone on the shipped circuit: `make compare` there gives 0 mismatches at
+  typical and fast (the typical +0.5 V code share 0.099 apart against the bench's 0.10), but `make
+  tone` was run on run 7's circuit only (doc/tone.md) and not yet on the shipped one.
+- OTA1's bandwidth: gm1/(2 pi Cc) about 27 MHz against the architecture's 50 MHz (the ota cell it
+  replaced: about 60 MHz); in place, the pole that gives the model's INT1 the transistors' lag is
+  19.2 / 19.3 MHz at typical / fast (40.9 MHz for the ota cell). The NMOS-input cell's PMOS second
+  stage needs 240 um2 of gate on the first stage's output, and the phase margin at fast (66 deg)
+  holds only with Cc 7.7 pF; Cc 4.4 and 6.6 pF gave 20 to 49 deg at fast (notes/ota-n-first-cut.md).
+  The model carries the lower bandwidth into the THD+N rows.
 
 Architecture targets not met beside these, printed by model/loop_design.py: the DS-PWM ripple
 sampled at the strobe, 0.38 / 0.25 LSB at RC x0.76 / nominal against 1/4 LSB; -6 dBFS codes within
-1..7 at the crossed spreads (above). The model benches took about 45 process-minutes in run 7
-against the architecture's 35.
+1..7 at the crossed spreads (above). Against the architecture's CI budget (README.md, Bench times):
+run 10 took 36.8 min and about 320 process-minutes against the architecture's whole run near 35 min
+and 270 process-minutes, and the whole-channel transient ran 1.7 us of circuit time a minute against
+its 2.
 
 Not in this IP yet: a clock-loss detector that forces both bridge nodes low; a third-order loop
 without the outer quantizer levels; feedback taken after the LC filter.

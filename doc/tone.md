@@ -1,11 +1,12 @@
 # The model against the transistors on a tone (design-review finding E, beyond DC)
 
-Recorded outside CI by `make tone` (bench tone of signoff/classd.toml: model/tone.py, benches/tone.sp,
-meas/tone.py), that is `signoff sim signoff/classd.toml tone --corner typical --out build/tone`, run as
-`nohup taskset -c 6,7 make tone` (two cores) on the tree of commit a677fda, whose circuit is that of
-f361712. Wall time 150.1 min (2026-12-21, 14:54:30 to 17:24:37 UTC, on the shared 8-core machine with
-4 to 7 processes running): the transistor run 148 min (14:56:22 to 17:24:22, 467,899 time points),
-the five block runs beside it 5 min, the model 4 s.
+Recorded outside CI by `make tone` (bench tone of signoff/classd.toml: model/tone.py,
+benches/tone.sp, meas/tone.py), that is `signoff sim signoff/classd.toml tone --corner typical --out
+build/tone`, run as `nohup taskset -c 6,7 make tone` (two cores) on the tree of commit a677fda,
+whose circuit is that of f361712: run 7's circuit, before INT1's noise cut. Wall time 150.1 min
+(2026-12-21, 14:54:30 to 17:24:37 UTC, on the shared 8-core machine with 4 to 7 processes running):
+the transistor run 148 min (14:56:22 to 17:24:22, 467,899 time points), the five block runs beside
+it 5 min, the model 4 s.
 
 ## What was run
 
@@ -66,8 +67,9 @@ the same lines.
 - The fundamental at the load agrees within 0.02 %.
 - Against the review's reading quoted for this target (transistors on codes 2..6 with shares
   0.07/0.32/0.21/0.32/0.08 and mean step 0.50, the model on 1..7 with 0.65): this run does not show
-  it; the tree and bench of that reading are not recorded here. make compare's open mismatch at a held
-  +0.5 V (notes/compare-final-code-share.md) is a different condition and is not addressed by this run.
+  it; the tree and bench of that reading are not recorded here. make compare's mismatch at a held
+  +0.5 V on run 7's circuit (notes/compare-code-share.md; 0 mismatches on the shipped circuit) is a
+  different condition and is not addressed by this run.
 - The transistor log carries one d_cosim message, at 244.548 us: "XSPICE time is behind vtime", the
   analog time 1.2 ps behind the logic's after a step was cut back. Not examined further; 1.2 ps is far
   below a 31.25 ns slot.
@@ -75,6 +77,7 @@ the same lines.
 ## Not done
 
 - One corner (typical) and one tone (4 kHz, -6 dBFS); the transistors over one period only.
+- Not run on the shipped circuit (OTA1 the NMOS-input cell, no Rcm1).
 - The model as of a677fda: the comparator delay and bus lag changes made elsewhere in parallel are not
   in it.
 - The X1 and X2 peaks are printed, not judged: the transistors' over one period against the model's
