@@ -14,8 +14,7 @@ IEEE JSSC 2020, sections II and III, scaled to a 3.3 V bridge, 9 levels and a se
                   |   C1, OTA1        |   C2, OTA2      8 StrongARM   thermo   DS-PWM 32 MHz  |                                 C  32 ohm
                   +--Rfb1-- OUTN/OUTP +--Rfb2-- OUTP/OUTN  on a PVDD  (code    bit order     +--[LS]--[HALF BRIDGE]--OUTN--L--+
                   +--Rres-- X2N/X2P   +--Rff--- VINP/VINN  ladder      taken    reversed                   (off-chip filter, 150 kHz)
-                    (resonator, 8     +--Rcm2-- AVSS                   at slot 0)
-                     Mohm T)
+                  (resonator, 8 Mohm) +--Rcm2-- AVSS                   at slot 0)
  CLK 32 MHz --> PWM logic (strobe CLKC at 4 MHz) ; IBIAS 10 uA --> bias mirrors ; EN --> logic and integrator resets
 ```
 

@@ -238,9 +238,6 @@ Other figures of run 10 (typical / slow / fast where three are given):
 - Area of a half bridge: 90.38 x 329.93 um, 0.0298 mm2 (`make`, the drawn core; signoff's figure
   29,819 um2). MIM on the chip: 0.0713 mm2 (C1, C2 0.050; OTA1's Cc and sense 0.0079; OTA2's 0.0035;
   the quantizer's 0.0090; VCM1 0.0009; summed from the capacitor sizes in spice/, not by a bench).
-- Run 7, on the circuit before INT1's noise cut, for comparison: output noise 24.0 / 21.8 / 25.2
-  uVrms (Rcm1 13.0, OTA1's pair 11.4, its loads 11.1 at typical); THD+N -87.77 / -86.92 / -87.78 dB,
-  -89.5 / -88.8 / -90.4 dB without the noise; pm1 76.8 / 86.1 / 64.1 deg.
 
 The model against the transistors (finding E), `make compare` on the shipped circuit (tree of 7256dd0,
 typical and fast, 27.5 us transistor runs with EN at 3.5 us, 72 samples from 5.5 us after switching;
